@@ -1,0 +1,29 @@
+# Layout of bgr_qarray, the band-gap's 3x3 bipolar array cell, from the waskel primitives.
+# Run by `make build` in Magic batch: magic -dnull -noconsole -rcfile KIT.magicrc blocks/bgr/layout_qarray.tcl OUTDIR
+
+set root   [file normalize [file join [file dirname [info script]] .. ..]]
+set outdir [file normalize [lindex $argv end]]
+lappend auto_path [file join $root waskel]
+package require waskel
+set rules [waskel::rules load [file join $root kits sky130 rules.tcl]]
+
+file mkdir [file join $outdir mag] [file join $outdir gds]
+cd [file join $outdir mag]
+
+set q [waskel::bjt_array $rules -name q -unit pnp -ratio 8 -guard psub]
+
+# Top cell: the array and the three ports, labelled on metal in the top cell.
+waskel::new_cell bgr_qarray
+# getcell puts the cell's lower-left corner at the box: put it where the array's own origin stays at 0 0.
+lassign [dict get $q bbox] llx lly
+box values [format %.3fum $llx] [format %.3fum $lly] [format %.3fum $llx] [format %.3fum $lly]
+getcell [dict get $q cell]
+set order 0
+foreach net {E1 E8 VSS} {
+    lassign [dict get $q pins $net] layer pinbox
+    waskel::pin $layer $pinbox $net
+    port $net index [incr order]
+}
+save bgr_qarray
+gds write [file join $outdir gds bgr_qarray.gds]
+quit -noprompt

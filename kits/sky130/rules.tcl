@@ -1,0 +1,55 @@
+# SKY130 rule table for the waskel primitives: Magic layer types, sizes in um, device generators.
+# Read by `waskel::rules load`; a file of `set KEY VALUE` lines and nothing else.
+
+set kit            sky130
+set magic.tech     sky130A
+set grid           0.005
+
+# Magic layer types
+set layer.tap.psub    psubdiff
+set layer.tapc.psub   psubdiffcont
+set layer.tap.nwell   nsubdiff
+set layer.tapc.nwell  nsubdiffcont
+set layer.nwell       nwell
+set layer.li          locali
+set layer.mcon        viali
+set layer.m1          metal1
+set layer.via1        via1
+set layer.m2          metal2
+set layer.via2        via2
+set layer.m3          metal3
+
+# Widths, spacings and enclosures, um (Magic's contact types are drawn cut plus enclosure for via1 and via2)
+set licon.w          0.17
+set licon.space      0.17
+set tap.enc_licon    0.12
+set tap.space        0.27
+set li.w             0.17
+set li.space         0.17
+set mcon.w           0.17
+set mcon.space       0.19
+set m1.w             0.14
+set m1.space         0.14
+set via1.w           0.26
+set m2.w             0.14
+set m2.space         0.14
+set via2.w           0.28
+set m3.w             0.30
+set m3.space         0.30
+set nwell.enc_tap    0.18
+
+# Guard ring: gap from the enclosed devices' diffusion to the ring's inner edge, um
+set ring.gap         0.50
+# Routing straps drawn by the primitives, um
+set route.m2_w       0.40
+set route.m3_w       0.40
+set route.li_w       0.20
+
+# Bipolar unit: the kit's fixed-layout substrate PNP, placed by Magic's own generator.
+# Positions are in the unit's own coordinates, um, read off the kit cell's labels and layers.
+set device.pnp.gencell   sky130::sky130_fd_pr__pnp_05v5_W0p68L0p68
+set device.pnp.model     sky130_fd_pr__pnp_05v5_W0p68L0p68
+set device.pnp.pitch     3.72
+set device.pnp.diff      {0.13 0.13 3.85 3.85}
+set device.pnp.emitter   {1.99 1.99}
+set device.pnp.bridge    {2.90 1.90 3.50 2.10}

@@ -1,0 +1,77 @@
+# Drawing helpers shared by the waskel primitives: paint and label boxes given in um in Magic's edit cell.
+
+namespace eval waskel {}
+
+# Paint LAYER over BOX (Magic command names are called unqualified: "::box" is refused). {x0 y0 x1 y1} (um).
+proc waskel::draw {layer box} {
+    lassign $box x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "waskel: empty box {$box} for $layer"
+    }
+    box values {*}[lmap v $box {format %.3fum $v}]
+    paint $layer
+}
+
+# A pin: LAYER painted over BOX, labelled NET as a port on that layer.
+proc waskel::pin {layer box net} {
+    waskel::draw $layer $box
+    label $net FreeSans 0.2um 0 0 0 c $layer
+    port make
+}
+
+# Four boxes of a closed ring of width W whose outer edge is BOX.
+proc waskel::ring_boxes {box w} {
+    lassign $box x0 y0 x1 y1
+    return [list \
+        [list $x0 $y0 $x1 [expr {$y0 + $w}]] \
+        [list $x0 [expr {$y1 - $w}] $x1 $y1] \
+        [list $x0 [expr {$y0 + $w}] [expr {$x0 + $w}] [expr {$y1 - $w}]] \
+        [list [expr {$x1 - $w}] [expr {$y0 + $w}] $x1 [expr {$y1 - $w}]]]
+}
+
+# BOX grown by D on every side.
+proc waskel::grow {box d} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 - $d}] [expr {$y0 - $d}] [expr {$x1 + $d}] [expr {$y1 + $d}]]
+}
+
+# BOX moved by DX DY.
+proc waskel::shift {box dx dy} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# A square of side S centred on X Y.
+proc waskel::square {x y s} {
+    set h [expr {$s / 2.0}]
+    return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+# Named options: ARGS as -key value pairs, checked against DEFAULTS (a dict of -key default);
+# a key whose default is the word `required` must be given.
+proc waskel::options {what defaults arglist} {
+    if {[llength $arglist] % 2} {
+        error "$what: options come in -name value pairs: $arglist"
+    }
+    set opts $defaults
+    foreach {k v} $arglist {
+        if {![dict exists $defaults $k]} {
+            error "$what: unknown option '$k' (known: [dict keys $defaults])"
+        }
+        dict set opts $k $v
+    }
+    dict for {k v} $opts {
+        if {$v eq "required"} { error "$what: option $k is required" }
+    }
+    return $opts
+}
+
+# Start a new, empty cell CELL and make it the edit cell; a cell of that name already in memory
+# or on Magic's search path is refused, so a primitive never draws over an old cell.
+proc waskel::new_cell {cell} {
+    if {[cellname list exists $cell] ne "0" && [cellname list exists $cell] ne ""} {
+        error "waskel: cell $cell exists already; each primitive instance needs its own -name"
+    }
+    cellname create $cell
+    load $cell -silent
+}

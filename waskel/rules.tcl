@@ -1,0 +1,88 @@
+# waskel::rules load FILE: read a kit's rule table and refuse a missing key, a garbled value or an unknown kit.
+# The table is a flat dict: KEY -> value; every key a primitive draws from is listed in `required` below.
+
+namespace eval waskel::rules {
+    namespace export load
+    namespace ensemble create
+
+    variable kits {sky130 sg13g2}
+
+    # key kind: word (a name), num (a positive number), box (four numbers), xy (two numbers)
+    variable required {
+        kit word  magic.tech word  grid num
+        layer.tap.psub word  layer.tapc.psub word  layer.tap.nwell word  layer.tapc.nwell word
+        layer.nwell word  layer.li word  layer.mcon word  layer.m1 word
+        layer.via1 word  layer.m2 word  layer.via2 word  layer.m3 word
+        licon.w num  licon.space num  tap.enc_licon num  tap.space num
+        li.w num  li.space num  mcon.w num  mcon.space num
+        m1.w num  m1.space num  via1.w num  m2.w num  m2.space num
+        via2.w num  m3.w num  m3.space num  nwell.enc_tap num
+        ring.gap num  route.m2_w num  route.m3_w num  route.li_w num
+        device.pnp.gencell word  device.pnp.model word  device.pnp.pitch num
+        device.pnp.diff box  device.pnp.emitter xy  device.pnp.bridge box
+    }
+}
+
+proc waskel::rules::load {file} {
+    variable kits
+    variable required
+    if {![file readable $file]} {
+        error "rules: cannot read rule table '$file'"
+    }
+    # The table is data: read it in a safe interpreter that only has `set`.
+    set reader [interp create -safe]
+    foreach cmd [$reader eval {info commands}] {
+        if {$cmd ne "set"} { $reader hide $cmd }
+    }
+    set preset [$reader invokehidden info vars]
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
+    if {[catch {$reader eval $text} msg]} {
+        interp delete $reader
+        error "rules $file: not a table of `set KEY VALUE` lines: $msg"
+    }
+    set table [dict create]
+    foreach key [$reader invokehidden info vars] {
+        if {$key in $preset} continue
+        dict set table $key [$reader eval [list set $key]]
+    }
+    interp delete $reader
+
+    foreach {key kind} $required {
+        if {![dict exists $table $key]} {
+            error "rules $file: missing key '$key'"
+        }
+        set value [dict get $table $key]
+        switch -- $kind {
+            word {
+                if {[llength $value] != 1 || $value eq ""} {
+                    error "rules $file: key '$key' must be one name, not '$value'"
+                }
+            }
+            num  { waskel::rules::check_numbers $file $key $value 1 }
+            xy   { waskel::rules::check_numbers $file $key $value 2 }
+            box  { waskel::rules::check_numbers $file $key $value 4 }
+        }
+    }
+    set kit [dict get $table kit]
+    if {$kit ni $kits} {
+        error "rules $file: key 'kit' names unknown kit '$kit' (known: $kits)"
+    }
+    return $table
+}
+
+# Numbers in um: `count` of them, each a plain number; a single size must be above zero.
+proc waskel::rules::check_numbers {file key value count} {
+    if {[catch {llength $value} n] || $n != $count} {
+        error "rules $file: key '$key' must hold $count number(s), not '$value'"
+    }
+    foreach v $value {
+        if {![string is double -strict $v]} {
+            error "rules $file: key '$key' is not numeric: '$value'"
+        }
+    }
+    if {$count == 1 && $value <= 0} {
+        error "rules $file: key '$key' must be above zero, not '$value'"
+    }
+}

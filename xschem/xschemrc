@@ -1,0 +1,17 @@
+# Waskel xschemrc: the kit's generic symbols (waskel/*.sym) from xschem/kits/KIT, KIT from $PDK.
+# Any kit but sky130 and sg13g2 is refused, so a generic device can never reach a netlist unmapped.
+set waskel_pdk [expr {[info exists env(PDK)] ? $env(PDK) : ""}]
+switch -glob -- $waskel_pdk {
+  sky130A - sky130B { set waskel_kit sky130 }
+  ihp-sg13g2        { set waskel_kit sg13g2 }
+  default {
+    puts stderr "xschemrc: PDK='$waskel_pdk' is no kit of Waskel's (sky130A or ihp-sg13g2)"
+    exit 1
+  }
+}
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file normalize [file join [file dirname [info script]] kits $waskel_kit]]
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library
+# Netlists for LVS and simulation: the top schematic as a .subckt with its port order, X prefixes kept.
+set lvs_netlist 1
+set spiceprefix 1
