@@ -1,5 +1,6 @@
 # waskel::bjt_array: a 3x3 array of the kit's bipolar unit, 8:1 with the unit in the centre, in its own
-# cell waskel_bjt_array_NAME inside a guard ring; pins E1 (centre emitter, metal3), E8 (eight emitters, metal2), VSS (ring, metal1).
+# cell waskel_bjt_array_NAME inside a guard ring; li and metal1 inside, pins E1 (centre emitter) and E8 (the
+# eight others) on metal2 just outside the ring, VSS (base, collector, ring) on the ring's metal1.
 
 namespace eval waskel {}
 
@@ -35,13 +36,10 @@ proc waskel::bjt_array {rules args} {
     set li      [dict get $rules layer.li]
     set m1      [dict get $rules layer.m1]
     set m2      [dict get $rules layer.m2]
-    set m3      [dict get $rules layer.m3]
     set via1    [dict get $rules layer.via1]
-    set via2    [dict get $rules layer.via2]
     set v1      [dict get $rules via1.w]
-    set v2      [dict get $rules via2.w]
     set w2      [dict get $rules route.m2_w]
-    set w3      [dict get $rules route.m3_w]
+    set w1      [dict get $rules route.m1_w]
     set wl      [dict get $rules route.li_w]
 
     set cell waskel_bjt_array_$name
@@ -83,41 +81,40 @@ proc waskel::bjt_array {rules args} {
         waskel::draw $li $b
     }
 
-    # Emitters: via1 on each unit's emitter pad; the eight join on metal2, the centre rises to metal3.
-    set ys {}
+    # Emitters on metal1 inside the ring (metal2 and up stay free for the block): the eight join in a
+    # C around the centre, open between columns 1 and 2 of rows 1 and 2, where E1 leaves upward.
+    set h1 [expr {$w1 / 2.0}]
+    set emitter [dict create]
     dict for {cr xy} $units {
         lassign $xy x y
-        waskel::draw $via1 [waskel::square [expr {$x + $ex}] [expr {$y + $ey}] $v1]
+        dict set emitter $cr [list [expr {$x + $ex}] [expr {$y + $ey}]]
     }
-    # Spines over the outer collector rings, left and right; straps along rows 0 and 2 and out to the
-    # side units of row 1, never through the centre unit.
-    set sl [expr {$cx0}]
-    set sr [expr {$cx1 - $w2}]
-    set top_y [expr {2 * $pitch + $ey}]
-    set bot_y [expr {$ey}]
-    set h2 [expr {$w2 / 2.0}]
-    foreach y [list $bot_y $top_y] {
-        waskel::draw $m2 [list $sl [expr {$y - $h2}] [expr {$sr + $w2}] [expr {$y + $h2}]]
+    foreach {a b} {{0 0} {0 2}  {0 0} {2 0}  {2 0} {2 2}  {0 2} {1 2}} {
+        lassign [dict get $emitter $a] xa ya
+        lassign [dict get $emitter $b] xb yb
+        waskel::draw $m1 [list [expr {min($xa, $xb) - $h1}] [expr {min($ya, $yb) - $h1}] \
+                               [expr {max($xa, $xb) + $h1}] [expr {max($ya, $yb) + $h1}]]
     }
-    waskel::draw $m2 [list $sl [expr {$mid - $h2}] [expr {$ex + $v1 / 2}] [expr {$mid + $h2}]]
-    waskel::draw $m2 [list [expr {$span + $ex - $v1 / 2}] [expr {$mid - $h2}] [expr {$sr + $w2}] [expr {$mid + $h2}]]
-    # E8 leaves through the bottom, past the ring, on the left spine.
-    set pin_lo [expr {$ry0 - $w2}]
-    waskel::draw $m2 [list $sl $pin_lo [expr {$sl + $w2}] [expr {$top_y + $h2}]]
-    waskel::draw $m2 [list $sr [expr {$bot_y - $h2}] [expr {$sr + $w2}] [expr {$top_y + $h2}]]
-    set e8 [list $sl $pin_lo [expr {$sl + $w2}] [expr {$ry0}]]
-    waskel::pin $m2 $e8 E8
+    lassign [dict get $emitter {1 1}] cx cy
+    set ex1 [expr {2 * $pitch}]
+    waskel::draw $m1 [list [expr {$cx - $h1}] [expr {$cy - $h1}] [expr {$ex1 + $h1}] [expr {$cy + $h1}]]
 
-    # E1: via2 on the centre emitter, metal3 up and out past the ring's top.
-    set cx [expr {$pitch + $ex}]
-    set cy [expr {$pitch + $ey}]
-    waskel::draw $m2 [waskel::square $cx $cy $w2]
-    waskel::draw $via2 [waskel::square $cx $cy $v2]
-    set h3 [expr {$w3 / 2.0}]
-    set pin_hi [expr {$ry1 + $w3}]
-    waskel::draw $m3 [list [expr {$cx - $h3}] [expr {$cy - $h3}] [expr {$cx + $h3}] $pin_hi]
-    set e1 [list [expr {$cx - $h3}] $ry1 [expr {$cx + $h3}] $pin_hi]
-    waskel::pin $m3 $e1 E1
+    # Each emitter net hops over the guard ring on metal2, through a via1 in the gap inside the ring.
+    set h2 [expr {$w2 / 2.0}]
+    set gap_mid_lo [expr {($cy0 + $ry0 + $rw) / 2.0}]
+    set gap_mid_hi [expr {($cy1 + $ry1 - $rw) / 2.0}]
+    lassign [dict get $emitter {0 0}] x8 y8
+    waskel::draw $m1 [list [expr {$x8 - $h1}] [expr {$gap_mid_lo - $h1}] [expr {$x8 + $h1}] $y8]
+    waskel::draw $m1 [list [expr {$ex1 - $h1}] $cy [expr {$ex1 + $h1}] [expr {$gap_mid_hi + $h1}]]
+    foreach {x y} [list $x8 $gap_mid_lo $ex1 $gap_mid_hi] {
+        waskel::draw $via1 [waskel::square $x $y $v1]
+    }
+    set e8 [list [expr {$x8 - $h2}] [expr {$ry0 - $w2}] [expr {$x8 + $h2}] $ry0]
+    set e1 [list [expr {$ex1 - $h2}] $ry1 [expr {$ex1 + $h2}] [expr {$ry1 + $w2}]]
+    waskel::draw $m2 [list [expr {$x8 - $h2}] [lindex $e8 1] [expr {$x8 + $h2}] [expr {$gap_mid_lo + $h2}]]
+    waskel::draw $m2 [list [expr {$ex1 - $h2}] [expr {$gap_mid_hi - $h2}] [expr {$ex1 + $h2}] [lindex $e1 3]]
+    waskel::pin $m2 $e8 E8
+    waskel::pin $m2 $e1 E1
 
     # VSS: the ring's metal1, bottom side.
     set vss [lindex [dict get $ring sides] 0]
@@ -130,7 +127,7 @@ proc waskel::bjt_array {rules args} {
     select top cell
     set bbox [lmap v [box values] {format %.3f [expr {$v * [dict get $rules grid]}]}]
     save $cell
-    return [dict create cell $cell bbox $bbox ring $ringbox \
-        pins [dict create E1 [list $m3 $e1] E8 [list $m2 $e8] VSS [list $m1 $vss]] \
+    return [dict create cell $cell bbox $bbox ring [waskel::fmt $ringbox] \
+        pins [dict create E1 [list $m2 [waskel::fmt $e1]] E8 [list $m2 [waskel::fmt $e8]] VSS [list $m1 [waskel::fmt $vss]]] \
         units $units centre {1 1}]
 }

@@ -29,6 +29,11 @@ proc waskel::ring_boxes {box w} {
         [list [expr {$x1 - $w}] [expr {$y0 + $w}] $x1 [expr {$y1 - $w}]]]
 }
 
+# BOX rounded to 0.001 um, for what a primitive returns.
+proc waskel::fmt {box} {
+    return [lmap v $box {format %.3f $v}]
+}
+
 # BOX grown by D on every side.
 proc waskel::grow {box d} {
     lassign $box x0 y0 x1 y1

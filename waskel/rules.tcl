@@ -17,7 +17,7 @@ namespace eval waskel::rules {
         li.w num  li.space num  mcon.w num  mcon.space num
         m1.w num  m1.space num  via1.w num  m2.w num  m2.space num
         via2.w num  m3.w num  m3.space num  nwell.enc_tap num
-        ring.gap num  route.m2_w num  route.m3_w num  route.li_w num
+        ring.gap num  route.m1_w num  route.m2_w num  route.li_w num
         device.pnp.gencell word  device.pnp.model word  device.pnp.pitch num
         device.pnp.diff box  device.pnp.emitter xy  device.pnp.bridge box
     }

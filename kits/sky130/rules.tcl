@@ -38,11 +38,12 @@ set m3.w             0.30
 set m3.space         0.30
 set nwell.enc_tap    0.18
 
-# Guard ring: gap from the enclosed devices' diffusion to the ring's inner edge, um
-set ring.gap         0.50
+# Guard ring: gap from the enclosed devices' diffusion to the ring's inner edge, um; wide enough for
+# a metal1 strap with a via1 between the devices and the ring's own metal1
+set ring.gap         0.80
 # Routing straps drawn by the primitives, um
 set route.m2_w       0.40
-set route.m3_w       0.40
+set route.m1_w       0.40
 set route.li_w       0.20
 
 # Bipolar unit: the kit's fixed-layout substrate PNP, placed by Magic's own generator.
