@@ -39,10 +39,13 @@ check-layout:
 signoff: build
 	signoff run $(SIGNOFF)
 
+# The README's test command: every step runs, and any failure fails it.
 test: build
-	tclsh tests/all.tcl
-	$(MAKE) --no-print-directory check-layout
-	signoff run $(SIGNOFF)
+	@fail=0; \
+	tclsh tests/all.tcl || fail=1; \
+	$(MAKE) --no-print-directory check-layout || fail=1; \
+	signoff run $(SIGNOFF) || fail=1; \
+	exit $$fail
 
 clean:
 	rm -rf build
