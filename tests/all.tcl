@@ -31,7 +31,7 @@ foreach file [lsort [glob -directory $here *.test]] {
     } else {
         set cmd [list tclsh $file]
     }
-    set rc [catch {exec {*}$cmd 2>@1 </dev/null} out]
+    set rc [catch {exec {*}$cmd </dev/null 2>@1} out]
     puts $out
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s f]} {
         puts "all.tcl: $name printed no tcltest summary (crash or error): counted as a failure"

@@ -1,0 +1,138 @@
+# Tests of tools/check_layout.py (`make check-layout`): the built bgr_qarray, the planted guard-ring fault, fixture rings.
+# tclsh tests/check_layout.test (or tests/all.tcl); needs $PDK_ROOT, make, magic, patch and KLayout Python ($PYTHON_EXE).
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+set tmp [file join $root build tmp check_layout_[pid]]
+file delete -force $tmp
+file mkdir $tmp
+set gds [file join $tmp gds]
+
+# Runs CMD; returns {exit-code output}, exit code -1 if it could not run at all.
+proc run {args} {
+    if {![catch {exec {*}$args </dev/null 2>@1} out opts]} { return [list 0 $out] }
+    set code [dict get $opts -errorcode]
+    if {[lindex $code 0] eq "CHILDSTATUS"} { return [list [lindex $code 2] $out] }
+    return [list -1 $out]
+}
+
+# "rc N: found" when OUT holds TEXT, else "rc N:" and the whole output.
+proc outcome {result text} {
+    lassign $result rc out
+    if {[string first $text $out] >= 0} { return "rc $rc: found" }
+    return "rc $rc: $out"
+}
+
+proc check_layout {kinds folder} {
+    return [run $::python [file join $::root tools check_layout.py] $kinds $folder]
+}
+
+# A kinds file NAME.kinds in the temp folder holding TEXT; returns its path.
+proc kinds {name text} {
+    set path [file join $::tmp $name.kinds]
+    set fh [open $path w]; puts $fh $text; close $fh
+    return $path
+}
+
+# A copy of the repository without build/ and dot files, in the temp folder.
+proc repo_copy {name} {
+    set dest [file join $::tmp $name]
+    file mkdir $dest
+    foreach f [glob -directory $::root -tails *] {
+        if {$f ne "build"} { file copy [file join $::root $f] $dest }
+    }
+    return $dest
+}
+
+test check_layout-fixtures-made {the fixture script writes the fixture GDS} -body {
+    lindex [run $python [file join tests fixtures check_layout make_fixtures.py] $gds] 0
+} -result 0
+
+# The built block and the planted fault, each in its own copy of the repository.
+test check_layout-bgr-passes {make check-layout passes on a clean build of bgr_qarray} -body {
+    set copy [repo_copy clean]
+    set built [run make -C $copy --no-print-directory build]
+    if {[lindex $built 0] != 0} { return "make build: [lindex $built 1]" }
+    set checked [run make -C $copy --no-print-directory check-layout]
+    list [outcome $checked "bgr_qarray/waskel_bjt_array_q bjt_array: ring closed, contacts on 4 sides: PASS"] \
+        [outcome $checked "check-layout: PASS (1 cells)"]
+} -result {{rc 0: found} {rc 0: found}}
+
+test check_layout-fault-ring-missing {guard_ring_missing.patch makes make check-layout fail on the ring} -body {
+    set copy [repo_copy patched]
+    set patched [run patch -p1 -d $copy -i [file join $root tests faults guard_ring_missing.patch]]
+    if {[lindex $patched 0] != 0} { return "patch: [lindex $patched 1]" }
+    set built [run make -C $copy --no-print-directory build]
+    if {[lindex $built 0] != 0} { return "make build: [lindex $built 1]" }
+    set checked [run make -C $copy --no-print-directory check-layout]
+    list [outcome $checked "bgr_qarray/waskel_bjt_array_q bjt_array: ring not closed"] \
+        [outcome $checked "check-layout: FAIL (1 of 1 cells)"]
+} -result {{rc 2: found} {rc 2: found}}
+
+# Fixture blocks: CASE.gds with top cell CASE.
+test check_layout-good {a closed ring with licon on four sides passes} -body {
+    outcome [check_layout [kinds good "good bjt_array"] $gds] "check-layout: PASS (1 cells)"
+} -result {rc 0: found}
+
+test check_layout-nested {a ring cell two levels down is found and passes} -body {
+    outcome [check_layout [kinds nested "nested bjt_array"] $gds] \
+        "nested/waskel_bjt_array_f bjt_array: ring closed, contacts on 4 sides: PASS"
+} -result {rc 0: found}
+
+foreach side {left right top bottom} {
+    test check_layout-open-$side "a ring without its $side side fails" -body {
+        outcome [check_layout [kinds open_$side "open_$side bjt_array"] $gds] "ring not closed"
+    } -result {rc 1: found}
+    test check_layout-bare-$side "a ring without licon on its $side side fails" -body {
+        outcome [check_layout [kinds bare_$side "bare_$side bjt_array"] $gds] "no licon 66/44 on the ring's $side side"
+    } -result {rc 1: found}
+}
+
+test check_layout-device-outside {a device outside the ring fails} -body {
+    outcome [check_layout [kinds device_outside "device_outside bjt_array"] $gds] "ring does not enclose the devices"
+} -result {rc 1: found}
+
+test check_layout-no-kind {a block with no waskel_bjt_array_* cell fails} -body {
+    outcome [check_layout [kinds no_kind "no_kind bjt_array"] $gds] "block holds no cell of kind bjt_array"
+} -result {rc 1: found}
+
+test check_layout-wrong-top {a GDS without a top cell of the listed name fails} -body {
+    outcome [check_layout [kinds wrong_top "wrong_top bjt_array"] $gds] "has no top cell wrong_top"
+} -result {rc 1: found}
+
+test check_layout-missing-gds {a listed cell with no GDS fails} -body {
+    outcome [check_layout [kinds absent "good bjt_array\nabsent bjt_array"] $gds] "absent: no GDS"
+} -result {rc 1: found}
+
+test check_layout-garbled-line {a kinds line it cannot parse fails} -body {
+    outcome [check_layout [kinds garbled "# fixture\ngood: bjt_array"] $gds] "line 2: cannot parse 'good: bjt_array'"
+} -result {rc 1: found}
+
+test check_layout-cell-only-line {a kinds line with a cell and no kind fails} -body {
+    outcome [check_layout [kinds cell_only "good"] $gds] "line 1: cannot parse 'good'"
+} -result {rc 1: found}
+
+test check_layout-unknown-kind {an unknown kind fails} -body {
+    outcome [check_layout [kinds unknown "good nokind_array"] $gds] "unknown kind 'nokind_array'"
+} -result {rc 1: found}
+
+test check_layout-unchecked-kind {a kind not yet checked (pair) is refused} -body {
+    outcome [check_layout [kinds pair "good pair"] $gds] "kind 'pair' is not yet checked"
+} -result {rc 1: found}
+
+test check_layout-missing-kinds {a missing kinds file fails} -body {
+    outcome [check_layout [file join $tmp none.kinds] $gds] "cannot read kinds file"
+} -result {rc 1: found}
+
+test check_layout-empty-kinds {a kinds file that lists no cells fails} -body {
+    outcome [check_layout [kinds empty "# nothing"] $gds] "lists no cells"
+} -result {rc 1: found}
+
+file delete -force $tmp
+# build/tmp goes too when nothing else is in it.
+catch {file delete [file dirname $tmp]}
+cleanupTests
