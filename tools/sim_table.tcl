@@ -15,7 +15,8 @@ foreach line [split [read stdin] \n] {
     }
     set values [dict create]
     foreach pair [split $rest ,] {
-        if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![string is double -strict $value]} {
+        # A plain number: nan and inf, which Tcl also reads as doubles, are refused.
+        if {![regexp {^\s*(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$} $pair -> name value]} {
             fail "cannot read '$pair' at $corner"
         }
         dict set values $name $value

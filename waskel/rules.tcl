@@ -78,7 +78,8 @@ proc waskel::rules::check_numbers {file key value count} {
         error "rules $file: key '$key' must hold $count number(s), not '$value'"
     }
     foreach v $value {
-        if {![string is double -strict $v]} {
+        # A plain decimal number: nan and inf, which Tcl also reads as doubles, are refused.
+        if {![regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $v]} {
             error "rules $file: key '$key' is not numeric: '$value'"
         }
     }
