@@ -77,6 +77,11 @@ proc waskel::new_cell {cell} {
     if {[cellname list exists $cell] ne "0" && [cellname list exists $cell] ne ""} {
         error "waskel: cell $cell exists already; each primitive instance needs its own -name"
     }
+    foreach dir [concat . [path search]] {
+        if {[file exists [file join $dir $cell.mag]]} {
+            error "waskel: cell $cell exists already in [file join $dir $cell.mag]; each primitive instance needs its own -name"
+        }
+    }
     cellname create $cell
     load $cell -silent
 }

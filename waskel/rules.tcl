@@ -26,7 +26,7 @@ namespace eval waskel::rules {
 proc waskel::rules::load {file} {
     variable kits
     variable required
-    if {![file readable $file]} {
+    if {![file isfile $file] || ![file readable $file]} {
         error "rules: cannot read rule table '$file'"
     }
     # The table is data: read it in a safe interpreter that only has `set`.
@@ -45,6 +45,10 @@ proc waskel::rules::load {file} {
     set table [dict create]
     foreach key [$reader invokehidden info vars] {
         if {$key in $preset} continue
+        if {[$reader invokehidden array exists $key]} {
+            interp delete $reader
+            error "rules $file: key '$key' is an array; the table is `set KEY VALUE` lines"
+        }
         dict set table $key [$reader eval [list set $key]]
     }
     interp delete $reader
