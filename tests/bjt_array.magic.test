@@ -249,6 +249,11 @@ test bjt_array-unknown-generator {a generator Magic does not know is refused, na
     list [refused {waskel::bjt_array $odd -name oddgen} sky130::no_such_pnp] [cell_exists waskel_bjt_array_oddgen]
 } -result {refused 0}
 
+test bjt_array-pitch-off-grid {a unit pitch off Magic's grid is refused, not snapped} -body {
+    set odd [dict replace $rules device.pnp.pitch 3.7225]
+    refused {waskel::bjt_array $odd -name offgrid} "off Magic's grid"
+} -result refused
+
 test bjt_array-name-twice {drawing the same -name a second time is refused, naming the cell} -body {
     waskel::bjt_array $rules -name twice
     refused {waskel::bjt_array $rules -name twice} waskel_bjt_array_twice

@@ -250,6 +250,16 @@ test ring-under-height {a box one grid step (0.005 um) under the least high is r
     list [refused {waskel::ring $rules -kind psub -box [list 0 0 3.000 $under]} height] [paint_in {-1 -1 4 4}]
 } -result {refused {}}
 
+test ring-off-grid {a box off Magic's 0.005 um grid is refused, not snapped} -body {
+    waskel::new_cell ring_off_grid
+    refused {waskel::ring $rules -kind psub -box {0 0 2.0025 2}} "off Magic's grid"
+} -result refused
+
+test ring-on-grid {the same box on the grid is drawn} -body {
+    waskel::new_cell ring_on_grid
+    catch {waskel::ring $rules -kind psub -box {0 0 2.005 2}}
+} -result 0
+
 test ring-under-width-least-height {least high but one step under the least wide is refused, naming width} -body {
     waskel::new_cell ring_under_width_least_height
     refused {waskel::ring $rules -kind psub -box [list 0 0 $under $least]} width

@@ -50,6 +50,7 @@ proc waskel::bjt_array {rules args} {
         for {set col 0} {$col < 3} {incr col} {
             set x [expr {$col * $pitch}]
             set y [expr {$row * $pitch}]
+            waskel::onto_grid [list $x $y $x $y] "unit $col $row"
             box values {*}[lmap v [list $x $y $x $y] {format %.3fum $v}]
             magic::gencell $gen q_${col}_${row}
             dict set units "$col $row" [list $x $y]
@@ -120,12 +121,13 @@ proc waskel::bjt_array {rules args} {
     set vss [lindex [dict get $ring sides] 0]
     lassign $vss vx0 vy0 vx1 vy1
     set vss [list [expr {$vx1 - 1.0}] $vy0 $vx1 $vy1]
+    waskel::onto_grid $vss "pin VSS"
     box values {*}[lmap v $vss {format %.3fum $v}]
     label VSS FreeSans 0.2um 0 0 0 c $m1
     port make
 
     select top cell
-    set bbox [lmap v [box values] {format %.3f [expr {$v * [dict get $rules grid]}]}]
+    set bbox [lmap v [box values] {format %.3f [magic::i2u $v]}]
     save $cell
     return [dict create cell $cell bbox $bbox ring [waskel::fmt $ringbox] \
         pins [dict create E1 [list $m2 [waskel::fmt $e1]] E8 [list $m2 [waskel::fmt $e8]] VSS [list $m1 [waskel::fmt $vss]]] \

@@ -8,8 +8,20 @@ proc waskel::draw {layer box} {
     if {$x1 <= $x0 || $y1 <= $y0} {
         error "waskel: empty box {$box} for $layer"
     }
+    waskel::onto_grid $box $layer
     box values {*}[lmap v $box {format %.3fum $v}]
     paint $layer
+}
+
+# Refuse a box that Magic would snap to its internal grid without a word.
+proc waskel::onto_grid {box what} {
+    set unit [magic::i2u 1]
+    foreach v $box {
+        set n [expr {$v / $unit}]
+        if {abs($n - round($n)) > 1e-6} {
+            error "waskel: box {$box} for $what is off Magic's grid of $unit um"
+        }
+    }
 }
 
 # A pin: LAYER painted over BOX, labelled NET as a port on that layer.
