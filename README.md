@@ -14,7 +14,8 @@ bias distributor and a split unit-capacitor array. Built so far: the band-gap's 
 | `make test` | the test command: tcltest suites (`tests/all.tcl`), `make check-layout`, then `signoff run` for each block |
 
 Other targets: `make check-layout` (the project's own KLayout check of guard rings), `make signoff`, `make views`
-(copies freshly built netlists over the committed ones).
+(copies freshly built netlists over the committed ones), `make characterise` (tables in docs/reports from
+`signoff sim` on the extracted cells; not a sign-off).
 
 ## Sign-off
 
@@ -24,7 +25,8 @@ and never edited. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPE
 
 ## Benches
 
-No bench path has run yet: the band-gap benches (signoff decks, CACE, tclsh) come with the band-gap schematic.
+Path that ran: signoff only, for one characterisation bench of `bgr_qarray` (blocks/bgr/tb/qarray_dvbe.spice,
+through `make characterise`). The band-gap benches and the CACE and tclsh paths come with the band-gap schematic.
 
 ## Needs
 

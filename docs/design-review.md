@@ -26,16 +26,19 @@ A row is open until that run exists and passes.
 DR3. The band-gap's first cell is netlisted by xschem inside the project's own xschemrc, which picks the kit's
 symbol folder from $PDK and refuses any other kit; its one generic symbol (qdiode) carries the SKY130 device
 line. `signoff run signoff/bgr_sky130.toml` holds the committed netlist equal to a fresh build (rebuilt) and
-LVS-clean against the layout. CACE and kitnet.tcl are not built, so DR3 stays open.
+LVS-clean against the layout (run of 2026-12-19, commit 8bcf643). CACE and kitnet.tcl are not built, so DR3
+stays open.
 
 DR10. `waskel::bjt_array` draws its own cell `waskel_bjt_array_q` inside a guard ring; `make check-layout` finds
 it by name in the GDS and checks the ring from geometry. The planted patch guard_ring_missing (one ring side
-removed) must fail the check: signoff's faults item guard_ring_missing, and the case in tests/check_layout.test.
-A block whose kinds list names bjt_array but holds no such cell fails the check (tests/check_layout.test).
-Dummy-removed needs the pair primitive: open.
+removed) fails the check: signoff's faults item guard_ring_missing passed in `signoff run signoff/bgr_sky130.toml`
+(2026-12-19, commit 8bcf643), and so does the case check_layout-fault-ring-missing in tests/check_layout.test. A block whose
+kinds list names bjt_array but holds no such cell fails the check (case check_layout-no-kind). Dummy-removed
+needs the pair primitive: open.
 
 DR12. bgr_qarray keeps to the metal plan: li and metal1 inside the primitive, its pins E1 and E8 on metal2
-outside the ring, metal3 and up untouched; DRC-clean in Magic and the kit's KLayout deck (signoff run below).
+outside the ring, metal3 and up untouched; DRC-clean in Magic and the kit's KLayout deck (`signoff run
+signoff/bgr_sky130.toml`, 2026-12-19, commit 8bcf643).
 No MiM is drawn yet, and the rule table has no via3 or metal4: open until the compensation MiM and the
 capacitor array are clean.
 
