@@ -2,9 +2,11 @@
 # Runs every tests/*.test: NAME.magic.test in Magic batch (the primitives need Magic), the rest in tclsh.
 # Failed cases named in tests/misses are listed misses: printed, not counted as failures. Exit 1 on any failure.
 
+# tclsh tests/all.tcl ?DIR?: DIR (default: this folder) holds the *.test files and their misses list.
 set here [file normalize [file dirname [info script]]]
 set root [file dirname $here]
 cd $root
+if {[llength $argv]} { set here [file normalize [lindex $argv 0]] }
 
 proc read_misses {file} {
     set misses [dict create]
@@ -35,6 +37,11 @@ foreach file [lsort [glob -directory $here *.test]] {
     puts $out
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s f]} {
         puts "all.tcl: $name printed no tcltest summary (crash or error): counted as a failure"
+        incr total; incr failed; lappend bad $name
+        continue
+    }
+    if {$t == 0} {
+        puts "all.tcl: $name ran no test case: counted as a failure"
         incr total; incr failed; lappend bad $name
         continue
     }
