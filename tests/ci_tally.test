@@ -2,7 +2,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
-set good [file join $root tests fixtures ci_tally good.log]
+set good [file join $root tests fixtures ci_tally good.txt]
 set fh [open $good]; set good_text [read $fh]; close $fh
 
 # Exit status and last line of ci_tally.sh on log TEXT with make's STATUS.
