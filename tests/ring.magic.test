@@ -252,8 +252,13 @@ test ring-under-height {a box one grid step (0.005 um) under the least high is r
 
 test ring-off-grid {a box off Magic's 0.005 um grid is refused, not snapped} -body {
     waskel::new_cell ring_off_grid
-    refused {waskel::ring $rules -kind psub -box {0 0 2.0025 2}} "off Magic's grid"
-} -result refused
+    list [refused {waskel::ring $rules -kind psub -box {0 0 2.0025 2}} "off Magic's grid"] [paint_in {-1 -1 4 4}]
+} -result {refused {}}
+
+test ring-nwell-off-grid {an nwell ring off the grid is refused before its nwell is painted} -body {
+    waskel::new_cell ring_nwell_off_grid
+    list [refused {waskel::ring $rules -kind nwell -box {0 0 2 2.0025}} "off Magic's grid"] [paint_in {-1 -1 4 4}]
+} -result {refused {}}
 
 test ring-on-grid {the same box on the grid is drawn} -body {
     waskel::new_cell ring_on_grid

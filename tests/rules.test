@@ -119,8 +119,14 @@ test rules-missing-file {a table file that does not exist is refused, naming the
     refused {waskel::rules load $f} $f
 } -result refused
 
-test rules-folder {a folder given as the table is refused} -body {
-    refused {waskel::rules load $tmp}
+test rules-folder {a folder given as the table is refused, naming it} -body {
+    refused {waskel::rules load $tmp} $tmp
+} -result refused
+
+test rules-array {a table that sets an array element is refused, naming the key and the file} -body {
+    set f [file join $tmp array.tcl]
+    set fh [open $f w]; puts $fh "set kit sky130\nset licon(w) 0.17"; close $fh
+    refused {waskel::rules load $f} licon $f
 } -result refused
 
 test rules-exec {a table with `exec` is refused, naming the file, and runs nothing} -setup {

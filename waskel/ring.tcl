@@ -30,6 +30,8 @@ proc waskel::ring {rules args} {
         }
     }
 
+    # Refuse an off-grid box before anything is painted.
+    waskel::onto_grid $box waskel::ring
     set tap  [dict get $rules layer.tap.$kind]
     set tapc [dict get $rules layer.tapc.$kind]
     if {$kind eq "nwell"} {
