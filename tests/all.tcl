@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Runs every tests/*.test: NAME.magic.test in Magic batch (the primitives need Magic), the rest in tclsh.
-# Failed cases named in tests/misses are listed misses: printed, not counted as failures. Exit 1 on any failure.
+#-----------------------------------------------------------------------------
+# all.tcl  tcltest runner for tclsh and Magic batch suites
+#-----------------------------------------------------------------------------
 
 # tclsh tests/all.tcl ?DIR?: DIR (default: this folder) holds the *.test files and their misses list.
 set here [file normalize [file dirname [info script]]]

@@ -1,5 +1,6 @@
-# tcltest suite for waskel::bjt_array, in Magic batch: units, emitters and pins read back from Magic and its extracted netlist.
-# Run alone: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/run_magic.tcl tests/bjt_array.magic.test
+#-----------------------------------------------------------------------------
+# bjt_array.magic.test  Bipolar array tests in Magic batch
+#-----------------------------------------------------------------------------
 
 package require tcltest
 namespace import ::tcltest::*

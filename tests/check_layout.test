@@ -1,5 +1,6 @@
-# Tests of tools/check_layout.py (`make check-layout`): the built bgr_qarray, the planted guard-ring fault, fixture rings.
-# tclsh tests/check_layout.test (or tests/all.tcl); needs $PDK_ROOT, make, magic, patch and KLayout Python ($PYTHON_EXE).
+#-----------------------------------------------------------------------------
+# check_layout.test  Tests of the project's layout check
+#-----------------------------------------------------------------------------
 
 package require tcltest
 namespace import ::tcltest::*
@@ -48,8 +49,8 @@ proc repo_copy {name} {
     return $dest
 }
 
-test check_layout-fixtures-made {the fixture script writes the fixture GDS} -body {
-    lindex [run $python [file join tests fixtures check_layout make_fixtures.py] $gds] 0
+test check_layout-cases-made {the case script writes the case GDS} -body {
+    lindex [run $python [file join tests cases check_layout make_cases.py] $gds] 0
 } -result 0
 
 # The built block and the planted fault, each in its own copy of the repository.
@@ -109,7 +110,7 @@ test check_layout-missing-gds {a listed cell with no GDS fails} -body {
 } -result {rc 1: found}
 
 test check_layout-garbled-line {a kinds line it cannot parse fails} -body {
-    outcome [check_layout [kinds garbled "# fixture\ngood: bjt_array"] $gds] "line 2: cannot parse 'good: bjt_array'"
+    outcome [check_layout [kinds garbled "# case\ngood: bjt_array"] $gds] "line 2: cannot parse 'good: bjt_array'"
 } -result {rc 1: found}
 
 test check_layout-cell-only-line {a kinds line with a cell and no kind fails} -body {

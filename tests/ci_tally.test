@@ -1,8 +1,11 @@
-# tcltest of tools/ci_tally.sh, CI's count of a `make test` log: each part missing or failing fails the count.
+#-----------------------------------------------------------------------------
+# ci_tally.test  Tests of CI's tally of a test log
+#-----------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
-set good [file join $root tests fixtures ci_tally good.txt]
+set good [file join $root tests cases ci_tally good.txt]
 set fh [open $good]; set good_text [read $fh]; close $fh
 
 # Exit status and last line of ci_tally.sh on log TEXT with make's STATUS.

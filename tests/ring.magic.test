@@ -1,5 +1,6 @@
-# tcltest suite for waskel::ring, in Magic batch: the ring's paint read back from Magic, its DRC count, its refusals.
-# Run alone: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/run_magic.tcl tests/ring.magic.test
+#-----------------------------------------------------------------------------
+# ring.magic.test  Guard ring tests in Magic batch
+#-----------------------------------------------------------------------------
 
 package require tcltest
 namespace import ::tcltest::*

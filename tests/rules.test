@@ -1,5 +1,6 @@
-# tcltest suite for `waskel::rules load`: the SKY130 rule table loads whole, and bad tables are refused.
-# Run alone: tclsh tests/rules.test; bad tables are edited copies of kits/sky130/rules.tcl or tests/fixtures/rules/*.tcl.
+#-----------------------------------------------------------------------------
+# rules.test  Tests of the rule table loader
+#-----------------------------------------------------------------------------
 
 package require tcltest
 namespace import ::tcltest::*
@@ -7,7 +8,7 @@ namespace import ::tcltest::*
 set root     [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root waskel rules.tcl]
 set good     [file join $root kits sky130 rules.tcl]
-set fixtures [file join $root tests fixtures rules]
+set cases [file join $root tests cases rules]
 
 # Scratch folder for edited tables, removed at the end.
 close [file tempfile tmp waskel_rules]
@@ -132,7 +133,7 @@ test rules-array {a table that sets an array element is refused, naming the key 
 test rules-exec {a table with `exec` is refused, naming the file, and runs nothing} -setup {
     set here [pwd]; cd $tmp
 } -body {
-    set f [file join $fixtures exec.tcl]
+    set f [file join $cases exec.tcl]
     list [refused {waskel::rules load $f} $f] [file exists exec_ran.txt]
 } -cleanup {
     cd $here
@@ -142,7 +143,7 @@ test rules-file-delete {a table with `file delete` is refused, naming the file, 
     set here [pwd]; cd $tmp
     close [open victim.txt w]
 } -body {
-    set f [file join $fixtures file_delete.tcl]
+    set f [file join $cases file_delete.tcl]
     list [refused {waskel::rules load $f} $f] [file exists victim.txt]
 } -cleanup {
     cd $here
@@ -151,7 +152,7 @@ test rules-file-delete {a table with `file delete` is refused, naming the file, 
 test rules-set-exec {a table with `exec` inside a `set` value is refused, naming the file, and runs nothing} -setup {
     set here [pwd]; cd $tmp
 } -body {
-    set f [file join $fixtures set_exec.tcl]
+    set f [file join $cases set_exec.tcl]
     list [refused {waskel::rules load $f} $f] [file exists exec_ran.txt]
 } -cleanup {
     cd $here

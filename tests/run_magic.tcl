@@ -1,4 +1,7 @@
-# Runs one tcltest file inside Magic batch, then quits: magic -dnull -noconsole -rcfile RC tests/run_magic.tcl FILE.
+#-----------------------------------------------------------------------------
+# run_magic.tcl  Runs one tcltest file inside Magic batch
+#-----------------------------------------------------------------------------
+
 if {[catch {source [lindex $argv end]} msg]} {
     puts "run_magic.tcl: [lindex $argv end] stopped: $msg"
 }

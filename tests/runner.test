@@ -1,11 +1,14 @@
-# tcltest of tests/all.tcl, the test runner, on fixture folders: its totals and its exit status.
+#-----------------------------------------------------------------------------
+# runner.test  Tests of the tcltest runner
+#-----------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# Exit status and the runner's totals line for fixture folder DIR.
+# Exit status and the runner's totals line for case folder DIR.
 proc run {dir} {
-    set rc [catch {exec tclsh [file join $::root tests all.tcl] [file join $::root tests fixtures all $dir] 2>@1} out]
+    set rc [catch {exec tclsh [file join $::root tests all.tcl] [file join $::root tests cases all $dir] 2>@1} out]
     regexp -line {^tcltest: (.*)$} $out -> totals
     return [list $rc $totals]
 }

@@ -1,18 +1,21 @@
-# tcltest of tools/sim_table.tcl, and the reported delta-VBE of bgr_qarray against the hand value.
+#-----------------------------------------------------------------------------
+# sim_table.test  Tests of the sim table and the dVBE hand value
+#-----------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
-set fixtures [file join $root tests fixtures sim_table]
+set cases [file join $root tests cases sim_table]
 
 proc table {input args} {
     exec tclsh [file join $::root tools sim_table.tcl] {*}$args << $input 2>@1
 }
-proc fixture {name} {
-    set fh [open [file join $::fixtures $name]]; set text [read $fh]; close $fh; return $text
+proc case_text {name} {
+    set fh [open [file join $::cases $name]]; set text [read $fh]; close $fh; return $text
 }
 
 test sim_table-good "one row a corner, figures in the order asked" -body {
-    table [fixture good.txt] qarray dvbe_ratio dvbe_mv
+    table [case_text good.txt] qarray dvbe_ratio dvbe_mv
 } -result "| corner | dvbe_ratio | dvbe_mv |\n|---|---|---|\n| tt_27 | 1.0542 | 56.698 |\n| ff_125 | 1.0537 | 75.175 |"
 
 test sim_table-missing-figure "a figure absent at one corner fails" -body {
@@ -38,7 +41,7 @@ test sim_table-other-bench "lines of another bench are not taken" -body {
 # Hand value: dVBE = nf k T / q ln 8 with the kit PNP's nf = 1.028, at 300.15 K: 55.29 mV. The extracted array
 # adds the base current's share (ne = 1.64); within 5% it is the same figure, and a factor of 2 or a sign is not.
 test sim_table-dvbe-hand "reported dVBE at tt_27 against the hand value" -body {
-    set fh [open [file join $root docs reports bgr_qarray_dvbe.md]]; set text [read $fh]; close $fh
+    set fh [open [file join $root doc reports bgr_qarray_dvbe.md]]; set text [read $fh]; close $fh
     regexp -line {^\| tt_27 \| (\S+) \|} $text -> dvbe_mv
     set hand_mv [expr {1.028 * 8.617333e-5 * 300.15 * log(8) * 1000}]
     expr {abs($dvbe_mv / $hand_mv - 1) < 0.05}

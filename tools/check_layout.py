@@ -1,11 +1,14 @@
-# Layout check run by `make check-layout`: each primitive cell in a block's GDS sits in a closed tap ring with contacts.
-# KLayout Python on the GDS alone: python3 tools/check_layout.py KINDS_FILE GDS_FOLDER; exit 0 only on PASS.
+#-----------------------------------------------------------------------------
+# check_layout.py  Guard-ring check on a block's GDS
+#-----------------------------------------------------------------------------
 
 import os
 import re
 import sys
 
 import klayout.db as db
+
+#--- Kinds and layers --------------------------------------------------------
 
 # Kinds of primitive; a kind's cells are named waskel_KIND_*. Only the checked ones may be listed yet.
 KINDS = ("bjt_array", "pair", "mirror", "res_string")
@@ -16,6 +19,9 @@ TAP = (65, 44)
 LICON = (66, 44)
 
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
+#--- Kinds file --------------------------------------------------------------
 
 
 def cell_prefix(kind):
@@ -39,6 +45,9 @@ def read_kinds(path):
     return entries
 
 
+#--- Geometry ----------------------------------------------------------------
+
+
 def region(cell, layer, min_depth=0, max_depth=None):
     """Shapes of LAYER in CELL's hierarchy between the given depths (0 = the cell's own shapes), flattened."""
     shapes = cell.begin_shapes_rec(cell.layout().layer(*layer))
@@ -60,6 +69,9 @@ def side_strips(outer, hole):
         "bottom": db.Box(hole.left, outer.bottom, hole.right, hole.bottom),
         "top": db.Box(hole.left, hole.top, hole.right, outer.top),
     }
+
+
+#--- Checks ------------------------------------------------------------------
 
 
 def check_ring(cell):
@@ -119,6 +131,9 @@ def check_block(gds_folder, cell_name, kind):
     if not cells:
         return [(cell_name, f"block holds no cell of kind {kind} ({prefix}*)")]
     return [(f"{cell_name}/{c.name}", check_ring(c)) for c in cells]
+
+
+#--- Main --------------------------------------------------------------------
 
 
 def main(argv):

@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
-# Counts a `make test` log for CI: tools/ci_tally.sh LOG STATUS, STATUS being make's exit code.
-# Prints `N passed, N failed` last; exits 1 on any failure, or when a part printed no result.
+#-----------------------------------------------------------------------------
+# ci_tally.sh  CI's count of a make test log
+#-----------------------------------------------------------------------------
+
 set -u
 log=$1; status=$2
 [ -r "$log" ] || { echo "ci: no log $log"; echo "0 passed, 1 failed"; exit 1; }

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Netlists an xschem schematic for one kit: tclsh tools/netlist.tcl SCH KIT OUT.
-# Runs xschem in batch with the project's xschemrc, drops its path line and names the generator on line 1.
+#-----------------------------------------------------------------------------
+# netlist.tcl  Netlists an xschem schematic for one kit
+#-----------------------------------------------------------------------------
 
 proc fail {msg} { puts stderr "netlist.tcl: $msg"; exit 1 }
 

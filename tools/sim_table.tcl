@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Turns `signoff sim CONFIG BENCH` output into a Markdown table, one row a corner:
-# tclsh tools/sim_table.tcl BENCH FIGURE... < SIM_OUTPUT. Any line it cannot read, or a figure missing at a corner, fails.
+#-----------------------------------------------------------------------------
+# sim_table.tcl  Signoff sim output as a Markdown table
+#-----------------------------------------------------------------------------
 
 proc fail {msg} { puts stderr "sim_table.tcl: $msg"; exit 1 }
 

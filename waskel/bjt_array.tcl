@@ -1,6 +1,6 @@
-# waskel::bjt_array: a 3x3 array of the kit's bipolar unit, 8:1 with the unit in the centre, in its own
-# cell waskel_bjt_array_NAME inside a guard ring; li and metal1 inside, pins E1 (centre emitter) and E8 (the
-# eight others) on metal2 just outside the ring, VSS (base, collector, ring) on the ring's metal1.
+#-----------------------------------------------------------------------------
+# bjt_array.tcl  3x3 bipolar array, 8:1, unit in the centre
+#-----------------------------------------------------------------------------
 
 namespace eval waskel {}
 

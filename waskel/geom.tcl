@@ -1,6 +1,10 @@
-# Drawing helpers shared by the waskel primitives: paint and label boxes given in um in Magic's edit cell.
+#-----------------------------------------------------------------------------
+# geom.tcl  Drawing helpers shared by the waskel primitives
+#-----------------------------------------------------------------------------
 
 namespace eval waskel {}
+
+#--- Painting ----------------------------------------------------------------
 
 # Paint LAYER over BOX (Magic command names are called unqualified: "::box" is refused). {x0 y0 x1 y1} (um).
 proc waskel::draw {layer box} {
@@ -30,6 +34,8 @@ proc waskel::pin {layer box net} {
     label $net FreeSans 0.2um 0 0 0 c $layer
     port make
 }
+
+#--- Boxes -------------------------------------------------------------------
 
 # Four boxes of a closed ring of width W whose outer edge is BOX.
 proc waskel::ring_boxes {box w} {
@@ -63,6 +69,8 @@ proc waskel::square {x y s} {
     set h [expr {$s / 2.0}]
     return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
 }
+
+#--- Options and cells -------------------------------------------------------
 
 # Named options: ARGS as -key value pairs, checked against DEFAULTS (a dict of -key default);
 # a key whose default is the word `required` must be given.

@@ -1,4 +1,7 @@
-# Package index of the waskel primitive library.
+#-----------------------------------------------------------------------------
+# pkgIndex.tcl  Package index of the waskel primitive library
+#-----------------------------------------------------------------------------
+
 package ifneeded waskel 0.1 [list apply {{dir} {
     foreach f {rules.tcl geom.tcl ring.tcl bjt_array.tcl} { source [file join $dir $f] }
     package provide waskel 0.1

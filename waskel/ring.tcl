@@ -1,5 +1,6 @@
-# waskel::ring: a closed guard ring of tap diffusion, contacts, li and metal1, drawn into Magic's edit cell.
-# -kind psub (p-tap) or nwell (n-tap in nwell); -box {x0 y0 x1 y1} is the ring's outer edge, um.
+#-----------------------------------------------------------------------------
+# ring.tcl  Guard ring of tap diffusion around a box
+#-----------------------------------------------------------------------------
 
 namespace eval waskel {}
 

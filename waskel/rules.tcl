@@ -1,5 +1,6 @@
-# waskel::rules load FILE: read a kit's rule table and refuse a missing key, a garbled value or an unknown kit.
-# The table is a flat dict: KEY -> value; every key a primitive draws from is listed in `required` below.
+#-----------------------------------------------------------------------------
+# rules.tcl  Loading and validating a kit's rule table
+#-----------------------------------------------------------------------------
 
 namespace eval waskel::rules {
     namespace export load

@@ -1,5 +1,8 @@
-# Waskel xschemrc: the kit's generic symbols (waskel/*.sym) from xschem/kits/KIT, KIT from $PDK.
-# Any kit but sky130 and sg13g2 is refused, so a generic device can never reach a netlist unmapped.
+#-----------------------------------------------------------------------------
+# xschemrc  Generic symbol folder of the kit named by PDK
+#-----------------------------------------------------------------------------
+
+# Refuse any other kit, so that no generic device reaches a netlist unmapped.
 set waskel_pdk [expr {[info exists env(PDK)] ? $env(PDK) : ""}]
 switch -glob -- $waskel_pdk {
   sky130A - sky130B { set waskel_kit sky130 }

@@ -1,5 +1,6 @@
-# Layout of bgr_qarray, the band-gap's 3x3 bipolar array cell, from the waskel primitives.
-# Run by `make build` in Magic batch: magic -dnull -noconsole -rcfile KIT.magicrc blocks/bgr/layout_qarray.tcl OUTDIR
+#-----------------------------------------------------------------------------
+# layout_qarray.tcl  Layout of the band-gap's 3x3 bipolar array cell
+#-----------------------------------------------------------------------------
 
 set root   [file normalize [file join [file dirname [info script]] .. ..]]
 set outdir [file normalize [lindex $argv end]]

@@ -1,11 +1,13 @@
-# SKY130 rule table for the waskel primitives: Magic layer types, sizes in um, device generators.
-# Read by `waskel::rules load`; a file of `set KEY VALUE` lines and nothing else.
+#-----------------------------------------------------------------------------
+# rules.tcl  SKY130 rule table for the waskel primitives
+#-----------------------------------------------------------------------------
 
 set kit            sky130
 set magic.tech     sky130A
 set grid           0.005
 
-# Magic layer types
+#--- Magic layer types -------------------------------------------------------
+
 set layer.tap.psub    psubdiff
 set layer.tapc.psub   psubdiffcont
 set layer.tap.nwell   nsubdiff
@@ -19,7 +21,9 @@ set layer.m2          metal2
 set layer.via2        via2
 set layer.m3          metal3
 
-# Widths, spacings and enclosures, um (Magic's contact types are drawn cut plus enclosure for via1 and via2)
+#--- Widths, spacings and enclosures, um -------------------------------------
+
+# Magic's contact types via1 and via2 are drawn as cut plus enclosure.
 set licon.w          0.17
 set licon.space      0.17
 set tap.enc_licon    0.12
@@ -38,16 +42,21 @@ set m3.w             0.30
 set m3.space         0.30
 set nwell.enc_tap    0.18
 
-# Guard ring: gap from the enclosed devices' diffusion to the ring's inner edge, um; wide enough for
-# a metal1 strap with a via1 between the devices and the ring's own metal1
+#--- Guard ring and routing, um ----------------------------------------------
+
+# Keep the ring gap (devices' diffusion to the ring's inner edge) wide enough for a metal1 strap and
+# a via1 between the devices and the ring's own metal1.
 set ring.gap         0.80
-# Routing straps drawn by the primitives, um
+
+# routing straps
 set route.m2_w       0.40
 set route.m1_w       0.40
 set route.li_w       0.20
 
-# Bipolar unit: the kit's fixed-layout substrate PNP, placed by Magic's own generator.
-# Positions are in the unit's own coordinates, um, read off the kit cell's labels and layers.
+#--- Bipolar unit ------------------------------------------------------------
+
+# The kit's fixed-layout substrate PNP is placed by Magic's own generator. Positions are in the
+# unit's own coordinates, um, read off the kit cell's labels and layers.
 set device.pnp.gencell   sky130::sky130_fd_pr__pnp_05v5_W0p68L0p68
 set device.pnp.model     sky130_fd_pr__pnp_05v5_W0p68L0p68
 set device.pnp.pitch     3.72

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Second review, case 2: VSG of diode-connected sg13_lv_pmos at 125 C, input (0.1 uA, 4/4 um) and mirror (0.25 uA, 4/8 um).
-# Run: tclsh blocks/bgr/study/vsg_sg13g2.tcl  (ngspice, PDK_ROOT with ihp-sg13g2; work folder build/study/vsg_sg13g2)
+#-----------------------------------------------------------------------------
+# vsg_sg13g2.tcl  PMOS VSG on SG13G2 at 125 C
+#-----------------------------------------------------------------------------
 
 set dir [file join build study vsg_sg13g2]
 file mkdir $dir

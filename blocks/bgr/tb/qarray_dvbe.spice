@@ -1,5 +1,8 @@
-* bgr_qarray bench: delta-VBE of the 8:1 array at 1 uA in the unit and 1 uA in the eight; signoff supplies models, temperature and the cell
-* Prints dvbe_mv and dvbe_ratio = dvbe / (k T / q ln 8), 1 for an ideal diode pair.
+* bgr_qarray delta-VBE bench
+*------------------------------------------------------------------------------
+* qarray_dvbe.spice  Delta-VBE of the bipolar array after extraction
+*------------------------------------------------------------------------------
+
 Xq e1 e8 vss bgr_qarray
 Vss vss 0 0
 I1 vss e1 1u

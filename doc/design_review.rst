@@ -1,0 +1,260 @@
+=====================================
+Waskel design review: findings table
+=====================================
+
+1 Findings
+==========
+
+The table below holds one row for each finding on the plan: DR1 to DR12 from the
+first review, SR1 and SR2 from the second, and RR1 to RR3 from the review of the
+amplifier and start-up change. Severity is high where a binding row, a sign-off
+check or a planted fault would give a wrong verdict, and medium where a part could
+not be built as planned. A row stays open until the test or run in its last column
+exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 28 25 20 15
+
+   * - #
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - test or run that covers it
+     - state, with the run that made it
+   * - DR1
+     - high
+     - The loop deck instantiates ``bgr``. signoff swaps in the extracted cell and
+       drops the deck's copy, so a Tian probe on the inner amplifier output is never
+       inserted and phase_margin fails at every corner.
+     - A second cell ``bgr_loop``, drawn by the same script without the strap from
+       the amplifier output to the mirror gates, with ports AOUT and PG.
+     - ``signoff run`` prints loop.pm_deg at every corner on ``bgr_loop``. The
+       two-pole known-answer test of the Tian formula.
+     - Open: ``bgr_loop`` and the loop bench are not built.
+   * - DR2
+     - high
+     - On the 1 ms ramp the core is up before the ramp ends, so a settling time
+       counted from the ramp end is negative. With the start-up removed, VREF sits
+       flat at its own final value and counts as settled.
+     - settle_us = max(0, last time outside 1% minus ramp end). A final VREF outside
+       0.45 to 0.75 V prints 1e4.
+     - RC known-answer cases (settles during the ramp gives 0, never starts gives
+       1e4, a known time constant). startup_removed gives 1e4.
+     - Open: the start-up benches are not built.
+   * - DR3
+     - high
+     - CACE netlists the schematic again with xschem on every run, so a mapper run
+       after xschem is never seen and ngspice stops on the generic devices.
+     - The mapping happens inside xschem: one generic symbol set per kit, chosen by
+       the project's xschemrc from $PDK, sizes bound by tcleval from the sizing
+       record. ``tools/kitnet.tcl`` only checks.
+     - ``make build`` and a CACE run give the same netlist. kitnet.tcl refuses a
+       generic device, a symbolic size and nokit.
+     - Open: first step only (section 2.1).
+   * - DR4
+     - high
+     - SKY130 at ff, 125 C and low resistance. The core scales as 1/R and the PTAT
+       legs as T/R, giving 2.92 uA before the start-up sense leg and leakage.
+     - A per-kit budget set from the worst corner (SKY130 about 1.5 uA at tt 27 C).
+       ``size.tcl`` predicts the worst-corner sum with every leg and holds it at or
+       under 2.7 uA.
+     - The sizing record's worst-corner sum against a hand sum. supply_current at
+       ff_125.
+     - Open: the sizing script is not built.
+   * - DR5
+     - high
+     - SG13G2 rhigh at bcs and 125 C is 0.60 of typical, so the shared budget gives
+       3.31 uA at ff_125 before start-up and leakage.
+     - An SG13G2 budget of about 1.35 uA at tt 27 C, leg by leg.
+     - bgr_sg13g2 supply_current at ff_125. The sizing record's worst-corner sum.
+     - Open: SG13G2 is not built.
+   * - DR6
+     - high
+     - signoff's combined SKY130 models give res_xhigh_po no temperature
+       coefficient, so up to about 50 ppm/C on VREF through I_Q = VT ln 8 / R1(T) is
+       never seen by sign-off.
+     - tempco, supply and IPTAT also run on the kit's ``libs.tech/ngspice`` models
+       as a project check that gates ``make test``. Sizing uses the models with the
+       coefficient. Both figures go in the datasheet.
+     - The second simulation at tt, ss, ff and sf, tc_ppm at or under 75.
+     - Open: the benches are not built.
+   * - DR7
+     - high
+     - VA is 0.80 V at -40 C and the VSG of pfet_01v8 at 0.1 uA is about 1.0 V, so
+       a PMOS input pair on VA and VB leaves no room for its tail.
+     - The pair senses matched taps at about 0.6 of R2a and R2b, inside the same
+       interdigitated string.
+     - The sizing record's headroom line. The tail device in saturation at every
+       -40 C corner.
+     - Open: the sizing script is not built.
+   * - DR8
+     - high
+     - P3:P1 mismatch alone is 1.28% at 20/8 um, and R1:R3 is 1.0%. With a 2 mV
+       amplifier offset the total is 2.2% against the 2% row.
+     - A sigma budget in the sizing record (amplifier, P3:P1, resistor ratios), with
+       the device areas that give it.
+     - vref_sigma at the tt corners. The sizing record's budget lines.
+     - Open: the sizing script is not built.
+   * - DR9
+     - medium
+     - diff_pair took one width, so the 0.6 patch either stops the build or leaves
+       the layout unchanged. A shrunk VA-side device moves the mean as much as sigma.
+     - diff_pair takes a width per side. The patch edits the one size that netlist
+       and layout both read, on the VB side. The prediction is recorded before the
+       run.
+     - signoff's faults item amplifier_pair_0p6, with predicted and measured
+       sigma/mean.
+     - Open: the pair primitive is not built.
+   * - DR10
+     - high
+     - The primitives drew flat into the edit cell, so the layout check could find
+       no pair or mirror cell. The example mirror call had no guard ring.
+     - Each primitive draws its own cell ``waskel_KIND_NAME``. Every array, pair,
+       mirror and resistor string has a ring. The check fails when a block lacks a
+       kind that its ``layout.kinds`` names.
+     - Planted ring-removed and dummy-removed patches fail ``make check-layout``.
+       An empty block fails it.
+     - Partly shown (section 2.2).
+   * - DR11
+     - high
+     - A 5.477 um MiM square is 63.3 fF under the kit's model C = 2 fF/um2 x (w +
+       0.15)(l + 0.15), so the array reads 498.7 fF, over the 496.1 fF limit.
+     - The rule table carries the MiM constants. The unit is a 5.327 um square.
+       Netlists use ``m=``.
+     - pca total capacitance on the extracted array. ``cap_total.tcl`` against the
+       hand value.
+     - Open: the capacitor array is not built.
+   * - DR12
+     - medium
+     - The metal plan named li to metal3 only. The SKY130 MiM top plate is reached
+       through via3 on metal4.
+     - metal4 for MiM top plates.
+     - DRC and LVS clean on the compensation MiM and the capacitor array.
+     - Partly shown (section 2.3).
+   * - SR1
+     - high
+     - SKY130, -40 C, 2 mV adverse amplifier offset. The start-up lifts VA with the
+       diodes still off, lets go, and the taps match at any current, so VREF sits
+       near 0.25 V.
+     - The start-up is released by comparing a copy of the core current with
+       VA/R2a, not by a fixed VA threshold.
+     - Start-up benches over the 40 seeds at the -40 C corners. startup_removed
+       still caught.
+     - Open: not simulated (section 2.4).
+   * - SR2
+     - high
+     - SG13G2 at 125 C. An OTA whose output is an input device's drain needs VSG_in
+       plus VSG_mirror of at least 0.98 V and gets 0.55 to 0.75 V.
+     - A current-mirror OTA with a PMOS pull-up output stage. The output headroom
+       at ff 125 C goes in both sizing records.
+     - The sizing records' output headroom line. bgr_sg13g2 rows at the 125 C
+       corners.
+     - Held for the plan (section 2.5). The fix is not built.
+   * - RR1
+     - high
+     - SG13G2 tt_m40 with 0.5 um rhigh. A tap-ratio sigma of 0.20% moves VB - VA by
+       1.6 mV, which through the solved gain of 5.70 is 1.54% of VREF. The total is
+       2.12% while the budget passed it.
+     - A tap-ratio term of at most 0.5% at -40 C in the budget. Every offset term
+       goes through the solved gain and the kits' resistor mismatch coefficients.
+       Wider R2a and R2b on SG13G2.
+     - The sizing records' budget lines for both kits. vref_sigma at tt_m40.
+     - Open: the sizing script is not built.
+   * - RR2
+     - high
+     - 40-seed start-up runs on three ramps and two kits are 240 transients, 40 to
+       120 minutes on 2 cores, and ss_m40 and sf_m40 are never sampled.
+     - The 10 us ramp over 40 seeds at tt_m40 as a project row. A test skews the
+       input pair by 3 sigma each way at ss_m40 and sf_m40. The 1 us and 1 ms ramps
+       over the seeds run in ``make characterise``.
+     - CI's time at each landing. The skewed start-up test. The mismatch start-up
+       row.
+     - Open: the start-up benches are not built.
+   * - RR3
+     - medium
+     - The tail headroom check sat at sf -40 C, where the PMOS is fast. The PMOS
+       VSG, and so the headroom loss, is largest at ss -40 C.
+     - Headroom at ss -40 C, and the tail in saturation at every -40 C corner.
+     - The sizing record's headroom line at ss_m40. The tail's operating point at
+       the -40 C corners.
+     - Open: the sizing script is not built.
+
+2 Evidence
+==========
+
+2.1 Kit mapping inside xschem (DR3)
+-----------------------------------
+
+The band-gap's first cell is netlisted by xschem inside the project's own
+xschemrc, which picks the kit's symbol folder from $PDK and refuses any other kit.
+Its one generic symbol (qdiode) carries the SKY130 device line. ``signoff run
+signoff/bgr_sky130.toml`` holds the committed netlist equal to a fresh build
+(rebuilt) and LVS-clean against the layout (run of 2026-12-19, commit 8bcf643).
+CACE and ``kitnet.tcl`` are not built, so DR3 stays open.
+
+2.2 Layout check (DR10)
+-----------------------
+
+``waskel::bjt_array`` draws its own cell ``waskel_bjt_array_q`` inside a guard
+ring. ``make check-layout`` finds it by name in the GDS and checks the ring from
+geometry. The planted patch guard_ring_missing (one ring side removed) fails the
+check. signoff's faults item guard_ring_missing passed in ``signoff run
+signoff/bgr_sky130.toml`` (2026-12-19, commit 8bcf643), and so does the case
+check_layout-fault-ring-missing in ``tests/check_layout.test``. A block whose kinds
+list names bjt_array but holds no such cell fails the check (case
+check_layout-no-kind). The dummy-removed fault needs the pair primitive and is
+open.
+
+2.3 Metal plan (DR12)
+---------------------
+
+bgr_qarray keeps to the metal plan. It uses li and metal1 inside the primitive,
+its pins E1 and E8 are on metal2 outside the ring, and metal3 and up are left
+free. It is DRC-clean in Magic and the kit's KLayout deck (``signoff run
+signoff/bgr_sky130.toml``, 2026-12-19, commit 8bcf643). No MiM is drawn yet, and
+the rule table has no via3 or metal4, so the row stays open until the compensation
+MiM and the capacitor array are clean.
+
+2.4 Start-up release (SR1)
+--------------------------
+
+Not simulated, because the start-up circuit, the amplifier and the mismatch
+benches are not built. The start-up circuit must stay on until diode current
+flows, which it finds by comparing a copy of the core current with VA/R2a, not by
+a fixed VA threshold. The start-up benches run over the 40 mismatch seeds as well
+as at the nominal die.
+
+2.5 OTA output headroom on SG13G2 (SR2)
+---------------------------------------
+
+The table below is from ``tclsh blocks/bgr/study/vsg_sg13g2.tcl`` (SG13G2 models,
+125 C, run again on 2026-12-19 at commit 372131e). It gives the VSG of a diode-connected
+sg13_lv_pmos input device (4/4 um at 0.1 uA) and mirror device (4/8 um at
+0.25 uA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VSG input (V)
+     - VSG mirror (V)
+     - sum (V)
+   * - tt
+     - 0.272
+     - 0.377
+     - 0.648
+   * - ff
+     - 0.222
+     - 0.325
+     - 0.547
+   * - ss
+     - 0.320
+     - 0.426
+     - 0.746
+
+The sum needed is about 0.98 V (VDD 1.2 V, taps at 0.32 V, 0.1 V across the input
+device), so the case holds. A PMOS-input OTA whose output is an input device's
+drain cannot drive the mirror gates hot. The amplifier therefore gets an output
+stage pulled up from VDD, its legs are counted in the supply budget, and the output
+headroom at ff 125 C is recorded in both kits' sizing records before layout.

@@ -14,8 +14,36 @@ bias distributor and a split unit-capacitor array. Built so far: the band-gap's 
 | `make test` | the test command: tcltest suites (`tests/all.tcl`), `make check-layout`, then `signoff run` for each block |
 
 Other targets: `make check-layout` (the project's own KLayout check of guard rings), `make signoff`, `make views`
-(copies freshly built netlists over the committed ones), `make characterise` (tables in docs/reports from
-`signoff sim` on the extracted cells; not a sign-off).
+(copies freshly built netlists over the committed ones), `make venv` (the pinned Python packages of the project's
+own checks, in `build/venv`), `make characterise` (tables in `doc/reports` from `signoff sim` on the extracted cells,
+not a sign-off).
+
+## Tools
+
+Each tool below can also be run alone from the project's root.
+
+| command | what it does |
+|---|---|
+| `tclsh tools/netlist.tcl SCH KIT OUT` | netlists an xschem schematic for one kit with the project's xschemrc, generator named on line 1 |
+| `$PYTHON_EXE tools/check_layout.py KINDS_FILE GDS_FOLDER` | each primitive cell of a block's GDS must sit in a closed tap ring with contacts; exit 0 only on PASS |
+| `tclsh tools/sim_table.tcl BENCH FIGURE... < SIM_OUTPUT` | turns `signoff sim` output into a Markdown table, one row a corner; any unread line or missing figure fails |
+| `bash tools/ci_tally.sh LOG STATUS` | CI's count of a `make test` log, ending in `N passed, N failed` |
+| `tclsh tests/all.tcl ?DIR?` | runs every `*.test` (those named `*.magic.test` in Magic batch); failed cases listed in `tests/misses` are printed, not counted |
+| `tclsh blocks/bgr/study/vsg_sg13g2.tcl` | PMOS VSG on SG13G2 at 125 C for the second review's case 2 (work folder `build/study/vsg_sg13g2`) |
+
+A Magic batch suite runs alone as `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+tests/run_magic.tcl tests/NAME.magic.test`. Test inputs that the project writes are in `tests/cases/`. Files taken
+from elsewhere would go in `tests/fixtures/`, and there are none yet.
+
+## Primitives
+
+Each primitive draws its own Magic cell and takes the kit's rule table (`kits/KIT/rules.tcl`, read by `waskel::rules
+load`, which refuses a missing key, a garbled value or an unknown kit) as its first argument.
+
+| procedure | cell | what it draws |
+|---|---|---|
+| `waskel::ring RULES -kind psub\|nwell -box {x0 y0 x1 y1}` | the edit cell | a closed ring of tap diffusion, contacts, li and metal1 whose outer edge is the box, um |
+| `waskel::bjt_array RULES -name N ...` | `waskel_bjt_array_N` | a 3x3 array of the kit's bipolar unit, 8:1 with the unit in the centre, in a guard ring; li and metal1 inside, pins E1 (centre emitter) and E8 (the eight others) on metal2 just outside the ring, VSS (base, collector, ring) on the ring's metal1 |
 
 ## Sign-off
 
@@ -28,7 +56,11 @@ and never edited. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPE
 Path that ran: signoff only, for one characterisation bench of `bgr_qarray` (blocks/bgr/tb/qarray_dvbe.spice,
 through `make characterise`). The band-gap benches and the CACE and tclsh paths come with the band-gap schematic.
 
+## Documents
+
+The review table of the plan's findings is `doc/design_review.rst`. Reports and datasheets are in `doc/reports/`.
+
 ## Needs
 
 Magic, xschem, netgen, ngspice, KLayout with `$PYTHON_EXE` holding its Python module, tclsh, `signoff`, and
-`$PDK_ROOT` with sky130A. `.ci/run` installs the Debian packages it calls and fails if a tool is missing.
+`$PDK_ROOT` with sky130A. `.ci/run` installs the Debian packages it calls and the pinned Python packages (docutils, into `build/venv`), and fails if a tool is missing.
