@@ -14,15 +14,17 @@ VENV     := build/venv
 # pinned Python packages
 DOCUTILS := docutils==0.23.2
 
-# band-gap cells built so far
-BGR_CELLS := bgr_qarray
+# band-gap cells and benches built so far
+BGR_CELLS   := bgr_qarray
+BGR_LAYOUTS := bgr_qarray
+BGR_BENCHES := supply tempco mc
 
-.PHONY: all build netlists layouts views venv check-layout characterise signoff test clean
+.PHONY: all build netlists decks layouts views venv check-layout second-sim characterise signoff test clean
 all: build
 
 #--- Build -------------------------------------------------------------------
 
-build: netlists layouts
+build: netlists decks layouts
 
 netlists:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
@@ -30,19 +32,25 @@ netlists:
 	@for c in $(BGR_CELLS); do \
 	  tclsh tools/netlist.tcl blocks/bgr/$$c.sch $(KIT) $(BUILD)/netlist/$$c.spice || exit 1; done
 
+decks:
+	@mkdir -p $(BUILD)/decks
+	@for b in $(BGR_BENCHES); do \
+	  tclsh tools/render_bench.tcl blocks/bgr/tb/$$b.sch $(KIT) $(BUILD)/decks/$$b.spice || exit 1; done
+
 layouts:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
 	@rm -rf $(BUILD)/mag $(BUILD)/gds
-	@for c in $(BGR_CELLS); do \
+	@for c in $(BGR_LAYOUTS); do \
 	  $(MAGIC) blocks/bgr/layout_$${c#bgr_}.tcl $(BUILD) > $(BUILD)/layout_$$c.log 2>&1 </dev/null; \
 	  test -s $(BUILD)/gds/$$c.gds || { echo "make: no GDS for $$c (see $(BUILD)/layout_$$c.log)"; tail -5 $(BUILD)/layout_$$c.log; exit 1; }; \
 	  if grep -q '^Error' $(BUILD)/layout_$$c.log; then grep '^Error' $(BUILD)/layout_$$c.log; exit 1; fi; done
 
 #--- Views and tools ---------------------------------------------------------
 
-# Copy freshly built netlists over the committed views ([[rebuilt]] holds them equal).
-views: netlists
+# Copy freshly built netlists and decks over the committed views ([[rebuilt]] holds them equal).
+views: netlists decks
 	@for c in $(BGR_CELLS); do cp $(BUILD)/netlist/$$c.spice blocks/bgr/netlist/$$c.$(KIT).spice; done
+	@for b in $(BGR_BENCHES); do cp $(BUILD)/decks/$$b.spice blocks/bgr/tb/decks/$$b.spice; done
 
 # Python packages of the project's own checks, in a venv under build/
 venv:
@@ -53,6 +61,10 @@ venv:
 
 check-layout:
 	$(PYTHON) tools/check_layout.py blocks/bgr/layout.kinds $(BUILD)/gds
+
+# Supply, tempco and IPTAT rows on the kit's resistor-TC models, which signoff does not load.
+second-sim: build
+	@tclsh tools/second_sim.tcl -dut $(BUILD)/netlist/bgr.spice -decks $(BUILD)/decks -dir $(BUILD)/second_sim
 
 #--- Characterisation --------------------------------------------------------
 

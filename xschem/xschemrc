@@ -1,8 +1,11 @@
 #-----------------------------------------------------------------------------
-# xschemrc  Generic symbol folder of the kit named by PDK
+# xschemrc  Waskel symbol path and size binding, kit from $PDK
 #-----------------------------------------------------------------------------
 
-# Refuse any other kit, so that no generic device reaches a netlist unmapped.
+#--- Kit ----------------------------------------------------------------------
+
+# Refuse any kit but sky130 and sg13g2, so that a generic device never reaches
+# a netlist unmapped.
 set waskel_pdk [expr {[info exists env(PDK)] ? $env(PDK) : ""}]
 switch -glob -- $waskel_pdk {
   sky130A - sky130B { set waskel_kit sky130 }
@@ -12,9 +15,19 @@ switch -glob -- $waskel_pdk {
     exit 1
   }
 }
+
+#--- Symbols ------------------------------------------------------------------
+
+# generic symbols first
 set XSCHEM_LIBRARY_PATH {}
 append XSCHEM_LIBRARY_PATH [file normalize [file join [file dirname [info script]] kits $waskel_kit]]
 append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library
-# Netlists for LVS and simulation: the top schematic as a .subckt with its port order, X prefixes kept.
+
+# size binding
+source [file join [file dirname [file normalize [info script]]] sizing.tcl]
+
+#--- Netlist ------------------------------------------------------------------
+
+# top schematic as a .subckt in its port order, X prefixes kept
 set lvs_netlist 1
 set spiceprefix 1

@@ -1,7 +1,7 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=diode
-format="@spiceprefix@name @@C @@C @@A sky130_fd_pr__pnp_05v5_W0p68L0p68 m=@m"
+format="@spiceprefix@name @@C @@C @@A sky130_fd_pr__pnp_05v5_W0p68L0p68 m=@tcleval([waskel::count\\\\ $instname\\\\ m])"
 template="name=Q1 m=1 spiceprefix=X"
 }
 V {}

@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {supply: Supply current, VREF and IPTAT at one operating point} -40 -260 0 0 0.4 0.4 {}
+T {IPTAT is delivered into a 0.9 V source. idd_ua counts every current out of VDD.} -40 -220 0 0 0.2 0.2 {}
+C {bgr.sym} 300 0 0 0 {name=x1}
+C {devices/lab_pin.sym} 300 -80 0 0 {name=p1 sig_type=std_logic lab=VDD}
+C {devices/gnd.sym} 300 80 0 0 {name=l1 lab=GND}
+C {devices/lab_pin.sym} 400 -20 0 1 {name=p2 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 400 20 0 1 {name=p3 sig_type=std_logic lab=IPTAT}
+C {devices/vsource.sym} 0 0 0 0 {name=Vdd value=CACE\{vdd\} savecurrent=false}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=p4 sig_type=std_logic lab=VDD}
+C {devices/gnd.sym} 0 30 0 0 {name=l2 lab=GND}
+C {devices/vsource.sym} 540 0 0 0 {name=Viptat value=0.9 savecurrent=false}
+C {devices/lab_pin.sym} 540 -30 0 0 {name=p5 sig_type=std_logic lab=IPTAT}
+C {devices/gnd.sym} 540 30 0 0 {name=l3 lab=GND}
+C {devices/code_shown.sym} -40 160 0 0 {name=SETUP
+only_toplevel=false
+value="* models, temperature and the cell, for CACE (signoff supplies its own)
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}
+"}
+C {devices/code_shown.sym} 400 160 0 0 {name=CONTROL
+only_toplevel=false
+value="* supply current, VREF and IPTAT
+.control
+set num_threads=1
+op
+let idd_ua   = -i(vdd) * 1e6
+let vref     = v(vref)
+let iptat_ua = i(viptat) * 1e6
+print idd_ua vref iptat_ua
+echo $&idd_ua $&vref $&iptat_ua > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc
+"}

@@ -1,0 +1,12 @@
+* bgr stand-in: VREF rising 50 ppm/C, IPTAT proportional to absolute temperature
+*------------------------------------------------------------------------------
+* bgr_rising.spice  Ideal band-gap stand-in with a rising VREF
+*------------------------------------------------------------------------------
+.subckt bgr VDD VSS VREF IPTAT
+* core current
+Icore  VDD  VSS    1u
+* VREF = 0.6 (1 + 50e-6 (T - 27))
+Bref   VREF VSS    V = 0.6 * (1 + 50e-6 * (temper - 27))
+* IPTAT = 0.2 uA x T / 300.15 K, sourced out of the cell
+Biptat VDD  IPTAT  I = 0.2u * (temper + 273.15) / 300.15
+.ends

@@ -1,0 +1,14 @@
+* bgr stand-in: VREF with its maximum and minimum inside the sweep
+*------------------------------------------------------------------------------
+* bgr_wavy.spice  Ideal band-gap stand-in with a curved VREF
+*------------------------------------------------------------------------------
+* The sine has a period of 100 C from -40 C, so VREF peaks at -15 and 85 C and dips at
+* 35 C, all on the 5 C grid of the sweep, while both ends lie between the two.
+.subckt bgr VDD VSS VREF IPTAT
+* core current
+Icore  VDD  VSS    1u
+* VREF = 0.6 (1 + 0.002 sin(2 pi (T + 40) / 100))
+Bref   VREF VSS    V = 0.6 * (1 + 0.002 * sin(2 * pi * (temper + 40) / 100))
+* IPTAT = 0.1 uA + 0.1 uA x T / 300.15 K, sourced out of the cell
+Biptat VDD  IPTAT  I = 0.1u + 0.1u * (temper + 273.15) / 300.15
+.ends

@@ -1,0 +1,230 @@
+#!/usr/bin/env tclsh
+#-----------------------------------------------------------------------------
+# second_sim.tcl  Band-gap rows on the resistor-TC models, four corners
+#-----------------------------------------------------------------------------
+
+# Every failure ends in the one closing line.
+proc fail {msg} { puts "second_sim: FAIL, $msg"; exit 1 }
+
+set root   [file normalize [file join [file dirname [info script]] ..]]
+set number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
+
+# rows of the locked table and the corners they are checked at
+set rows    {supply_current tempco iptat_is_ptat}
+set corners {tt_27 ss_27 ff_27 sf_27}
+set workers 2
+
+#--- Limits table ------------------------------------------------------------
+
+# Reads the flat TOML of a limits table: [[corner]] and [[spec]] entries of strings, numbers,
+# booleans and one-line arrays. Any other line fails, so that a garbled table is never half read.
+proc read_table {path} {
+    if {![file readable $path]} { fail "cannot read the limits table $path" }
+    set fh [open $path]; set text [read $fh]; close $fh
+    set table [dict create]
+    set entry ""
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> kind]} {
+            if {$entry ne ""} { dict lappend table $kind_open $entry }
+            set kind_open $kind
+            set entry [dict create]
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} { fail "$path:$n: cannot read '$line'" }
+        if {[regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> string]} {
+            set value $string
+        } else {
+            regsub {\s*#.*$} $value "" value
+            if {[regexp {^\[(.*)\]$} $value -> items]} {
+                set value [lmap item [split $items ,] {string trim [string trim $item] \"}]
+            } elseif {![regexp $::number $value] && $value ni {true false}} {
+                fail "$path:$n: cannot read the value of $key"
+            }
+        }
+        if {$entry eq "" && ![info exists kind_open]} {
+            dict set table top $key $value
+        } else {
+            dict set entry $key $value
+        }
+    }
+    if {$entry ne ""} { dict lappend table $kind_open $entry }
+    return $table
+}
+
+proc named {table kind name path} {
+    if {[dict exists $table $kind]} {
+        foreach entry [dict get $table $kind] {
+            if {[dict exists $entry name] && [dict get $entry name] eq $name} { return $entry }
+        }
+    }
+    fail "$path has no \[\[$kind\]\] named $name"
+}
+
+#--- Arguments ---------------------------------------------------------------
+
+set options [dict create \
+    -limits  [file join $root signoff bgr_sky130.limits.toml] \
+    -dut     [file join $root build sky130 netlist bgr.spice] \
+    -decks   [file join $root build sky130 decks] \
+    -models  ngspice \
+    -dir     [file join $root build sky130 second_sim] \
+    -results ""]
+if {[llength $argv] % 2} { fail "usage: tclsh tools/second_sim.tcl ?option value ...?" }
+foreach {key value} $argv {
+    if {![dict exists $options $key]} { fail "unknown option '$key' (known: [dict keys $options])" }
+    dict set options $key $value
+}
+set limits_path [dict get $options -limits]
+set table [read_table $limits_path]
+
+# checks: corner figure bound limit
+set checks {}
+foreach row $rows {
+    set spec [named $table spec $row $limits_path]
+    if {![dict exists $spec figure] || ![regexp {^(\w+)\.(\w+)$} [dict get $spec figure]]} {
+        fail "$limits_path: row $row names no figure BENCH.NAME"
+    }
+    set bounds {}
+    foreach bound {min max} {
+        if {![dict exists $spec $bound]} continue
+        if {![regexp $number [dict get $spec $bound]]} { fail "$limits_path: row $row has a $bound that is no number" }
+        lappend bounds $bound [dict get $spec $bound]
+    }
+    if {![llength $bounds]} { fail "$limits_path: row $row has neither min nor max" }
+    foreach corner $corners {
+        foreach {bound limit} $bounds { lappend checks [list $corner [dict get $spec figure] $bound $limit] }
+    }
+}
+set benches [lsort -unique [lmap check $checks {lindex [split [lindex $check 1] .] 0}]]
+
+#--- Runs --------------------------------------------------------------------
+
+proc launch {job} {
+    global jobs running
+    if {[catch {open |[concat [dict get $jobs $job command] [list 2>@1]] r} channel]} {
+        fail "cannot start the $job run: $channel"
+    }
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $channel $job]
+    incr running
+}
+
+proc collect {channel job} {
+    global jobs output status running queue
+    append output($job) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status($job) [catch {close $channel}]
+    incr running -1
+    if {[llength $queue]} {
+        set queue [lassign $queue next]
+        launch $next
+    } elseif {!$running} {
+        set ::done 1
+    }
+}
+
+if {[dict get $options -results] eq ""} {
+    set dut    [dict get $options -dut]
+    set folder [file normalize [dict get $options -dir]]
+    if {![file readable $dut]} { fail "cannot read the DUT netlist $dut" }
+    foreach bench $benches {
+        set deck [file join [dict get $options -decks] $bench.spice]
+        if {![file readable $deck]} { fail "cannot read the deck $deck" }
+    }
+    file delete -force $folder
+    file mkdir $folder
+
+    set jobs [dict create]
+    foreach corner $corners {
+        set entry    [named $table corner $corner $limits_path]
+        set passives [expr {[dict exists $entry res] ? [dict get $entry res] : "typical"}]
+        foreach key {process temp vdd} {
+            if {![dict exists $entry $key]} { fail "$limits_path: corner $corner has no $key" }
+        }
+        foreach bench $benches {
+            dict set jobs "$corner $bench" command [list tclsh [file join $root tools bench.tcl] \
+                -models [dict get $options -models] -corner [dict get $entry process] -passives $passives \
+                -temp [dict get $entry temp] -vdd [dict get $entry vdd] -dut $dut \
+                -dir [file join $folder ${corner}_$bench] [file join [dict get $options -decks] $bench.spice]]
+        }
+    }
+    set running 0
+    set queue [dict keys $jobs]
+    while {$running < $workers && [llength $queue]} {
+        set queue [lassign $queue job]
+        launch $job
+    }
+    vwait done
+
+    # one line a figure, or one line for a failed run
+    set results {}
+    foreach job [dict keys $jobs] {
+        lassign $job corner bench
+        if {$status($job)} {
+            set reason [string trim [lindex [split [string trim $output($job)] \n] end]]
+            lappend results "$corner $bench: failed: $reason"
+            continue
+        }
+        foreach line [split [string trim $output($job)] \n] {
+            lappend results "$corner $bench.$line"
+        }
+    }
+    set results_path [file join $folder results.txt]
+    set fh [open $results_path w]; puts $fh [join $results \n]; close $fh
+} else {
+    set results_path [dict get $options -results]
+    if {![file readable $results_path]} { fail "cannot read the results $results_path" }
+}
+
+#--- Judgement ---------------------------------------------------------------
+
+set fh [open $results_path]; set text [read $fh]; close $fh
+set values  [dict create]
+set failed_runs {}
+foreach line [split $text \n] {
+    if {[string trim $line] eq ""} continue
+    if {[regexp {^(\S+) (\w+): failed: (.*)$} $line -> corner bench reason]} {
+        lappend failed_runs "$corner $bench: $reason"
+        continue
+    }
+    if {![regexp {^(\S+) (\w+\.\w+) = (\S+)$} $line -> corner figure value]} { fail "cannot read the result line '$line'" }
+    # A plain number: nan and inf, which Tcl also reads as doubles, are refused.
+    if {![regexp $number $value]} { fail "$corner $figure = $value is no number" }
+    if {[dict exists $values $corner $figure]} { fail "$corner $figure is given twice" }
+    dict set values $corner $figure $value
+}
+
+if {[dict get $options -results] eq ""} {
+    puts "second_sim: [join $benches { and }] on model set [dict get $options -models], limits from [file tail $limits_path]"
+} else {
+    puts "second_sim: results from [file tail $results_path], limits from [file tail $limits_path]"
+}
+puts [format "%-8s %-20s %-18s %-8s %s" corner figure value limit result]
+set bad {}
+foreach check $checks {
+    lassign $check corner figure bound limit
+    set sign [expr {$bound eq "max" ? "<=" : ">="}]
+    if {![dict exists $values $corner $figure]} {
+        set value  missing
+        set result FAIL
+    } else {
+        set value [dict get $values $corner $figure]
+        set ok [expr {$bound eq "max" ? $value <= $limit : $value >= $limit}]
+        set result [expr {$ok ? "pass" : "FAIL"}]
+    }
+    if {$result eq "FAIL"} { lappend bad "$corner $figure" }
+    puts [format "%-8s %-20s %-18s %-8s %s" $corner $figure $value "$sign $limit" $result]
+}
+foreach run $failed_runs { puts "failed run: $run" }
+
+set total [llength $checks]
+if {[llength $bad] || [llength $failed_runs]} {
+    puts "second_sim: FAIL, [llength $bad] of $total figures failed or missing: [join $bad {, }]"
+    exit 1
+}
+puts "second_sim: PASS, $total of $total figures within their limits"

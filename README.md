@@ -25,6 +25,10 @@ Each tool below can also be run alone from the project's root.
 | command | what it does |
 |---|---|
 | `tclsh tools/netlist.tcl SCH KIT OUT` | netlists an xschem schematic for one kit with the project's xschemrc, generator named on line 1 |
+| `tclsh tools/kitnet.tcl FILE KIT` | checks a netlisted file: only the kit's own devices with their terminal counts, sizes that are numbers in the kit's unit; refuses a generic device, an unbound size name, an ideal element, an unknown kit, a missing or empty file |
+| `tclsh tools/render_bench.tcl TEMPLATE.sch KIT OUT.spice` | renders a CACE bench template into a plain signoff deck: `CACE{vdd}` becomes `{vdd}`, the model, temperature, seed and cell lines are dropped; any CACE variable left fails |
+| `tclsh tools/bench.tcl ?options? DECK.spice` | runs one deck in plain ngspice at one condition and prints its `name = value` figures: `-models combined\|ngspice\|none`, `-corner tt\|ss\|ff\|sf`, `-passives typical\|high\|low`, `-temp C`, `-vdd V`, `-seed N`, `-dut FILE` (repeatable), `-dir RUN_FOLDER`, `-deck_only 1` |
+| `tclsh tools/second_sim.tcl ?options?` | supply, tempco and IPTAT rows on the kit's resistor-TC models at tt, ss, ff and sf, limits read from the locked table: `-limits TABLE`, `-dut FILE`, `-decks FOLDER`, `-models SET`, `-dir FOLDER`, `-results FILE` (judge a results file, run nothing) |
 | `$PYTHON_EXE tools/check_layout.py KINDS_FILE GDS_FOLDER` | each primitive cell of a block's GDS must sit in a closed tap ring with contacts; exit 0 only on PASS |
 | `tclsh tools/sim_table.tcl BENCH FIGURE... < SIM_OUTPUT` | turns `signoff sim` output into a Markdown table, one row a corner; any unread line or missing figure fails |
 | `bash tools/ci_tally.sh LOG STATUS` | CI's count of a `make test` log, ending in `N passed, N failed` |
