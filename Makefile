@@ -15,7 +15,7 @@ VENV     := build/venv
 DOCUTILS := docutils==0.23.2
 
 # band-gap cells and benches built so far
-BGR_CELLS   := bgr_qarray
+BGR_CELLS   := bgr_qarray bgr bgr_loop
 BGR_LAYOUTS := bgr_qarray
 BGR_BENCHES := supply tempco mc
 
@@ -63,6 +63,7 @@ check-layout:
 	$(PYTHON) tools/check_layout.py blocks/bgr/layout.kinds $(BUILD)/gds
 
 # Supply, tempco and IPTAT rows on the kit's resistor-TC models, which signoff does not load.
+# tests/second_sim.test runs the same check, one case a figure.
 second-sim: build
 	@tclsh tools/second_sim.tcl -dut $(BUILD)/netlist/bgr.spice -decks $(BUILD)/decks -dir $(BUILD)/second_sim
 

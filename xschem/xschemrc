@@ -23,6 +23,9 @@ set XSCHEM_LIBRARY_PATH {}
 append XSCHEM_LIBRARY_PATH [file normalize [file join [file dirname [info script]] kits $waskel_kit]]
 append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library
 
+# block cells by folder, as bgr/bgr_core.sym
+append XSCHEM_LIBRARY_PATH :[file normalize [file join [file dirname [info script]] .. blocks]]
+
 # size binding
 source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 

@@ -17,8 +17,8 @@ L 4 80 -20 100 -20 {}
 L 4 80 20 100 20 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout sim_pinnumber=1}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout sim_pinnumber=2}
-B 5 97.5 -22.5 102.5 -17.5 {name=VREF dir=out sim_pinnumber=3}
-B 5 97.5 17.5 102.5 22.5 {name=IPTAT dir=out sim_pinnumber=4}
+B 5 97.5 -22.5 102.5 -17.5 {name=VREF dir=inout sim_pinnumber=3}
+B 5 97.5 17.5 102.5 22.5 {name=IPTAT dir=inout sim_pinnumber=4}
 T {@symname} -30 -10 0 0 0.3 0.3 {}
 T {@name} 85 -80 0 0 0.2 0.2 {}
 T {VDD} -12 -55 0 0 0.2 0.2 {}

@@ -1,0 +1,245 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bgr_core: Banba band-gap core, amplifier output AOUT and mirror gates PG apart} 0 -220 0 0 0.5 0.5 {}
+T {core mirror} -60 -130 0 0 0.35 0.35 {}
+C {waskel/pmos4.sym} 0 0 0 0 {name=P1[1:3] W=mirror_w_um L=mirror_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=P1_[1:3]}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PG,PG,PG}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD,P1_[1:2]}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD,VDD,VDD}
+C {waskel/pmos4.sym} 0 160 0 0 {name=P1_4 W=mirror_cascode_w_um L=mirror_cascode_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l5 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} -20 160 0 0 {name=l6 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l7 sig_type=std_logic lab=P1_[3]}
+C {devices/lab_pin.sym} 20 160 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {waskel/pmos4.sym} 0 320 0 0 {name=P2[1:3] W=mirror_w_um L=mirror_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l9 sig_type=std_logic lab=P2_[1:3]}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l10 sig_type=std_logic lab=PG,PG,PG}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l11 sig_type=std_logic lab=VDD,P2_[1:2]}
+C {devices/lab_pin.sym} 20 320 0 1 {name=l12 sig_type=std_logic lab=VDD,VDD,VDD}
+C {waskel/pmos4.sym} 0 480 0 0 {name=P2_4 W=mirror_cascode_w_um L=mirror_cascode_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 510 0 1 {name=l13 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} -20 480 0 0 {name=l14 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l15 sig_type=std_logic lab=P2_[3]}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {waskel/pmos4.sym} 0 640 0 0 {name=P3[1:3] W=mirror_w_um L=mirror_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l17 sig_type=std_logic lab=P3_[1:3]}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l18 sig_type=std_logic lab=PG,PG,PG}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l19 sig_type=std_logic lab=VDD,P3_[1:2]}
+C {devices/lab_pin.sym} 20 640 0 1 {name=l20 sig_type=std_logic lab=VDD,VDD,VDD}
+C {waskel/pmos4.sym} 0 800 0 0 {name=P3_4 W=mirror_cascode_w_um L=mirror_cascode_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l21 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l23 sig_type=std_logic lab=P3_[3]}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l24 sig_type=std_logic lab=VDD}
+T {diodes} 300 -130 0 0 0.35 0.35 {}
+C {bgr/bgr_qarray.sym} 360 0 0 0 {name=xQ}
+C {devices/lab_pin.sym} 330 -60 0 0 {name=l25 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 390 -60 0 1 {name=l26 sig_type=std_logic lab=VE2}
+C {devices/lab_pin.sym} 360 60 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {resistor string} 660 -130 0 0 0.35 0.35 {}
+C {waskel/rhigh.sym} 720 0 0 0 {name=R1[1:10] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l28 sig_type=std_logic lab=VB,R1_[1:9]}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l29 sig_type=std_logic lab=R1_[1:9],VE2}
+C {devices/lab_pin.sym} 740 0 0 1 {name=l30 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
+C {waskel/rhigh.sym} 720 160 0 0 {name=R2AT[1:39] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 130 0 0 {name=l31 sig_type=std_logic lab=VA,R2AT_[1:38]}
+C {devices/lab_pin.sym} 720 190 0 0 {name=l32 sig_type=std_logic lab=R2AT_[1:38],TA}
+C {devices/lab_pin.sym} 740 160 0 1 {name=l33 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
+C {waskel/rhigh.sym} 720 320 0 0 {name=R2AB[1:59] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 290 0 0 {name=l34 sig_type=std_logic lab=TA,R2AB_[1:58]}
+C {devices/lab_pin.sym} 720 350 0 0 {name=l35 sig_type=std_logic lab=R2AB_[1:58],VSS}
+C {devices/lab_pin.sym} 740 320 0 1 {name=l36 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
+C {waskel/rhigh.sym} 720 480 0 0 {name=R2BT[1:39] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 450 0 0 {name=l37 sig_type=std_logic lab=VB,R2BT_[1:38]}
+C {devices/lab_pin.sym} 720 510 0 0 {name=l38 sig_type=std_logic lab=R2BT_[1:38],TB}
+C {devices/lab_pin.sym} 740 480 0 1 {name=l39 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
+C {waskel/rhigh.sym} 720 640 0 0 {name=R2BB[1:59] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 610 0 0 {name=l40 sig_type=std_logic lab=TB,R2BB_[1:58]}
+C {devices/lab_pin.sym} 720 670 0 0 {name=l41 sig_type=std_logic lab=R2BB_[1:58],VSS}
+C {devices/lab_pin.sym} 740 640 0 1 {name=l42 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
+C {waskel/rhigh.sym} 720 800 0 0 {name=R3[1:48] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 770 0 0 {name=l43 sig_type=std_logic lab=VREF,R3_[1:47]}
+C {devices/lab_pin.sym} 720 830 0 0 {name=l44 sig_type=std_logic lab=R3_[1:47],VSS}
+C {devices/lab_pin.sym} 740 800 0 1 {name=l45 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
+C {waskel/rhigh.sym} 720 960 0 0 {name=RM[1:34] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 930 0 0 {name=l46 sig_type=std_logic lab=MS,RM_[1:33]}
+C {devices/lab_pin.sym} 720 990 0 0 {name=l47 sig_type=std_logic lab=RM_[1:33],VSS}
+C {devices/lab_pin.sym} 740 960 0 1 {name=l48 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
+T {amplifier} 1020 -130 0 0 0.35 0.35 {}
+C {waskel/pmos4.sym} 1080 0 0 0 {name=MT W=bias_w_um L=bias_l_um m=tail_m spiceprefix=X}
+C {devices/lab_pin.sym} 1100 30 0 1 {name=l49 sig_type=std_logic lab=OTAS}
+C {devices/lab_pin.sym} 1060 0 0 0 {name=l50 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1100 -30 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1100 0 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {waskel/pmos4.sym} 1080 160 0 0 {name=MA W=pair_w_um L=pair_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 190 0 1 {name=l53 sig_type=std_logic lab=OTAA}
+C {devices/lab_pin.sym} 1060 160 0 0 {name=l54 sig_type=std_logic lab=TA}
+C {devices/lab_pin.sym} 1100 130 0 1 {name=l55 sig_type=std_logic lab=OTAS}
+C {devices/lab_pin.sym} 1100 160 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {waskel/pmos4.sym} 1080 320 0 0 {name=MB W=pair_w_um L=pair_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 350 0 1 {name=l57 sig_type=std_logic lab=OTAB}
+C {devices/lab_pin.sym} 1060 320 0 0 {name=l58 sig_type=std_logic lab=TB}
+C {devices/lab_pin.sym} 1100 290 0 1 {name=l59 sig_type=std_logic lab=OTAS}
+C {devices/lab_pin.sym} 1100 320 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {waskel/nmos4.sym} 1080 480 0 0 {name=NA[1:4] W=load_w_um L=load_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 450 0 1 {name=l61 sig_type=std_logic lab=NA_[1:4]}
+C {devices/lab_pin.sym} 1060 480 0 0 {name=l62 sig_type=std_logic lab=OTAA,OTAA,OTAA,OTAA}
+C {devices/lab_pin.sym} 1100 510 0 1 {name=l63 sig_type=std_logic lab=VSS,NA_[1:3]}
+C {devices/lab_pin.sym} 1100 480 0 1 {name=l64 sig_type=std_logic lab=VSS,VSS,VSS,VSS}
+C {waskel/nmos4.sym} 1080 640 0 0 {name=NA_5 W=load_cascode_w_um L=load_cascode_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 610 0 1 {name=l65 sig_type=std_logic lab=OTAA}
+C {devices/lab_pin.sym} 1060 640 0 0 {name=l66 sig_type=std_logic lab=OTAA}
+C {devices/lab_pin.sym} 1100 670 0 1 {name=l67 sig_type=std_logic lab=NA_[4]}
+C {devices/lab_pin.sym} 1100 640 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {waskel/nmos4.sym} 1080 800 0 0 {name=NC[1:4] W=load_w_um L=load_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 770 0 1 {name=l69 sig_type=std_logic lab=NC_[1:4]}
+C {devices/lab_pin.sym} 1060 800 0 0 {name=l70 sig_type=std_logic lab=OTAA,OTAA,OTAA,OTAA}
+C {devices/lab_pin.sym} 1100 830 0 1 {name=l71 sig_type=std_logic lab=VSS,NC_[1:3]}
+C {devices/lab_pin.sym} 1100 800 0 1 {name=l72 sig_type=std_logic lab=VSS,VSS,VSS,VSS}
+C {waskel/nmos4.sym} 1080 960 0 0 {name=NC_5 W=load_cascode_w_um L=load_cascode_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 930 0 1 {name=l73 sig_type=std_logic lab=OTAD}
+C {devices/lab_pin.sym} 1060 960 0 0 {name=l74 sig_type=std_logic lab=OTAA}
+C {devices/lab_pin.sym} 1100 990 0 1 {name=l75 sig_type=std_logic lab=NC_[4]}
+C {devices/lab_pin.sym} 1100 960 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {waskel/nmos4.sym} 1080 1120 0 0 {name=NB[1:4] W=load_w_um L=load_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1090 0 1 {name=l77 sig_type=std_logic lab=NB_[1:4]}
+C {devices/lab_pin.sym} 1060 1120 0 0 {name=l78 sig_type=std_logic lab=OTAB,OTAB,OTAB,OTAB}
+C {devices/lab_pin.sym} 1100 1150 0 1 {name=l79 sig_type=std_logic lab=VSS,NB_[1:3]}
+C {devices/lab_pin.sym} 1100 1120 0 1 {name=l80 sig_type=std_logic lab=VSS,VSS,VSS,VSS}
+C {waskel/nmos4.sym} 1080 1280 0 0 {name=NB_5 W=load_cascode_w_um L=load_cascode_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1250 0 1 {name=l81 sig_type=std_logic lab=OTAB}
+C {devices/lab_pin.sym} 1060 1280 0 0 {name=l82 sig_type=std_logic lab=OTAB}
+C {devices/lab_pin.sym} 1100 1310 0 1 {name=l83 sig_type=std_logic lab=NB_[4]}
+C {devices/lab_pin.sym} 1100 1280 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {waskel/nmos4.sym} 1080 1440 0 0 {name=NO[1:4] W=load_w_um L=load_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1410 0 1 {name=l85 sig_type=std_logic lab=NO_[1:4]}
+C {devices/lab_pin.sym} 1060 1440 0 0 {name=l86 sig_type=std_logic lab=OTAB,OTAB,OTAB,OTAB}
+C {devices/lab_pin.sym} 1100 1470 0 1 {name=l87 sig_type=std_logic lab=VSS,NO_[1:3]}
+C {devices/lab_pin.sym} 1100 1440 0 1 {name=l88 sig_type=std_logic lab=VSS,VSS,VSS,VSS}
+C {waskel/nmos4.sym} 1080 1600 0 0 {name=NO_5 W=load_cascode_w_um L=load_cascode_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1570 0 1 {name=l89 sig_type=std_logic lab=AOUT}
+C {devices/lab_pin.sym} 1060 1600 0 0 {name=l90 sig_type=std_logic lab=OTAB}
+C {devices/lab_pin.sym} 1100 1630 0 1 {name=l91 sig_type=std_logic lab=NO_[4]}
+C {devices/lab_pin.sym} 1100 1600 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {waskel/pmos4.sym} 1080 1760 0 0 {name=PD[1:2] W=pullup_w_um L=pullup_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1790 0 1 {name=l93 sig_type=std_logic lab=PD_[1:2]}
+C {devices/lab_pin.sym} 1060 1760 0 0 {name=l94 sig_type=std_logic lab=OTAD,OTAD}
+C {devices/lab_pin.sym} 1100 1730 0 1 {name=l95 sig_type=std_logic lab=VDD,PD_[1]}
+C {devices/lab_pin.sym} 1100 1760 0 1 {name=l96 sig_type=std_logic lab=VDD,VDD}
+C {waskel/pmos4.sym} 1080 1920 0 0 {name=PD_3 W=pullup_cascode_w_um L=pullup_cascode_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1950 0 1 {name=l97 sig_type=std_logic lab=OTAD}
+C {devices/lab_pin.sym} 1060 1920 0 0 {name=l98 sig_type=std_logic lab=OTAD}
+C {devices/lab_pin.sym} 1100 1890 0 1 {name=l99 sig_type=std_logic lab=PD_[2]}
+C {devices/lab_pin.sym} 1100 1920 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {waskel/pmos4.sym} 1080 2080 0 0 {name=PO[1:2] W=pullup_w_um L=pullup_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2110 0 1 {name=l101 sig_type=std_logic lab=PO_[1:2]}
+C {devices/lab_pin.sym} 1060 2080 0 0 {name=l102 sig_type=std_logic lab=OTAD,OTAD}
+C {devices/lab_pin.sym} 1100 2050 0 1 {name=l103 sig_type=std_logic lab=VDD,PO_[1]}
+C {devices/lab_pin.sym} 1100 2080 0 1 {name=l104 sig_type=std_logic lab=VDD,VDD}
+C {waskel/pmos4.sym} 1080 2240 0 0 {name=PO_3 W=pullup_cascode_w_um L=pullup_cascode_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2270 0 1 {name=l105 sig_type=std_logic lab=AOUT}
+C {devices/lab_pin.sym} 1060 2240 0 0 {name=l106 sig_type=std_logic lab=OTAD}
+C {devices/lab_pin.sym} 1100 2210 0 1 {name=l107 sig_type=std_logic lab=PO_[2]}
+C {devices/lab_pin.sym} 1100 2240 0 1 {name=l108 sig_type=std_logic lab=VDD}
+T {beta-multiplier and PTAT output} 1380 -130 0 0 0.35 0.35 {}
+C {waskel/pmos4.sym} 1440 0 0 0 {name=PM1 W=bias_w_um L=bias_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 30 0 1 {name=l109 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l110 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1460 -30 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1460 0 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {waskel/pmos4.sym} 1440 160 0 0 {name=PM2 W=bias_w_um L=bias_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 190 0 1 {name=l113 sig_type=std_logic lab=MG}
+C {devices/lab_pin.sym} 1420 160 0 0 {name=l114 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1460 130 0 1 {name=l115 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1460 160 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {waskel/nmos4.sym} 1440 320 0 0 {name=NM1 W=multiplier_w_um L=multiplier_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 290 0 1 {name=l117 sig_type=std_logic lab=MG}
+C {devices/lab_pin.sym} 1420 320 0 0 {name=l118 sig_type=std_logic lab=MG}
+C {devices/lab_pin.sym} 1460 350 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1460 320 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {waskel/nmos4.sym} 1440 480 0 0 {name=NM2 W=multiplier_w_um L=multiplier_l_um m=multiplier_k spiceprefix=X}
+C {devices/lab_pin.sym} 1460 450 0 1 {name=l121 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1420 480 0 0 {name=l122 sig_type=std_logic lab=MG}
+C {devices/lab_pin.sym} 1460 510 0 1 {name=l123 sig_type=std_logic lab=MS}
+C {devices/lab_pin.sym} 1460 480 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {waskel/pmos4.sym} 1440 640 0 0 {name=PI W=bias_w_um L=bias_l_um m=iptat_m spiceprefix=X}
+C {devices/lab_pin.sym} 1460 670 0 1 {name=l125 sig_type=std_logic lab=IPTAT}
+C {devices/lab_pin.sym} 1420 640 0 0 {name=l126 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1460 610 0 1 {name=l127 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1460 640 0 1 {name=l128 sig_type=std_logic lab=VDD}
+T {start-up} 1740 -130 0 0 0.35 0.35 {}
+C {waskel/pmos4.sym} 1800 0 0 0 {name=PT[1:8] W=sense_tail_w_um L=sense_tail_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l129 sig_type=std_logic lab=PT_[1:7],SUT}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l130 sig_type=std_logic lab=PG,PG,PG,PG,PG,PG,PG,PG}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l131 sig_type=std_logic lab=VDD,PT_[1:7]}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l132 sig_type=std_logic lab=VDD,VDD,VDD,VDD,VDD,VDD,VDD,VDD}
+C {waskel/pmos4.sym} 1800 160 0 0 {name=PC1 W=sense_w_um L=sense_l_um m=sense_vref_m spiceprefix=X}
+C {devices/lab_pin.sym} 1820 190 0 1 {name=l133 sig_type=std_logic lab=SUH}
+C {devices/lab_pin.sym} 1780 160 0 0 {name=l134 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1820 130 0 1 {name=l135 sig_type=std_logic lab=SUT}
+C {devices/lab_pin.sym} 1820 160 0 1 {name=l136 sig_type=std_logic lab=VDD}
+C {waskel/pmos4.sym} 1800 320 0 0 {name=PC2 W=sense_w_um L=sense_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 350 0 1 {name=l137 sig_type=std_logic lab=SUD}
+C {devices/lab_pin.sym} 1780 320 0 0 {name=l138 sig_type=std_logic lab=TA}
+C {devices/lab_pin.sym} 1820 290 0 1 {name=l139 sig_type=std_logic lab=SUT}
+C {devices/lab_pin.sym} 1820 320 0 1 {name=l140 sig_type=std_logic lab=VDD}
+C {waskel/nmos4.sym} 1800 480 0 0 {name=NSD W=sense_load_w_um L=sense_load_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 450 0 1 {name=l141 sig_type=std_logic lab=SUD}
+C {devices/lab_pin.sym} 1780 480 0 0 {name=l142 sig_type=std_logic lab=SUD}
+C {devices/lab_pin.sym} 1820 510 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 480 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {waskel/nmos4.sym} 1800 640 0 0 {name=NSH W=sense_load_w_um L=sense_load_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 610 0 1 {name=l145 sig_type=std_logic lab=SUH}
+C {devices/lab_pin.sym} 1780 640 0 0 {name=l146 sig_type=std_logic lab=SUD}
+C {devices/lab_pin.sym} 1820 670 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 640 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {waskel/nmos4.sym} 1800 800 0 0 {name=NR W=logic_w_um L=logic_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 770 0 1 {name=l149 sig_type=std_logic lab=SUW}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l150 sig_type=std_logic lab=SUH}
+C {devices/lab_pin.sym} 1820 830 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 800 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {waskel/pmos4.sym} 1800 960 0 0 {name=PR W=sense_tail_w_um L=sense_tail_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 990 0 1 {name=l153 sig_type=std_logic lab=SUW}
+C {devices/lab_pin.sym} 1780 960 0 0 {name=l154 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1820 930 0 1 {name=l155 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 960 0 1 {name=l156 sig_type=std_logic lab=VDD}
+C {waskel/pmos4.sym} 1800 1120 0 0 {name=PZ W=logic_w_um L=logic_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1150 0 1 {name=l157 sig_type=std_logic lab=SUZ}
+C {devices/lab_pin.sym} 1780 1120 0 0 {name=l158 sig_type=std_logic lab=SUW}
+C {devices/lab_pin.sym} 1820 1090 0 1 {name=l159 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 1120 0 1 {name=l160 sig_type=std_logic lab=VDD}
+C {waskel/nmos4.sym} 1800 1280 0 0 {name=NZ W=logic_w_um L=logic_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1250 0 1 {name=l161 sig_type=std_logic lab=SUZ}
+C {devices/lab_pin.sym} 1780 1280 0 0 {name=l162 sig_type=std_logic lab=SUW}
+C {devices/lab_pin.sym} 1820 1310 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 1280 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {waskel/nmos4.sym} 1800 1440 0 0 {name=MS W=startup_w_um L=startup_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1410 0 1 {name=l165 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1780 1440 0 0 {name=l166 sig_type=std_logic lab=SUZ}
+C {devices/lab_pin.sym} 1820 1470 0 1 {name=l167 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 1440 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {waskel/pmos4.sym} 1800 1600 0 0 {name=PK[1:4] W=sense_tail_w_um L=sense_tail_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1630 0 1 {name=l169 sig_type=std_logic lab=PK_[1:3],SUK}
+C {devices/lab_pin.sym} 1780 1600 0 0 {name=l170 sig_type=std_logic lab=PG,PG,PG,PG}
+C {devices/lab_pin.sym} 1820 1570 0 1 {name=l171 sig_type=std_logic lab=VDD,PK_[1:3]}
+C {devices/lab_pin.sym} 1820 1600 0 1 {name=l172 sig_type=std_logic lab=VDD,VDD,VDD,VDD}
+C {waskel/nmos4.sym} 1800 1760 0 0 {name=NK W=logic_w_um L=logic_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1730 0 1 {name=l173 sig_type=std_logic lab=SUK}
+C {devices/lab_pin.sym} 1780 1760 0 0 {name=l174 sig_type=std_logic lab=SUZ}
+C {devices/lab_pin.sym} 1820 1790 0 1 {name=l175 sig_type=std_logic lab=MG}
+C {devices/lab_pin.sym} 1820 1760 0 1 {name=l176 sig_type=std_logic lab=VSS}
+T {compensation} 2100 -130 0 0 0.35 0.35 {}
+C {waskel/cmim.sym} 2160 0 0 0 {name=CC W=cc_w_um L=cc_l_um m=cc_m spiceprefix=X}
+C {devices/lab_pin.sym} 2160 -30 0 0 {name=l177 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2160 30 0 0 {name=l178 sig_type=std_logic lab=VDD}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD sim_pinnumber=1}
+C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=VSS sim_pinnumber=2}
+C {devices/iopin.sym} -300 60 0 0 {name=p3 lab=VREF sim_pinnumber=3}
+C {devices/iopin.sym} -300 90 0 0 {name=p4 lab=IPTAT sim_pinnumber=4}
+C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=AOUT sim_pinnumber=5}
+C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=PG sim_pinnumber=6}

@@ -24,6 +24,7 @@ Each tool below can also be run alone from the project's root.
 
 | command | what it does |
 |---|---|
+| `tclsh blocks/bgr/size.tcl KIT ?-out FILE? ?-work DIR?` | sizes the band-gap from the kit's diode and resistor (ngspice on the kit's `libs.tech/ngspice` models) and writes the sizing record `blocks/bgr/netlist/bgr.KIT.sizing` (or FILE); SKY130 only so far |
 | `tclsh tools/netlist.tcl SCH KIT OUT` | netlists an xschem schematic for one kit with the project's xschemrc, generator named on line 1 |
 | `tclsh tools/kitnet.tcl FILE KIT` | checks a netlisted file: only the kit's own devices with their terminal counts, sizes that are numbers in the kit's unit; refuses a generic device, an unbound size name, an ideal element, an unknown kit, a missing or empty file |
 | `tclsh tools/render_bench.tcl TEMPLATE.sch KIT OUT.spice` | renders a CACE bench template into a plain signoff deck: `CACE{vdd}` becomes `{vdd}`, the model, temperature, seed and cell lines are dropped; any CACE variable left fails |
