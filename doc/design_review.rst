@@ -51,7 +51,7 @@ exists and passes.
        record. ``tools/kitnet.tcl`` only checks.
      - ``make build`` and a CACE run give the same netlist. kitnet.tcl refuses a
        generic device, a symbolic size and nokit.
-     - Open: first step only (section 2.1).
+     - Partly shown (section 2.1). The CACE run is not built.
    * - DR4
      - high
      - SKY130 at ff, 125 C and low resistance. The core scales as 1/R and the PTAT
@@ -61,7 +61,7 @@ exists and passes.
        under 2.7 uA.
      - The sizing record's worst-corner sum against a hand sum. supply_current at
        ff_125.
-     - Open: the sizing script is not built.
+     - Shown on the schematic (section 2.6). Not laid out yet.
    * - DR5
      - high
      - SG13G2 rhigh at bcs and 125 C is 0.60 of typical, so the shared budget gives
@@ -78,7 +78,7 @@ exists and passes.
        as a project check that gates ``make test``. Sizing uses the models with the
        coefficient. Both figures go in the datasheet.
      - The second simulation at tt, ss, ff and sf, tc_ppm at or under 75.
-     - Open: the benches are not built.
+     - Shown on the schematic (section 2.7).
    * - DR7
      - high
      - VA is 0.80 V at -40 C and the VSG of pfet_01v8 at 0.1 uA is about 1.0 V, so
@@ -87,7 +87,7 @@ exists and passes.
        interdigitated string.
      - The sizing record's headroom line. The tail device in saturation at every
        -40 C corner.
-     - Open: the sizing script is not built.
+     - Shown in the SKY130 sizing record (section 2.6).
    * - DR8
      - high
      - P3:P1 mismatch alone is 1.28% at 20/8 um, and R1:R3 is 1.0%. With a 2 mV
@@ -95,7 +95,7 @@ exists and passes.
      - A sigma budget in the sizing record (amplifier, P3:P1, resistor ratios), with
        the device areas that give it.
      - vref_sigma at the tt corners. The sizing record's budget lines.
-     - Open: the sizing script is not built.
+     - Shown on the schematic (section 2.6).
    * - DR9
      - medium
      - diff_pair took one width, so the 0.6 patch either stops the build or leaves
@@ -150,7 +150,8 @@ exists and passes.
        at ff 125 C goes in both sizing records.
      - The sizing records' output headroom line. bgr_sg13g2 rows at the 125 C
        corners.
-     - Held for the plan (section 2.5). The fix is not built.
+     - Held for the plan (section 2.5). The SKY130 record holds the output
+       headroom (section 2.6). SG13G2 is not sized yet.
    * - RR1
      - high
      - SG13G2 tt_m40 with 0.5 um rhigh. A tap-ratio sigma of 0.20% moves VB - VA by
@@ -160,7 +161,7 @@ exists and passes.
        goes through the solved gain and the kits' resistor mismatch coefficients.
        Wider R2a and R2b on SG13G2.
      - The sizing records' budget lines for both kits. vref_sigma at tt_m40.
-     - Open: the sizing script is not built.
+     - Shown for SKY130 (section 2.6). SG13G2 is not sized yet.
    * - RR2
      - high
      - 40-seed start-up runs on three ramps and two kits are 240 transients, 40 to
@@ -178,7 +179,7 @@ exists and passes.
      - Headroom at ss -40 C, and the tail in saturation at every -40 C corner.
      - The sizing record's headroom line at ss_m40. The tail's operating point at
        the -40 C corners.
-     - Open: the sizing script is not built.
+     - Shown in the SKY130 sizing record (section 2.6).
 
 2 Evidence
 ==========
@@ -186,12 +187,16 @@ exists and passes.
 2.1 Kit mapping inside xschem (DR3)
 -----------------------------------
 
-The band-gap's first cell is netlisted by xschem inside the project's own
-xschemrc, which picks the kit's symbol folder from $PDK and refuses any other kit.
-Its one generic symbol (qdiode) carries the SKY130 device line. ``signoff run
-signoff/bgr_sky130.toml`` holds the committed netlist equal to a fresh build
-(rebuilt) and LVS-clean against the layout (run of 2026-12-19, commit 8bcf643).
-CACE and ``kitnet.tcl`` are not built, so DR3 stays open.
+Both kits now have the five generic symbols (nmos4, pmos4, qdiode, rhigh, cmim)
+with the same pins, each with its kit's device line. The project's xschemrc picks
+the folder from $PDK and refuses any other kit. Every size is bound inside xschem
+by name from the block's sizing record, and a missing record, a missing name or a
+number in place of a name stops xschem with no netlist. ``tools/kitnet.tcl``
+refuses a generic device, an unbound size, a wrong-kit model and nokit.
+``tclsh tests/kitnet.test`` (30 cases, 2026-12-20, commit 5da554a) netlists a
+schematic with one instance of each symbol for both kits and holds both results
+to the expected kit lines. The CACE run that must give the same netlist is not
+built, so DR3 stays partly open.
 
 2.2 Layout check (DR10)
 -----------------------
@@ -258,3 +263,35 @@ device), so the case holds. A PMOS-input OTA whose output is an input device's
 drain cannot drive the mirror gates hot. The amplifier therefore gets an output
 stage pulled up from VDD, its legs are counted in the supply budget, and the output
 headroom at ff 125 C is recorded in both kits' sizing records before layout.
+
+2.6 Sizing and the schematic rows (DR4, DR7, DR8, RR1, RR3, SR2)
+-----------------------------------------------------------------
+
+The sizing record ``blocks/bgr/netlist/bgr.sky130.sizing`` is from ``tclsh
+blocks/bgr/size.tcl sky130`` (run again on 2026-12-20 at commit ea6398b, equal to
+the committed record). It predicts 2.283 uA at ff, low resistance and 125 C with
+every leg counted, a tail headroom of 0.273 V at ss -40 C, a tail margin over
+VDSAT of 0.167 V or more at the four -40 C corners, and an output headroom of
+0.871 V at ff 125 C. Its sigma budget, through the solved gain 5.797, is 0.973%
+for the amplifier, 0.573% for the mirror, 0.170% for the resistor ratios, 0.388%
+for the tap ratios and 1.288% in total. ``tests/size.test`` holds R1 to the hand
+value and the worst-corner sum to a hand sum.
+
+``signoff run signoff/bgr_sky130.toml`` (2026-12-20, commit ea6398b) judged
+the rows on the schematic with signoff's combined models, verdict SIGNOFF OPEN.
+The supply current is 1.891 uA at ff_125, its worst corner, against 3 uA. The
+tempco is 47.5 ppm/C at ss_27, the IPTAT ratio at least 1.674, and vref_sigma
+1.48% over 40 samples at tt_m40. VREF lies within 0.5999 to 0.6053 V at all 12
+corners. The rows stay pending until the layout is drawn.
+
+2.7 Second simulation on the resistor-TC models (DR6)
+-----------------------------------------------------
+
+``tclsh tests/second_sim.test`` (2026-12-20, commit ea6398b) runs the supply
+and tempco benches on the kit's ``libs.tech/ngspice`` models at tt, ss, ff and
+sf, with the passives of the locked corners. All 12 figures pass. The worst
+tempco is 53.5 ppm/C at ss_27, the supply current is 1.45 to 1.52 uA and the
+IPTAT ratio is 2.12 to 2.13. The same benches on signoff's combined models give
+the figures of section 2.6. The resistor coefficient raises the IPTAT ratio from
+about 1.68 to 2.12 and moves the tempco by up to 10 ppm/C.
+

@@ -31,16 +31,24 @@ value="* Start the solution at the working point, because the core has a second 
 * the schematic (x1.x1.pg), so the extracted cell will need its own names.
 .nodeset v(vref)=0.6 v(x1.x1.pg)=0.75 v(x1.x1.va)=0.68 v(x1.x1.vb)=0.68
 .nodeset v(x1.x1.ta)=0.41 v(x1.x1.tb)=0.41 v(x1.x1.pb)=1.2
-* temperature sweep
-.dc temp -40 125 5
+* Sweep by operating points, each from the nodeset. A continued .dc temp sweep falls back to
+* gmin stepping at most points under signoff's ngspice settings and took 20 min at ss_27.
 .control
 set num_threads=1
-run
+let vref_v  = vector(34)
+let iptat_a = vector(34)
+let temp_c  = vector(34)
+let k = 0
+foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
+  option temp=$t
+  op
+  let vref_v[k]  = v(vref)
+  let iptat_a[k] = i(viptat)
+  let temp_c[k]  = $t
+  let k = k + 1
+end
 * box method over the sweep
-let vref_v      = v(vref)
-let iptat_a     = i(viptat)
 let last        = length(vref_v) - 1
-let temp_c      = \\"temp-sweep\\"
 let span_c      = temp_c[last] - temp_c[0]
 let vref_max    = vecmax(vref_v)
 let vref_min    = vecmin(vref_v)

@@ -4,7 +4,8 @@ Waskel is a Tcl library of analog layout primitives for Magic, and a microwatt r
 Primitives (package `waskel`, each takes a kit's rule table): guard ring, 3x3 bipolar array 8:1, and later the
 common-centroid pair with dummies, the ratioed mirror, the interdigitated resistor string and the unit MiM array.
 Blocks: a sub-1 V Banba band-gap on SKY130 at 1.8 V (the same schematic on SG13G2 at 1.2 V), a code-scaled
-bias distributor and a split unit-capacitor array. Built so far: the band-gap's bipolar array cell `bgr_qarray`.
+bias distributor and a split unit-capacitor array. Built so far: the band-gap's bipolar array cell `bgr_qarray`, and the band-gap's schematic on SKY130 with its
+sizing script and first benches.
 
 ## Commands
 
@@ -58,8 +59,11 @@ and never edited. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPE
 
 ## Benches
 
-Path that ran: signoff only, for one characterisation bench of `bgr_qarray` (blocks/bgr/tb/qarray_dvbe.spice,
-through `make characterise`). The band-gap benches and the CACE and tclsh paths come with the band-gap schematic.
+The band-gap benches are xschem templates in `blocks/bgr/tb/` (supply, tempco, mc), rendered by `make build` into
+plain decks in `build/sky130/decks/` and committed in `blocks/bgr/tb/decks/`. Paths that ran: signoff, for the
+locked rows on the schematic and for `bgr_qarray`'s characterisation bench (through `make characterise`); the tclsh
+path (`tools/bench.tcl`), for the second simulation on the kit's resistor-TC models (`tests/second_sim.test`). The
+CACE path is not built yet. The figures are in `doc/reports/bgr_sky130_schematic.md`.
 
 ## Documents
 
@@ -69,3 +73,14 @@ The review table of the plan's findings is `doc/design_review.rst`. Reports and 
 
 Magic, xschem, netgen, ngspice, KLayout with `$PYTHON_EXE` holding its Python module, tclsh, `signoff`, and
 `$PDK_ROOT` with sky130A. `.ci/run` installs the Debian packages it calls and the pinned Python packages (docutils, into `build/venv`), and fails if a tool is missing.
+
+## Sizes and kits
+
+Schematics are drawn with the generic symbols nmos4, pmos4, qdiode, rhigh and cmim, and each instance names its
+sizes (`W=mirror_w_um L=mirror_l_um m=1`). The project's `xschem/xschemrc` picks the symbol folder of the kit named
+by `$PDK`, and block symbols are found by folder (`bgr/bgr_core.sym`). Each symbol's format line calls
+`xschem/sizing.tcl`, which looks the names up in the block's sizing record `blocks/BLOCK/netlist/BLOCK.KIT.sizing`,
+read as data (`set NAME NUMBER` lines only). The kit device lines are therefore written by xschem itself, with sizes
+in um on SKY130 and in metres on SG13G2. A missing record or name, a number in place of a name, or a SKY130 resistor
+width with no model stops xschem with no netlist, and `tools/netlist.tcl` keeps no netlist that `tools/kitnet.tcl`
+refuses.
