@@ -75,11 +75,14 @@ given at its worst corner, and the margin is the distance to the limit as a shar
 
 The supply current runs from 1.139 uA (ss_m40) to 1.891 uA (ff_125), and the tempco from 42.5 ppm/C (sf_27) to
 47.5 ppm/C. signoff samples the locked vref_sigma row at its first typical corner, tt_m40, only. The project's own
-row vref_sigma_tt_27_125 in `signoff/bgr_sky130.toml` samples tt_27 and tt_125 as well, and came after this run.
+row vref_sigma_tt_27_125 in `signoff/bgr_sky130.toml` samples tt_27 and tt_125 as well. In CI's sign-off run at
+commit bb94916, 79 of its 80 samples ran, and sample 8 at tt_27 gave no value because ngspice overflowed in the
+kit's xhigh_po model. That row stays open on the pending list until every sample runs.
 
 That run swept the temperature with `.dc temp`, which took 20 minutes at ss_27 under signoff's ngspice settings.
 The tempco bench now sweeps by operating points, each from the nodeset, which gave the same 47.487 ppm/C at ss_27
-in 216 s (`tclsh tools/bench.tcl`, combined models, ss with high passives).
+in 216 s (`tclsh tools/bench.tcl`, combined models, ss with high passives). CI's sign-off run at commit bb94916,
+with the new bench, gave the same tempco at all four corners (42.5 to 47.5 ppm/C).
 
 ## 4 Second simulation on the resistor-TC models
 
