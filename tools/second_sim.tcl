@@ -89,6 +89,7 @@ foreach row $rows {
         fail "$limits_path: row $row names no figure BENCH.NAME"
     }
     set bounds {}
+    set lone_max [expr {[dict exists $spec max] && ![dict exists $spec min]}]
     foreach bound {min max} {
         if {![dict exists $spec $bound]} continue
         if {![regexp $number [dict get $spec $bound]]} { fail "$limits_path: row $row has a $bound that is no number" }
@@ -96,7 +97,7 @@ foreach row $rows {
     }
     if {![llength $bounds]} { fail "$limits_path: row $row has neither min nor max" }
     foreach corner $corners {
-        foreach {bound limit} $bounds { lappend checks [list $corner [dict get $spec figure] $bound $limit] }
+        foreach {bound limit} $bounds { lappend checks [list $corner [dict get $spec figure] $bound $limit $lone_max] }
     }
 }
 set benches [lsort -unique [lmap check $checks {lindex [split [lindex $check 1] .] 0}]]
@@ -207,7 +208,7 @@ if {[dict get $options -results] eq ""} {
 puts [format "%-8s %-20s %-18s %-8s %s" corner figure value limit result]
 set bad {}
 foreach check $checks {
-    lassign $check corner figure bound limit
+    lassign $check corner figure bound limit lone_max
     set sign [expr {$bound eq "max" ? "<=" : ">="}]
     if {![dict exists $values $corner $figure]} {
         set value  missing
@@ -215,6 +216,8 @@ foreach check $checks {
     } else {
         set value [dict get $values $corner $figure]
         set ok [expr {$bound eq "max" ? $value <= $limit : $value >= $limit}]
+        # Fail a lone maximum met only by a value at or under zero, which is a sign error.
+        if {$lone_max && $value <= 0} { set ok 0 }
         set result [expr {$ok ? "pass" : "FAIL"}]
     }
     if {$result eq "FAIL"} { lappend bad "$corner $figure" }
