@@ -184,6 +184,7 @@ set patterns {
     {^Undefined parameter} {Unable to open input file} {could not find a valid modelname}
     {^Too (few|many) parameters for subcircuit} {no such vector} {Can't evaluate}
     {^Warning from checkvalid} {^Warning: (upper|lower) limit} {^Warning : IC on non-existent node}
+    {Warning : Nodeset on non-existent node}
 }
 set errors {}
 foreach line [split $log\n$err \n] {

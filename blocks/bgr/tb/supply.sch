@@ -28,8 +28,8 @@ C {devices/code_shown.sym} 400 160 0 0 {name=CONTROL
 only_toplevel=false
 value="* Start the solution at the working point, because the core has a second DC solution
 * with VREF near VDD that a cold operating point can find. The inner nets are named as in
-* the schematic (x1.x1.pg), so the extracted cell will need its own names.
-.nodeset v(vref)=0.6 v(x1.x1.pg)=0.75 v(x1.x1.va)=0.68 v(x1.x1.vb)=0.68
+* the schematic (x1.x1.va), so the extracted cell will need its own names.
+.nodeset v(vref)=0.6 v(x1.pg)=0.75 v(x1.x1.va)=0.68 v(x1.x1.vb)=0.68
 .nodeset v(x1.x1.ta)=0.41 v(x1.x1.tb)=0.41 v(x1.x1.pb)=1.2
 * supply current, VREF and IPTAT
 .control

@@ -9,4 +9,15 @@ Icore  VDD  VSS    0.8u
 Bref   VREF VSS    V = 0.6 * (1 - 80e-6 * (temper - 27))
 * IPTAT = 0.25 uA (1 + 3e-3 (T - 27)), sourced out of the cell
 Biptat VDD  IPTAT  I = 0.25u * (1 + 3e-3 * (temper - 27))
+* inner nets that the benches' nodesets name
+Rpg    PG   VSS    1Meg
+x1     VSS  bgr_inner
+.ends
+
+.subckt bgr_inner VSS
+Rva    VA   VSS    1Meg
+Rvb    VB   VSS    1Meg
+Rta    TA   VSS    1Meg
+Rtb    TB   VSS    1Meg
+Rpb    PB   VSS    1Meg
 .ends

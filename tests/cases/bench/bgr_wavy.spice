@@ -11,4 +11,15 @@ Icore  VDD  VSS    1u
 Bref   VREF VSS    V = 0.6 * (1 + 0.002 * sin(2 * pi * (temper + 40) / 100))
 * IPTAT = 0.1 uA + 0.1 uA x T / 300.15 K, sourced out of the cell
 Biptat VDD  IPTAT  I = 0.1u + 0.1u * (temper + 273.15) / 300.15
+* inner nets that the benches' nodesets name
+Rpg    PG   VSS    1Meg
+x1     VSS  bgr_inner
+.ends
+
+.subckt bgr_inner VSS
+Rva    VA   VSS    1Meg
+Rvb    VB   VSS    1Meg
+Rta    TA   VSS    1Meg
+Rtb    TB   VSS    1Meg
+Rpb    PB   VSS    1Meg
 .ends
