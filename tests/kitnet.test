@@ -101,6 +101,24 @@ test kitnet-record-command "a record is read as data, its commands are refused" 
     lappend result [file exists [case record_command/netlist/record_command.sky130.sizing]]
 } -match glob -result {1 0 {*holds more than `set NAME VALUE` lines*} 1}
 
+test kitnet-draft-record "WASKEL_SIZING names a draft record, which netlisting reads in place of the block's" -body {
+    set fh [open [case netlist/kitnet.sky130.sizing]]; set text [read $fh]; close $fh
+    set draft [out draft.sizing]
+    set fh [open $draft w]; puts -nonewline $fh [string map {"set n_w_um    2" "set n_w_um    3"} $text]; close $fh
+    set ::env(WASKEL_SIZING) $draft
+    set status [catch {netlist kitnet.sch sky130 [out draft.spice]} message]
+    unset ::env(WASKEL_SIZING)
+    if {$status} { error $message }
+    lindex [split [device_lines [out draft.spice]] \n] 1
+} -result {XM1 ND NG VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 m=2}
+
+test kitnet-draft-missing "a draft record that is not there stops netlisting" -body {
+    set ::env(WASKEL_SIZING) [out no_such_draft.sizing]
+    set result [refused kitnet.sch sky130]
+    unset ::env(WASKEL_SIZING)
+    set result
+} -match glob -result {1 0 {*no sizing record *no_such_draft.sizing*}}
+
 test kitnet-literal-size "a number in place of a size name is refused" -body {
     refused refusals/literal_size.sch sky130
 } -match glob -result {1 0 {*W=2 is no size name*}}

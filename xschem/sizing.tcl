@@ -28,8 +28,13 @@ proc waskel::refuse {message symbolic} {
 
 #--- Sizing record ------------------------------------------------------------
 
-# FOLDER/netlist/BLOCK.KIT.sizing, where BLOCK is the name of FOLDER
+# FOLDER/netlist/BLOCK.KIT.sizing, where BLOCK is the name of FOLDER. A sizing
+# script sets WASKEL_SIZING to a draft record, so that it can netlist and run the
+# schematic before it writes the record itself.
 proc waskel::record_file {} {
+    if {[info exists ::env(WASKEL_SIZING)]} {
+        return $::env(WASKEL_SIZING)
+    }
     set folder [file dirname [file normalize [xschem get schname]]]
     return [file join $folder netlist [file tail $folder].$::waskel_kit.sizing]
 }
