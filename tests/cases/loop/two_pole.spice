@@ -1,0 +1,23 @@
+* two-pole loop with negative feedback
+*------------------------------------------------------------------------------
+* two_pole.spice  Two-pole loop broken by the Tian probe
+*------------------------------------------------------------------------------
+* probe
+Vprobe pg    aout 0 AC 0
+Iprobe 0     aout 0 AC 0
+
+* gate load
+RL     pg    0    1Meg
+
+* poles at 10 Hz and 20 kHz
+Ebuf1  in1   0    pg   0    1
+R1     in1   lag1 1k
+C1     lag1  0    1.591549e-05
+Ebuf2  in2   0    lag1 0    1
+R2     in2   lag2 1k
+C2     lag2  0    7.957747e-09
+
+* inverting driver
+Eamp   drive 0    0    lag2 1000
+Ro     drive aout 100k
+.end
