@@ -34,6 +34,9 @@ set kits(sky130) {
     nfet_match      sw_mm_vth0_sky130_fd_pr__nfet_01v8
     res_match       sw_mm_sky130_fd_pr__res_xhigh_po
     pnp_match       sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is
+    passives        {tt typical ss high ff low sf typical}
+    margin_aim_deg  63
+    cc_max_m        12
 }
 set kits(sg13g2) {}
 
@@ -82,9 +85,9 @@ set sizes(sky130) {
     startup_l_um          1
     cc_w_um               20
     cc_l_um               20
-    cc_m                  4
 }
 
+set root [file normalize [file join [file dirname [info script]] .. ..]]
 set boltzmann_v_per_k 8.617333e-5
 set kelvin            273.15
 
@@ -259,18 +262,18 @@ proc ptat_scale {process temp} {
     expr {[core_scale $process $temp] * [kelvin $temp] / [kelvin 27]}
 }
 
-# Per corner: the pair's VSG at the arm current, the mirror's VSG, the tail's
-# saturation voltage, the output stage's reach and the start-up leakage.
+# Per corner: the mirror's VSG, the output stage's reach, the start-up leakage
+# and the transconductance of the pair, loads, pull-ups and mirror.
 proc start_corner {process temps} {
     global kit_vdd_v kit_nfet kit_pfet branch_a arm_ua tail_ua mirror load pullup sense
-    global pair_w_um pair_l_um bias_w_um bias_l_um tail_m startup_w_um startup_l_um logic_w_um logic_l_um
+    global pair_w_um pair_l_um startup_w_um startup_l_um logic_w_um logic_l_um
     global multiplier_w_um multiplier_l_um multiplier_k kit_multiplier_ua
     set res [dict get {tt typ sf typ ss high ff low} $process]
     set alters {}
     foreach temp $temps {
         set arm_a    [expr {$arm_ua * 1e-6 * [ptat_scale $process $temp]}]
         set mirror_a [expr {$branch_a * [core_scale $process $temp]}]
-        dict set alters $temp [list iin $arm_a ib [expr {2 * $arm_a / $tail_m}] ipg $mirror_a \
+        dict set alters $temp [list iin $arm_a ipg $mirror_a \
             ipd $arm_a ipo [expr {0.99 * $arm_a}] ind $arm_a ino [expr {0.99 * $arm_a}] \
             iin2 [expr {1.01 * $arm_a}] ipg2 [expr {1.01 * $mirror_a}] ipd2 [expr {1.01 * $arm_a}] ind2 [expr {1.01 * $arm_a}]]
     }
@@ -285,10 +288,6 @@ Ipd2 pd2 0 1e-8
 [composite PD2 $kit_pfet pd2 pd2 vdd vdd $pullup]
 Ind2 vdd nd2 1e-8
 [composite ND2 $kit_nfet nd2 nd2 0 0 $load]
-Ib pb 0 1e-8
-XPB pb pb vdd vdd $kit_pfet w=$bias_w_um l=$bias_l_um
-XMT tl pb vdd vdd $kit_pfet w=$bias_w_um l=$bias_l_um m=$tail_m
-Vtl tl 0 [expr {$kit_vdd_v / 2}]
 Ipg pg 0 1e-7
 [composite PM $kit_pfet pg pg vdd vdd $mirror]
 [composite PS $kit_pfet st pg vdd vdd $sense]
@@ -312,9 +311,7 @@ Vlh lh 0 $kit_vdd_v
 XPI 0 lp lp lp $kit_pfet w=$logic_w_um l=$logic_l_um
 Vlp lp 0 $kit_vdd_v"
     return [start $process "bgr sizing: amplifier, mirror and start-up devices, $process" $process $res $temps $body [subst -nocommands {
-        vsg_in     $kit_vdd_v-v(in)
         vsg_mirror $kit_vdd_v-v(pg)
-        tail_vdsat @m.xmt.m$kit_pfet\[vdsat\]
         out_high   v(po)
         out_low    v(no)
         sense_a    i(Vst)
@@ -435,17 +432,131 @@ set multiplier_a   [expr {$kit_multiplier_ua * 1e-6}]
 set rbm_ohm        [expr {[corner_value tt 27 multiplier_source] / $multiplier_a}]
 set rbm_segments   [expr {round($rbm_ohm / $segment_ohm)}]
 
+#--- Schematic runs -------------------------------------------------------------
+
+source [file join $root blocks bgr size_limits.tcl]
+
+# The sizes that the schematic binds, as a draft record in the work folder.
+proc draft {name overrides} {
+    global work sizes kit segment_l_um
+    set values [dict merge $sizes($kit) [dict create segment_l_um $segment_l_um] $overrides]
+    set path [file join $work $name.sizing]
+    set fh [open $path w]
+    dict for {size value} $values { puts $fh [format "set %-24s %s" $size $value] }
+    close $fh
+    return $path
+}
+
+# Netlist one cell of the schematic against a draft record.
+proc netlist {cell record out} {
+    global root kit env
+    set env(WASKEL_SIZING) $record
+    set status [catch {exec tclsh [file join $root tools netlist.tcl] [file join $root blocks bgr $cell.sch] $kit $out 2>@1} message]
+    unset env(WASKEL_SIZING)
+    if {$status} { fail "cannot netlist $cell against $record: $message" }
+    return $out
+}
+
+# Start tools/bench.tcl on a deck or template at one corner; returns the job to finish.
+proc start_bench {name source dut process temp} {
+    global root work kit kit_vdd_v kit_passives
+    set folder [file join $work $name]
+    set command [list tclsh [file join $root tools bench.tcl] -kit $kit -corner $process \
+        -passives [dict get $kit_passives $process] -temp $temp -vdd $kit_vdd_v -dut $dut -dir $folder $source]
+    if {[catch {open "|$command 2>@1"} pipe]} { fail "cannot run tools/bench.tcl for $name: $pipe" }
+    return [list $pipe $name]
+}
+
+# Wait for a bench; returns a dict of its figures.
+proc finish_bench {job} {
+    lassign $job pipe name
+    set log [read $pipe]
+    if {[catch {close $pipe}]} { fail "bench $name failed: [string trim $log]" }
+    set figures [dict create]
+    foreach line [split [string trim $log] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> figure value]} { fail "bench $name printed '$line'" }
+        dict set figures $figure $value
+    }
+    return $figures
+}
+
+# The bgr netlist with a source in series with the VA-side amplifier input.
+proc offset_netlist {plain} {
+    global work
+    set fh [open $plain]; set text [read $fh]; close $fh
+    if {![regsub -line {^(XMA \S+ )TA( .*)$} $text "\\1TAO\\2\nVOFFSET TAO TA 0 AC 1" text]} {
+        fail "no input device XMA on TA in the netlist of bgr"
+    }
+    set path [file join $work bgr_offset.spice]
+    set fh [open $path w]; puts -nonewline $fh $text; close $fh
+    return $path
+}
+
+# Core gain: VREF over a 1 V AC offset at the input, at 1 mHz. The MiM does not
+# matter there or at the operating point, so the draft takes one unit.
+set gain_deck [file join $work gain.spice]
+set fh [open $gain_deck w]
+puts $fh "* bgr sizing: VREF over an amplifier input offset
+x1 VDD GND VREF IPTAT bgr
+Vdd VDD GND {vdd}
+Viptat IPTAT GND 0.9
+.nodeset v(vref)=0.6 v(x1.pg)=0.75 v(x1.x1.va)=0.68 v(x1.x1.vb)=0.68
+.nodeset v(x1.x1.ta)=0.41 v(x1.x1.tb)=0.41 v(x1.x1.pb)=1.2
+.control
+set num_threads=1
+ac lin 1 1m 1m
+let offset_gain = real(v(vref))
+print offset_gain
+.endc
+.end"
+close $fh
+set bgr_netlist [netlist bgr [draft bgr {cc_m 1}] [file join $work bgr.spice]]
+set gain_job [start_bench gain $gain_deck [offset_netlist $bgr_netlist] tt -40]
+
+# tail operating point at the -40 C corners
+set op_template [file join $root blocks bgr tb op.sch]
+foreach process {tt ss ff sf} {
+    set op_job($process) [start_bench op_${process}_m40 $op_template $bgr_netlist $process -40]
+}
+
+# Compensation: the fewest MiM units whose margin at ss -40 C reaches the aim. The aim is
+# 60 degrees plus 3 for the wiring capacitance that extraction will add at the amplifier's
+# inner nodes.
+set loop_template [file join $root blocks bgr tb loop.sch]
+set trials {}
+for {set units 1} {$units <= $kit_cc_max_m} {incr units} {
+    set record [draft loop_$units [dict create cc_m $units]]
+    set dut [netlist bgr_loop $record [file join $work bgr_loop_$units.spice]]
+    set loop($units) [finish_bench [start_bench loop_ss_m40_$units $loop_template $dut ss -40]]
+    lappend trials "$units [format %.2f [dict get $loop($units) pm_deg]]"
+    if {[dict get $loop($units) pm_deg] >= $kit_margin_aim_deg} break
+}
+if {$units > $kit_cc_max_m} { fail "no MiM of up to $kit_cc_max_m units reaches [set kit_margin_aim_deg] degrees at ss -40 C" }
+set cc_m $units
+set loop_margin_deg [dict get $loop($cc_m) pm_deg]
+set loop_ugf_hz     [dict get $loop($cc_m) ugf_hz]
+set cc_pf [expr {$cc_m * 2e-3 * ($cc_w_um + 0.15) * ($cc_l_um + 0.15)}]
+
+# the other -40 C corners with the chosen MiM
+set jobs {}
+foreach process {tt ff sf} {
+    lappend jobs $process [start_bench loop_${process}_m40 $loop_template [file join $work bgr_loop_$cc_m.spice] $process -40]
+}
+set margins [list ss $loop_margin_deg]
+foreach {process job} $jobs {
+    lappend margins $process [dict get [finish_bench $job] pm_deg]
+}
+lassign [size_limits::least $margins] worst_corner worst_margin_deg
+
 #--- Headroom ----------------------------------------------------------------
 
-proc tap_v {process temp} {
-    global ptat_a tap_fraction
-    expr {$tap_fraction * [vbe $temp [expr {$ptat_a * [ptat_scale $process $temp]}]]}
-}
+# Tail headroom VDD - V(OTAS) = VDD - V_tap - VSG_in from the schematic's operating
+# point, which carries the pair's body effect (source on OTAS, well on VDD).
 foreach process {tt ss ff sf} {
-    set tail_headroom($process) [expr {$kit_vdd_v - [tap_v $process -40] - [corner_value $process -40 vsg_in]}]
-    set tail_margin($process)   [expr {$tail_headroom($process) - [corner_value $process -40 tail_vdsat]}]
+    set op($process) [finish_bench $op_job($process)]
+    set tail_margin($process) [dict get $op($process) tail_margin_v]
 }
-set tail_headroom_v   $tail_headroom(ss)
+set tail_headroom_v   [dict get $op(ss) tail_vsd_v]
 set gate_high_v       [expr {$kit_vdd_v - [corner_value ff 125 vsg_mirror]}]
 set output_headroom_v [expr {[corner_value ff 125 out_high] - $gate_high_v}]
 set gate_low_v        [expr {$kit_vdd_v - [corner_value sf -40 vsg_mirror]}]
@@ -466,9 +577,13 @@ set supply_worst_ua [expr {($core_ua + $sense_ua) * $core_worst + ($amplifier_ua
 
 #--- Sigma budget --------------------------------------------------------------
 
-# Core gain dVREF / d(VB - VA) at -40 C, from the linearised core.
+# Core gain dVREF / d(VB - VA) at tt -40 C. An offset v at the taps moves
+# VB - VA by v / tap, so the gain is tap x dVREF / dv from the schematic run.
+# The linearised core's figure is kept beside it.
+set offset_gain [dict get [finish_bench $gain_job] offset_gain]
+set gain        [expr {$tap_fraction * abs($offset_gain)}]
 set re_ohm   [expr {[vt -40] / ($ptat_a * [ptat_scale tt -40])}]
-set gain     [expr {$r3_ohm * ($r2_ohm + $re_ohm) * ($r1_ohm + $r2_ohm + $re_ohm) / ($r1_ohm * $r2_ohm * $r2_ohm)}]
+set hand_gain [expr {$r3_ohm * ($r2_ohm + $re_ohm) * ($r1_ohm + $r2_ohm + $re_ohm) / ($r1_ohm * $r2_ohm * $r2_ohm)}]
 set p2_gain  [expr {($r1_ohm + $re_ohm) * ($r2_ohm + $re_ohm) / ($r1_ohm * $r2_ohm)}]
 set va_v     [vbe -40 [expr {$ptat_a * [ptat_scale tt -40]}]]
 
@@ -502,17 +617,6 @@ set tap_sigma       [expr {sqrt($tap_fraction * (1 - $tap_fraction)) * $segment_
 set sigma_tap       [expr {$gain * $va_v * sqrt(2) * $tap_sigma / $vref_v}]
 set sigma_diode     [expr {$gain * [vt -40] * sqrt(2) * $match(pnp) / $vref_v}]
 set sigma_total     [expr {sqrt($sigma_amplifier ** 2 + $sigma_mirror ** 2 + $sigma_resistor ** 2 + $sigma_tap ** 2 + $sigma_diode ** 2)}]
-
-#--- Limits ------------------------------------------------------------------
-
-if {$supply_worst_ua > 2.7} { fail "worst-corner supply [format %.3f $supply_worst_ua] uA is over 2.7 uA" }
-if {$tail_headroom_v < 0.1} { fail "tail headroom at ss -40 C is [format %.3f $tail_headroom_v] V, under 0.1 V" }
-foreach process {tt ss ff sf} {
-    if {$tail_margin($process) < 0} { fail "tail leaves saturation at $process -40 C" }
-}
-if {$output_headroom_v < 0} { fail "amplifier output cannot reach the mirror gates at ff 125 C" }
-if {$output_floor_v < 0} { fail "amplifier output cannot pull the mirror gates low enough at sf -40 C" }
-if {$sigma_total > 0.02} { fail "sigma budget [pct $sigma_total]% is over 2%" }
 
 #--- Record ------------------------------------------------------------------
 
@@ -598,7 +702,13 @@ append text [rule "Compensation"]
 append text "# C = 2 fF/um2 x (w + 0.15) x (l + 0.15) a unit\n"
 append text [row cc_w_um $cc_w_um]
 append text [row cc_l_um $cc_l_um]
-append text [row cc_m $cc_m]
+append text [row cc_m $cc_m "fewest units for [set kit_margin_aim_deg] degrees at ss -40 C"]
+append text [row cc_pf [format $g $cc_pf]]
+append text "# Loop from the Tian probe bench on the schematic, units and margin at ss -40 C: [join $trials {, }]\n"
+append text [row loop_margin_ss_m40_deg [format %.2f $loop_margin_deg]]
+append text [row loop_ugf_ss_m40_hz [format %.0f $loop_ugf_hz]]
+append text "# least margin over the four -40 C corners\n"
+append text [row loop_margin_worst_deg [format %.2f $worst_margin_deg] "$worst_corner -40 C"]
 append text [rule "Supply"]
 append text "# Legs at tt 27 C, uA\n"
 append text [row core_leg_ua [format $g $core_ua] "three branches"]
@@ -614,7 +724,8 @@ append text [row leakage_ua [format %.4f $leakage_ua] "start-up devices off, ff 
 append text "# supply_worst_ua = (core + sense) x core_scale + (amplifier + multiplier + iptat) x ptat_scale + leakage <= 2.7\n"
 append text [row supply_worst_ua [format $g $supply_worst_ua]]
 append text [rule "Headroom"]
-append text "# tail_headroom_v = VDD - V_tap - VSG_in at ss -40 C >= 0.1; the tail's VDSAT at each -40 C corner below it\n"
+append text "# tail_headroom_v = VDD - V(OTAS) = VDD - V_tap - VSG_in >= 0.1, schematic operating point at ss -40 C\n"
+append text "# tail_margin = VSD - VDSAT of the tail, schematic operating point at each -40 C corner\n"
 append text [row tail_headroom_v [format $g $tail_headroom_v]]
 foreach process {tt ss ff sf} {
     append text [row tail_margin_${process}_v [format $g $tail_margin($process)] "headroom - VDSAT, $process -40 C"]
@@ -629,8 +740,10 @@ foreach kind {pfet nfet res pnp} {
     append text "#   [set kit_${kind}_match] = $match($kind)\n"
 }
 append text "# The MOS and resistor ones are per square root of area in um2.\n"
-append text "# core_gain = dVREF / d(VB - VA) of the linearised core at -40 C\n"
+append text "# core_gain = dVREF / d(VB - VA) = tap x dVREF / d(offset), AC run of the schematic at tt -40 C\n"
 append text [row core_gain [format $g $gain]]
+append text [row core_gain_hand [format $g $hand_gain] "linearised core, for comparison"]
+append text [row core_ratio_r3_r1 [format $g [expr {$r3_ohm / $r1_ohm}]] "R3 / R1, not used"]
 append text "# amplifier: gain x sqrt(pair^2 + 2 (load gm ratio)^2 + (pull-up gm ratio)^2) / tap / VREF <= 1.0%\n"
 append text [row sigma_amplifier_pct [pct $sigma_amplifier] "pair [expr {$pair_w_um * $pair_l_um}] um2, load [expr {$load_w_um * $load_l_um * $load_stack}] um2"]
 append text [row pair_gm_per_a [format $g $pair_gm_per_a] "gm / I, 1/V, tt -40 C"]
@@ -647,6 +760,12 @@ append text "# diodes: gain x VT x sqrt(2) x IS match / VREF\n"
 append text [row sigma_diode_pct [pct $sigma_diode]]
 append text "# total in quadrature <= 2%\n"
 append text [row sigma_total_pct [pct $sigma_total]]
+
+#--- Limits ------------------------------------------------------------------
+
+# A record past any limit is not written.
+if {[catch {size_limits::check [size_limits::values $text]} failures]} { fail $failures }
+if {[llength $failures]} { fail "the sizing misses its limits: [join $failures {; }]" }
 
 file mkdir [file dirname $out]
 set fh [open $out w]
