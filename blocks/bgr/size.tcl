@@ -492,6 +492,17 @@ proc offset_netlist {plain} {
     return $path
 }
 
+# The supply bench's tolerance and starting guesses, which follow the temperature.
+proc nodesets {} {
+    global root
+    set path [file join $root blocks bgr tb decks supply.spice]
+    if {[catch {open $path} fh]} { fail "cannot read the supply bench $path" }
+    set lines [regexp -all -inline -line {^\.(?:param nodeset_temp=|nodeset\s|option reltol=).*$} [read $fh]]
+    close $fh
+    if {![llength $lines]} { fail "the supply bench $path holds no nodeset lines" }
+    return [join $lines \n]
+}
+
 # Core gain: VREF over a 1 V AC offset at the input, at 1 mHz. The MiM does not
 # matter there or at the operating point, so the draft takes one unit.
 set gain_deck [file join $work gain.spice]
@@ -500,10 +511,11 @@ puts $fh "* bgr sizing: VREF over an amplifier input offset
 x1 VDD GND VREF IPTAT bgr
 Vdd VDD GND {vdd}
 Viptat IPTAT GND 0.9
-.nodeset v(vref)=0.6 v(x1.pg)=0.75 v(x1.x1.va)=0.68 v(x1.x1.vb)=0.68
-.nodeset v(x1.x1.ta)=0.41 v(x1.x1.tb)=0.41 v(x1.x1.pb)=1.2
+[nodesets]
 .control
 set num_threads=1
+alterparam nodeset_temp=\$temp
+reset
 ac lin 1 1m 1m
 let offset_gain = real(v(vref))
 print offset_gain

@@ -35,13 +35,34 @@ value="* models, temperature and the cell, for CACE (signoff supplies its own)
 "}
 C {devices/code_shown.sym} 400 200 0 0 {name=CONTROL
 only_toplevel=false
-value="* Start the solution at the working point, because the core has a second DC solution
-* with VREF near VDD that a cold operating point can find. The inner nets are named as in
+value="* Start each solution near the working point at the run's temperature. The kit's xhigh_po
+* model admits a spurious solution with VB at kilovolts, where its resistance turns
+* negative, and an operating point guided by guesses for another temperature can land
+* there. The guesses are straight lines through the tt working points at -40, 27 and
+* 125 C, set from the temperature by alterparam and reset. Inner nets are named as in
 * the schematic (x1.x1.va), so the extracted cell will need its own names.
-.nodeset v(vref)=0.6 v(pg)=0.75 v(aout)=0.75 v(x1.x1.va)=0.68 v(x1.x1.vb)=0.68
-.nodeset v(x1.x1.ta)=0.41 v(x1.x1.tb)=0.41 v(x1.x1.pb)=1.2
+* Tighten reltol. The default 1e-3 lets an operating point stop some 50 uV from the
+* solution, about 1% of the tempco span.
+.option reltol=1e-5
+.param nodeset_temp=27
+.nodeset v(vref)=\{0.6129-0.000001*(nodeset_temp-27)\}
+.nodeset v(pg)=\{0.5001+0.001124*(nodeset_temp-27)\}
+.nodeset v(aout)=\{0.5001+0.001124*(nodeset_temp-27)\}
+.nodeset v(x1.x1.va)=\{0.6871-0.001775*(nodeset_temp-27)\}
+.nodeset v(x1.x1.vb)=\{0.6886-0.001776*(nodeset_temp-27)\}
+.nodeset v(x1.x1.ve2)=\{0.6316-0.001957*(nodeset_temp-27)\}
+.nodeset v(x1.x1.ta)=\{0.4141-0.001069*(nodeset_temp-27)\}
+.nodeset v(x1.x1.tb)=\{0.4146-0.001069*(nodeset_temp-27)\}
+.nodeset v(x1.x1.pb)=\{0.7518+0.001443*(nodeset_temp-27)\}
+.nodeset v(x1.x1.mg)=\{0.4758-0.000848*(nodeset_temp-27)\}
+.nodeset v(x1.x1.otas)=\{1.4182-0.002427*(nodeset_temp-27)\}
+.nodeset v(x1.x1.otaa)=\{0.7221-0.000043*(nodeset_temp-27)\}
+.nodeset v(x1.x1.otad)=\{0.5584+0.000824*(nodeset_temp-27)\}
+.nodeset v(x1.x1.suz)=0 v(x1.x1.suw)=1.8
 .control
 set num_threads=1
+alterparam nodeset_temp=$temp
+reset
 * Voltage injection, then current injection. The sweeps start at 1 mHz, because the
 * loop's dominant pole lies near 2 Hz and dc_gain_db is read at the first point.
 alter vprobe acmag=1

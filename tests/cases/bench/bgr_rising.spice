@@ -20,4 +20,11 @@ Rvb    VB   VSS    1Meg
 Rta    TA   VSS    1Meg
 Rtb    TB   VSS    1Meg
 Rpb    PB   VSS    1Meg
+Rve2   VE2  VSS    1Meg
+Rmg    MG   VSS    1Meg
+Rotas  OTAS VSS    1Meg
+Rotaa  OTAA VSS    1Meg
+Rotad  OTAD VSS    1Meg
+Rsuz   SUZ  VSS    1Meg
+Rsuw   SUW  VSS    1Meg
 .ends
