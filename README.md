@@ -16,8 +16,8 @@ sizing script and first benches.
 
 Other targets: `make check-layout` (the project's own KLayout check of guard rings), `make signoff`, `make views`
 (copies freshly built netlists over the committed ones), `make venv` (the pinned Python packages of the project's
-own checks, in `build/venv`), `make characterise` (tables in `doc/reports` from `signoff sim` on the extracted cells,
-not a sign-off).
+own checks, in `build/venv`), `make characterise` (tables in `doc/reports` from `signoff sim` on the extracted cells
+or the schematic, not a sign-off).
 
 ## Tools
 
@@ -25,7 +25,7 @@ Each tool below can also be run alone from the project's root.
 
 | command | what it does |
 |---|---|
-| `tclsh blocks/bgr/size.tcl KIT ?-out FILE? ?-work DIR?` | sizes the band-gap from the kit's diode and resistor (ngspice on the kit's `libs.tech/ngspice` models) and writes the sizing record `blocks/bgr/netlist/bgr.KIT.sizing` (or FILE); SKY130 only so far |
+| `tclsh blocks/bgr/size.tcl KIT ?-out FILE? ?-work DIR?` | sizes the band-gap from the kit's diode and resistor (ngspice on the kit's `libs.tech/ngspice` models), then netlists the schematic against a draft record and runs it (core gain, tail operating point at -40 C, compensation from the loop bench), and writes the sizing record `blocks/bgr/netlist/bgr.KIT.sizing` (or FILE) only if it meets the limits in `blocks/bgr/size_limits.tcl`; SKY130 only so far; about 2 minutes |
 | `tclsh tools/netlist.tcl SCH KIT OUT` | netlists an xschem schematic for one kit with the project's xschemrc, generator named on line 1 |
 | `tclsh tools/kitnet.tcl FILE KIT` | checks a netlisted file: only the kit's own devices with their terminal counts, sizes that are numbers in the kit's unit; refuses a generic device, an unbound size name, an ideal element, an unknown kit, a missing or empty file |
 | `tclsh tools/render_bench.tcl TEMPLATE.sch KIT OUT.spice` | renders a CACE bench template into a plain signoff deck: `CACE{vdd}` becomes `{vdd}`, the model, temperature, seed and cell lines are dropped; any CACE variable left fails |
@@ -59,10 +59,11 @@ and never edited. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPE
 
 ## Benches
 
-The band-gap benches are xschem templates in `blocks/bgr/tb/` (supply, tempco, mc), rendered by `make build` into
+The band-gap benches are xschem templates in `blocks/bgr/tb/` (supply, tempco, mc, loop, op), rendered by `make build` into
 plain decks in `build/sky130/decks/` and committed in `blocks/bgr/tb/decks/`. Paths that ran: signoff, for the
 locked rows on the schematic and for `bgr_qarray`'s characterisation bench (through `make characterise`); the tclsh
-path (`tools/bench.tcl`), for the second simulation on the kit's resistor-TC models (`tests/second_sim.test`). The
+path (`tools/bench.tcl`), for the second simulation on the kit's resistor-TC models (`tests/second_sim.test`), the
+loop's L/C break (`blocks/bgr/tb/loop_lc.spice`, `tests/loop_lc.test`) and the schematic runs of `size.tcl`. The
 CACE path is not built yet. The figures are in `doc/reports/bgr_sky130_schematic.md`.
 
 ## Documents
@@ -80,7 +81,8 @@ Schematics are drawn with the generic symbols nmos4, pmos4, qdiode, rhigh and cm
 sizes (`W=mirror_w_um L=mirror_l_um m=1`). The project's `xschem/xschemrc` picks the symbol folder of the kit named
 by `$PDK`, and block symbols are found by folder (`bgr/bgr_core.sym`). Each symbol's format line calls
 `xschem/sizing.tcl`, which looks the names up in the block's sizing record `blocks/BLOCK/netlist/BLOCK.KIT.sizing`,
-read as data (`set NAME NUMBER` lines only). The kit device lines are therefore written by xschem itself, with sizes
+read as data (`set NAME NUMBER` lines only). Where the environment names a draft record in `WASKEL_SIZING`, that
+file is read instead, which is how `size.tcl` netlists the schematic before it writes the record. The kit device lines are therefore written by xschem itself, with sizes
 in um on SKY130 and in metres on SG13G2. A missing record or name, a number in place of a name, or a SKY130 resistor
 width with no model stops xschem with no netlist, and `tools/netlist.tcl` keeps no netlist that `tools/kitnet.tcl`
 refuses.
