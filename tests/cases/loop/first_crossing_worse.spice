@@ -27,4 +27,6 @@ Rb     bp    0    1k
 Eamp   drive sum  0    lag2 1000
 Ebump  sum   0    0    bp   3.3
 Ro     drive aout 100k
+* guess temperature, which the bench's control block sets
+.param nodeset_temp=27
 .end

@@ -21,4 +21,6 @@ C2     lag2  0    7.957747e-09
 * takes RL/(RL+Ro) of the driver's voltage.
 Eamp   drive 0    0    lag2 1.111
 Ro     drive aout 100k
+* guess temperature, which the bench's control block sets
+.param nodeset_temp=27
 .end

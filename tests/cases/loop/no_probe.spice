@@ -16,4 +16,6 @@ C2     lag2  0    7.957747e-09
 * inverting driver straight into the gates
 Eamp   drive 0    0    lag2 1000
 Ro     drive pg   100k
+* guess temperature, which the bench's control block sets
+.param nodeset_temp=27
 .end

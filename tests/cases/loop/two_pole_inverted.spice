@@ -20,4 +20,6 @@ C2     lag2  0    7.957747e-09
 * non-inverting driver
 Eamp   drive 0    lag2 0    1000
 Ro     drive aout 100k
+* guess temperature, which the bench's control block sets
+.param nodeset_temp=27
 .end
