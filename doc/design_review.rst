@@ -31,7 +31,8 @@ exists and passes.
        the amplifier output to the mirror gates, with ports AOUT and PG.
      - ``signoff run`` prints loop.pm_deg at every corner on ``bgr_loop``. The
        two-pole known-answer test of the Tian formula.
-     - Open: ``bgr_loop`` and the loop bench are not built.
+     - Shown on the schematic (section 2.8). The layout of ``bgr_loop`` is not
+       drawn, so its DRC and LVS are open.
    * - DR2
      - high
      - On the 1 ms ramp the core is up before the ramp ends, so a settling time
@@ -161,7 +162,8 @@ exists and passes.
        goes through the solved gain and the kits' resistor mismatch coefficients.
        Wider R2a and R2b on SG13G2.
      - The sizing records' budget lines for both kits. vref_sigma at tt_m40.
-     - Shown for SKY130 (section 2.6). SG13G2 is not sized yet.
+     - Shown for SKY130 with the gain solved on the schematic and held to a second
+       figure (section 2.6). SG13G2 is not sized yet.
    * - RR2
      - high
      - 40-seed start-up runs on three ramps and two kits are 240 transients, 40 to
@@ -179,7 +181,8 @@ exists and passes.
      - Headroom at ss -40 C, and the tail in saturation at every -40 C corner.
      - The sizing record's headroom line at ss_m40. The tail's operating point at
        the -40 C corners.
-     - Shown in the SKY130 sizing record (section 2.6).
+     - Shown for SKY130 from the schematic's operating point at every -40 C
+       corner (section 2.6). SG13G2 is not sized yet.
 
 2 Evidence
 ==========
@@ -268,26 +271,39 @@ headroom at ff 125 C is recorded in both kits' sizing records before layout.
 -----------------------------------------------------------------
 
 The sizing record ``blocks/bgr/netlist/bgr.sky130.sizing`` is from ``tclsh
-blocks/bgr/size.tcl sky130`` (run again on 2026-12-20 at commit ea6398b, equal to
-the committed record). It predicts 2.283 uA at ff, low resistance and 125 C with
-every leg counted, a tail headroom of 0.273 V at ss -40 C, a tail margin over
-VDSAT of 0.167 V or more at the four -40 C corners, and an output headroom of
-0.871 V at ff 125 C. Its sigma budget, through the solved gain 5.797, is 0.973%
-for the amplifier, 0.573% for the mirror, 0.170% for the resistor ratios, 0.388%
-for the tap ratios and 1.288% in total. ``tests/size.test`` holds R1 to the hand
-value and the worst-corner sum to a hand sum.
+blocks/bgr/size.tcl sky130`` (2026-12-20, commit 453642e, equal to the committed
+record). It predicts 2.283 uA at ff, low resistance and 125 C with every leg
+counted, and an output headroom of 0.871 V at ff 125 C. ``size.tcl`` now netlists
+the drawn schematic against a draft record and runs it. The tail headroom
+VDD - V(OTAS) is 0.218 V at ss -40 C, and the tail sits 0.151 V (tt), 0.151 V
+(ss), 0.149 V (ff) and 0.123 V (sf) over its VDSAT at the -40 C corners. These
+come from the schematic's operating point, which carries the pair's body effect.
+The earlier device-level estimate, 0.273 V, was 55 mV high. The op bench prints
+the same tail figures at all 12 corners in ``doc/reports/bgr_sky130_op.md``
+(``make characterise``).
 
-``signoff run signoff/bgr_sky130.toml`` (2026-12-20, commit ea6398b) judged
-the rows on the schematic with signoff's combined models, verdict SIGNOFF OPEN.
-The supply current is 1.891 uA at ff_125, its worst corner, against 3 uA. The
-tempco is 47.5 ppm/C at ss_27, the IPTAT ratio at least 1.674, and vref_sigma
-1.48% over 40 samples at tt_m40. VREF lies within 0.5999 to 0.6053 V at all 12
-corners. The rows stay pending until the layout is drawn.
+The core gain dVREF / d(VB - VA) is 5.789, from an AC run of the schematic at
+tt -40 C with a source in series with the VA-side input, times the tap fraction.
+``tests/size.test`` holds it against a second figure from two operating points
+with 0 and 1 mV on that source, 5.774 (0.27% apart, limit 2%). The linearised
+core gave 5.797 and R3 / R1 is 4.8. Through the solved gain the sigma budget is
+0.971% for the amplifier, 0.573% for the mirror, 0.170% for the resistor ratios,
+0.388% for the tap ratios and 1.286% in total, and ``size.tcl`` refuses a record
+with any term past its limit. ``tests/size.test`` holds each limit with a case
+just past it, R1 to the hand value and the worst-corner sum to a hand sum.
+
+``signoff run signoff/bgr_sky130.toml -v`` (2026-12-20, commit 453642e) judged
+the rows on the schematic with signoff's combined models. The supply current is
+1.891 uA at ff_125, its worst corner, against 3 uA. The tempco is 47.5 ppm/C at
+ss_27, the IPTAT ratio at least 1.674, and vref_sigma 1.48% over 40 samples at
+tt_m40 (1.41% at tt_27 and 1.35% at tt_125 in the project's row). VREF lies
+within 0.5999 to 0.6053 V at all 12 corners. The rows stay pending until the
+layout is drawn.
 
 2.7 Second simulation on the resistor-TC models (DR6)
 -----------------------------------------------------
 
-``tclsh tests/second_sim.test`` (2026-12-20, commit ea6398b) runs the supply
+``tclsh tests/second_sim.test`` (2026-12-20, commit 453642e) runs the supply
 and tempco benches on the kit's ``libs.tech/ngspice`` models at tt, ss, ff and
 sf, with the passives of the locked corners. All 12 figures pass. The worst
 tempco is 53.5 ppm/C at ss_27, the supply current is 1.45 to 1.52 uA and the
@@ -295,3 +311,25 @@ IPTAT ratio is 2.12 to 2.13. The same benches on signoff's combined models give
 the figures of section 2.6. The resistor coefficient raises the IPTAT ratio from
 about 1.68 to 2.12 and moves the tempco by up to 10 ppm/C.
 
+2.8 Loop, probe and compensation (DR1)
+--------------------------------------
+
+The loop bench ``blocks/bgr/tb/loop.sch`` runs on ``bgr_loop``, listed as a cell
+with no layout yet, with a Tian probe between AOUT and PG. ``signoff run
+signoff/bgr_sky130.toml -v`` (2026-12-20, commit 453642e) printed loop.pm_deg,
+loop.ugf_hz and loop.dc_gain_db at all 12 corners. phase_margin/schematic
+passed, with the least margin 63.7 degrees at tt_m40 against 45 degrees. The
+unity-gain frequency lies between 8.3 and 11.3 kHz.
+
+``tclsh tests/loop_probe.test`` (2026-12-20, commit 474033e) runs the committed
+deck's control block on ideal loops. The two-pole loop gives 67.323 degrees and
+8383.8 Hz against the hand values 67.325 degrees and 8384.0 Hz. The same loop
+inverted gives -112.7 degrees, a loop whose gain stays under 1 prints -1e3, and
+two loops with two crossings each pick the crossing with the least margin in
+either order. ``tclsh tests/loop_lc.test`` (2026-12-20, commit 453642e) breaks
+the real loop at tt_27 with an inductor and capacitor and a replica of PG's load
+on AOUT. Its margin, 65.90 degrees, is 0.46 degrees under the Tian figure.
+
+The MiM is sized by ``size.tcl`` from the same bench, as the fewest units of
+20 x 20 um whose margin at ss -40 C reaches 63 degrees. It chose 4 units
+(3.25 pF, 63.81 degrees). The DRC and LVS of ``bgr_loop`` wait for its layout.

@@ -20,29 +20,46 @@ keeps them apart on ports AOUT and PG for the loop bench. Every size is bound by
 - Start-up: a comparator, fed by a copy of the core current, holds the start-up device MS (NMOS 0.42/1 um, PG to
   VSS) on until the core current exceeds 1.23 times the share VA/R2a and the beta-multiplier runs. The same
   signal passes a core-current copy into the beta-multiplier's gate node, its only start path.
-- Compensation: a MiM of 4 units of 20 x 20 um from PG to VDD.
+- Compensation: a MiM of 4 units of 20 x 20 um (3.25 pF) from PG to VDD. `size.tcl` takes the fewest units whose
+  phase margin at ss -40 C reaches 63 degrees (60 plus 3 for the wiring capacitance that extraction will add),
+  from the loop bench on the schematic. The margin moves little with the MiM (57.7 degrees with one unit, 63.8
+  with four), because the mirror gates load PG with about 12 pF of their own.
 
-The table below gives the record's predictions, from `tclsh blocks/bgr/size.tcl sky130` (2026-12-20, commit
-ea6398b), which uses the kit's `libs.tech/ngspice` models with the resistor temperature coefficient.
+The table below gives the record's figures, from `tclsh blocks/bgr/size.tcl sky130` (2026-12-20, commit 453642e).
+The device-level parts use the kit's `libs.tech/ngspice` models with the resistor temperature coefficient. The
+core gain, the tail operating point and the loop are runs of the drawn schematic, netlisted against a draft
+record, on signoff's combined models.
 
 | figure | value | limit |
 |--------|-------|-------|
 | R1 (VT ln 8 / 0.1282 uA at 27 C) | 419.5 kohm | hand value 419.3 kohm |
 | supply current at tt 27 C | 1.516 uA | about 1.5 uA |
 | supply current at ff, low R, 125 C, every leg | 2.283 uA | 2.7 uA max |
-| tail headroom at ss -40 C | 0.273 V | 0.1 V min |
-| tail margin over VDSAT, worst -40 C corner (sf) | 0.167 V | above 0 |
+| tail headroom VDD - V(OTAS) at ss -40 C | 0.218 V | 0.1 V min |
+| tail margin over VDSAT, worst -40 C corner (sf) | 0.123 V | above 0 |
 | amplifier output headroom at ff 125 C | 0.871 V | above 0 |
-| sigma: amplifier | 0.973% | 1.0% max |
+| phase margin at ss -40 C, 4 MiM units | 63.81 degrees | 63 degrees aim, 45 min |
+| least phase margin over the -40 C corners (tt) | 63.69 degrees | 45 min |
+| unity-gain frequency at ss -40 C | 8.77 kHz | none |
+| core gain dVREF / d(VB - VA) at tt -40 C | 5.789 | none |
+| sigma: amplifier | 0.971% | 1.0% max |
 | sigma: P3:P1 and P2:P1 mirror | 0.573% | 0.8% max |
 | sigma: resistor ratios | 0.170% | 0.6% max |
 | sigma: tap ratios of R2a and R2b at -40 C | 0.388% | 0.5% max |
 | sigma: diode saturation current | 0.452% | none |
-| sigma: total in quadrature | 1.288% | 2% max |
+| sigma: total in quadrature | 1.286% | 2% max |
 
-Every offset term goes through the solved core gain dVREF / d(VB - VA) = 5.797 and the kit's mismatch
-coefficients. The diode term is not in the plan's budget. It is listed because Q2 at m = 8 draws one mismatch
-sample in the models.
+Every offset term goes through the core gain solved on the schematic, 5.789. It is the tap fraction (59 / 98)
+times dVREF over a 1 V AC offset in series with the VA-side input at 1 mHz. The linearised core gives 5.797, and
+R3 / R1 would give 4.8. A tap-ratio error e moves VB - VA by e VA, and that term is held at or under 0.5%. The
+resistor and MOS coefficients are read from the kit's `models_global.spice`. The diode term is not in the plan's
+budget. It is listed because Q2 at m = 8 draws one mismatch sample in the models.
+
+The tail headroom and margins come from the schematic's operating point, which carries the input pair's body
+effect (source on OTAS, well on VDD). An earlier record computed them from a pair with its source on its well and
+gave 0.273 V at ss -40 C, 55 mV too high. The tail is in saturation at every -40 C corner, with 0.151 V (tt),
+0.151 V (ss), 0.149 V (ff) and 0.123 V (sf) over its VDSAT. The op bench prints the same figures at all 12
+corners (section 2).
 
 ## 2 Benches
 
@@ -52,41 +69,108 @@ gives what each prints.
 | bench | analysis | figures |
 |-------|----------|---------|
 | supply | operating point, IPTAT into a 0.9 V source | idd_ua, vref, iptat_ua |
-| tempco | `.dc temp -40 125 5` | tc_ppm (box method), iptat_ratio, vref_min, vref_max |
+| tempco | operating points from -40 to 125 C in 5 C steps | tc_ppm (box method), iptat_ratio, vref_min, vref_max |
 | mc | operating point, one mismatch sample a run | vref |
+| loop | two AC runs on `bgr_loop` with a Tian probe between AOUT and PG, 1 mHz to 1 GHz | pm_deg, ugf_hz, dc_gain_db |
+| op | operating point (characterisation, no row) | tail_vsd_v, tail_vdsat_v, tail_margin_v, vref |
 
-Each deck starts its solution at the working point with `.nodeset` on VREF and six inner nets. A cold operating
-point without it found a second DC solution at tt_27 (VREF 1.66 V, 4 mA from VDD), and a temperature sweep found
-it at sf_27. The start-up benches, which are not built yet, must show that no supply ramp ends there.
+A cold operating point finds a second DC solution (VREF 1.66 V and 4 mA at tt_27). It is no physical state. VB
+and VE2 sit near -13.7 kV there, where the kit's xhigh_po model turns the resistance of a segment negative past
+about 200 V across it. Each deck therefore starts its solution from guesses on VREF and fourteen inner nets. The
+guesses are straight lines through the tt working points at -40, 27 and 125 C, and the deck sets them from the
+run's temperature with `alterparam` and `reset`. With guesses for 27 C alone, one mismatch sample at tt_m40
+(seed 7) landed on the spurious solution and two samples at tt_27 overflowed the resistor model. With guesses that
+follow the temperature, all 120 mismatch samples converge without gmin stepping. The decks also set reltol to
+1e-5. The default 1e-3 let an operating point stop up to 45 uV from the solution, about 1% of the tempco span.
 
 ## 3 Sign-off figures
 
-The figures below are from `signoff run signoff/bgr_sky130.toml` (2026-12-20, commit ea6398b) on the schematic,
-with signoff's combined models. Its verdict was SIGNOFF OPEN, with every failure on the pending list. Each row is
-given at its worst corner, and the margin is the distance to the limit as a share of the limit.
+The figures below are from `signoff run signoff/bgr_sky130.toml -v` (2026-12-20, commit 453642e) on the schematic,
+with signoff's combined models. Its verdict was SIGNOFF FAIL only because the pending row for the tt_27 samples
+of vref_sigma_tt_27_125 had nothing left to hold, and that row has been removed. Each row is given at its worst
+corner, and the margin is the distance to the limit as a share of the limit.
 
 | row | worst corner | value | limit | margin |
 |-----|--------------|-------|-------|--------|
 | supply_current | ff_125 | 1.891 uA | 3 uA max | 37% |
 | tempco | ss_27 | 47.5 ppm/C | 75 ppm/C max | 37% |
 | vref_sigma | tt_m40, 40 samples | 1.48% | 2% max | 26% |
+| vref_sigma_tt_27_125 (project row) | tt_27, 40 samples | 1.41% | 2% max | 29% |
 | iptat_is_ptat | ff_27 | 1.674 | 1.4 min | 20% |
+| phase_margin | tt_m40 | 63.7 degrees | 45 degrees min | 42% |
 | vref_accuracy (stretch) | ss_27 | 0.6053 V (0.9% over 0.6 V) | 0.582 to 0.618 V | 2.1 points of the 3% band |
 
 The supply current runs from 1.139 uA (ss_m40) to 1.891 uA (ff_125), and the tempco from 42.5 ppm/C (sf_27) to
 47.5 ppm/C. signoff samples the locked vref_sigma row at its first typical corner, tt_m40, only. The project's own
-row vref_sigma_tt_27_125 in `signoff/bgr_sky130.toml` samples tt_27 and tt_125 as well. In CI's sign-off run at
-commit bb94916, 79 of its 80 samples ran, and sample 8 at tt_27 gave no value because ngspice overflowed in the
-kit's xhigh_po model. That row stays open on the pending list until every sample runs.
+row vref_sigma_tt_27_125 in `signoff/bgr_sky130.toml` samples tt_27 (1.41%) and tt_125 (1.35%) as well, and all
+80 of its samples ran. The spec group took 59 s on 8 cores.
 
-That run swept the temperature with `.dc temp`, which took 20 minutes at ss_27 under signoff's ngspice settings.
-The tempco bench now sweeps by operating points, each from the nodeset, which gave the same 47.487 ppm/C at ss_27
-in 216 s (`tclsh tools/bench.tcl`, combined models, ss with high passives). CI's sign-off run at commit bb94916,
-with the new bench, gave the same tempco at all four corners (42.5 to 47.5 ppm/C).
+## 4 Loop
 
-## 4 Second simulation on the resistor-TC models
+The loop bench breaks `bgr_loop` between the amplifier output AOUT and the mirror gates PG. A 0 V source in series
+(PG to AOUT) and a 0 A current source into AOUT inject in turn, and the return ratio is Middlebrook's
+T = (Tv Ti - 1) / (Tv + Ti + 2) from the four responses. The margin is 180 degrees plus the phase of T at each
+downward unity crossing, brought within -180 to 180 degrees, and the least margin is reported with its frequency.
+A loop with no unity crossing prints pm_deg = -1e3. The figures below are from the sign-off run of section 3.
 
-The figures below are from `tclsh tests/second_sim.test` (2026-12-20, commit ea6398b), which runs
+| corner | pm_deg | ugf_hz | dc_gain_db |
+|--------|--------|--------|------------|
+| tt_m40 | 63.69 | 9918 | 73.1 |
+| tt_27 | 66.36 | 9377 | 71.8 |
+| tt_125 | 66.83 | 9545 | 70.7 |
+| ss_m40 | 63.81 | 8772 | 74.1 |
+| ss_27 | 66.39 | 8337 | 73.0 |
+| ss_125 | 66.69 | 8558 | 72.1 |
+| ff_m40 | 63.70 | 11343 | 72.0 |
+| ff_27 | 66.45 | 10659 | 70.5 |
+| ff_125 | 67.09 | 10742 | 69.0 |
+| sf_m40 | 63.95 | 9804 | 72.2 |
+| sf_27 | 66.52 | 9296 | 71.0 |
+| sf_125 | 66.94 | 9484 | 69.8 |
+
+The least margin is 63.7 degrees at tt_m40, 18.7 degrees (42%) over the 45 degree limit. The margin is lowest at
+-40 C at every process corner, where the crossover sits closest to the amplifier's mirror pole.
+
+The probe was checked on ideal loops, by `tclsh tests/loop_probe.test` (2026-12-20, commit 474033e). Each case
+appends the committed loop deck's own control block to a loop of controlled sources, R, L and C with a 100 kohm
+driver into a 1 Mohm load, so that Tv and Ti each differ from T. The hand values are closed forms for the two-pole
+loops and a bisection of the analytic T(jf) for the loops with a resonant bump at 1 MHz.
+
+| case | pm_deg, simulated | pm_deg, hand | ugf_hz, simulated | ugf_hz, hand |
+|------|-------------------|--------------|-------------------|--------------|
+| two-pole, poles 10 Hz and 20 kHz, T0 909 | 67.323 | 67.325 | 8383.8 | 8384.0 |
+| the same, feedback inverted | -112.677 | -112.675 | 8383.8 | 8384.0 |
+| T0 0.99 | -1000 | -1000 (no crossing) | 0 | 0 |
+| T0 1.01 | 171.929 | 171.927 | 1.4170 | 1.4177 |
+| bump in phase, first crossing worse | 30.171 | 30.171 | 47407 | 47410 |
+| bump inverted, later crossing worse | -69.536 | -69.546 | 1.5777 MHz | 1.5775 MHz |
+
+The limits are 1 degree on the margin and 2% on the frequency. A loop with the probe sources missing fails, and
+so does a committed deck without its control block. Copies of the control block that pick the first or the last
+crossing, or that take Tv or Ti alone as T, each failed at least one case.
+
+The L/C break is a second simulation on the real circuit, by `tclsh tests/loop_lc.test` (2026-12-20, commit
+453642e) at tt_27 through `tools/bench.tcl`. A 1e12 H inductor joins AOUT and PG (closed at DC), a 1 F capacitor
+drives PG from an AC source, and T = -v(AOUT) / v(PG). The break leaves AOUT unloaded, so a replica of PG's load
+is placed on AOUT. Its value, 12.00 pF, is the PG capacitance measured in a first AC run at the unity crossing,
+and it varies by 1.7% over a decade either side of it. Without the replica the crossing moves to 347 kHz and the
+figure means nothing.
+
+| method | pm_deg | ugf_hz |
+|--------|--------|--------|
+| Tian probe (loop bench) | 66.36 | 9377 |
+| L/C break with replica load | 65.90 | 9377 |
+
+The two margins agree within 0.46 degrees, against the 3 degree limit of the test. The replica leaves out PG's
+conductance (6.5 nS against 0.75 uS of capacitive admittance at the crossing), which accounts for the difference.
+
+The core gain of section 1 was checked by `tclsh tests/size.test` (2026-12-20, commit 453642e). Two operating
+points at tt -40 C, with 0 and 1 mV in series with the VA-side input, move VREF by 9.590 mV. Times the tap
+fraction 59 / 98 this gives 5.774, 0.27% under the record's 5.789 from the AC run (the limit is 2%).
+
+## 5 Second simulation on the resistor-TC models
+
+The figures below are from `tclsh tests/second_sim.test` (2026-12-20, commit 453642e), which runs
 `tools/second_sim.tcl` on the kit's `libs.tech/ngspice` models. Those models give res_xhigh_po its temperature
 coefficient, which signoff's combined models do not. Passives follow the transistors (ss high, ff low).
 
@@ -100,11 +184,12 @@ coefficient, which signoff's combined models do not. Passives follow the transis
 The worst tempco is 53.5 ppm/C at ss_27, a margin of 29% against the 75 ppm/C limit. The limits (3 uA, 75 ppm/C,
 1.4) are read from the locked table.
 
-## 5 Open items
+## 6 Open items
 
 The rows below stay on the pending list, with their reasons there.
 
 - The layout of `bgr` and `bgr_loop`, so every row above is judged on the schematic only.
-- psrr_1k, settle_10us, settle_fast_ramp, settle_1ms_ramp and phase_margin, whose benches are not built.
+- psrr_1k, settle_10us, settle_fast_ramp and settle_1ms_ramp, whose benches are not built.
 - The three circuit faults ptat_resistor_short, amplifier_pair_0p6 and startup_removed.
-- The second DC solution of section 2.
+- The spurious DC solution of section 2, until the start-up benches show that no supply ramp ends there.
+- The SG13G2 sizing record, which must carry the same loop, core-gain, tap and headroom lines.
