@@ -10,7 +10,7 @@ The tail is in saturation where tail_margin_v is positive.
 
 ## 2 Results
 
-The figures below are from `signoff sim signoff/bgr_sky130.toml op --schematic` (2026-12-20, commit 2688331, with local changes), on the schematic.
+The figures below are from `signoff sim signoff/bgr_sky130.toml op --schematic` (2026-12-20, commit 35921e9), on the schematic.
 
 | corner | tail_vsd_v | tail_vdsat_v | tail_margin_v | vref |
 |---|---|---|---|---|
