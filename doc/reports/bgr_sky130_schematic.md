@@ -111,7 +111,9 @@ The loop bench breaks `bgr_loop` between the amplifier output AOUT and the mirro
 (PG to AOUT) and a 0 A current source into AOUT inject in turn, and the return ratio is Middlebrook's
 T = (Tv Ti - 1) / (Tv + Ti + 2) from the four responses. The margin is 180 degrees plus the phase of T at each
 downward unity crossing, brought within -180 to 180 degrees, and the least margin is reported with its frequency.
-A loop with no unity crossing prints pm_deg = -1e3. The figures below are from the sign-off run of section 3.
+A loop with no unity crossing prints pm_deg = -1e3. The project's stretch rows loop_ugf and loop_dc_gain in
+`signoff/bgr_sky130.toml` make signoff print the other two figures at every corner, with no limit, because the
+specification sets none. The figures below are from the sign-off run of section 3.
 
 | corner | pm_deg | ugf_hz | dc_gain_db |
 |--------|--------|--------|------------|
