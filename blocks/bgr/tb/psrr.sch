@@ -1,0 +1,71 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {psrr: Supply rejection of VREF from an AC source on VDD} -40 -260 0 0 0.4 0.4 {}
+T {VDD carries 1 V AC, so VREF in volts is the supply gain. IPTAT is delivered into a 0.9 V source.} -40 -220 0 0 0.2 0.2 {}
+C {bgr.sym} 300 0 0 0 {name=x1}
+C {devices/lab_pin.sym} 300 -80 0 0 {name=p1 sig_type=std_logic lab=VDD}
+C {devices/gnd.sym} 300 80 0 0 {name=l1 lab=GND}
+C {devices/lab_pin.sym} 400 -20 0 1 {name=p2 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 400 20 0 1 {name=p3 sig_type=std_logic lab=IPTAT}
+C {devices/vsource.sym} 0 0 0 0 {name=Vdd value="CACE\{vdd\} AC 1" savecurrent=false}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=p4 sig_type=std_logic lab=VDD}
+C {devices/gnd.sym} 0 30 0 0 {name=l2 lab=GND}
+C {devices/vsource.sym} 540 0 0 0 {name=Viptat value=0.9 savecurrent=false}
+C {devices/lab_pin.sym} 540 -30 0 0 {name=p5 sig_type=std_logic lab=IPTAT}
+C {devices/gnd.sym} 540 30 0 0 {name=l3 lab=GND}
+C {devices/code_shown.sym} -40 160 0 0 {name=SETUP
+only_toplevel=false
+value="* models, temperature and the cell, for CACE (signoff supplies its own)
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}
+"}
+C {devices/code_shown.sym} 400 160 0 0 {name=CONTROL
+only_toplevel=false
+value="* Start each solution near the working point at the run's temperature. The kit's xhigh_po
+* model admits a spurious solution with VB at kilovolts, where its resistance turns
+* negative, and an operating point guided by guesses for another temperature can land
+* there. The guesses are straight lines through the tt working points at -40, 27 and
+* 125 C, set from the temperature by alterparam and reset. Inner nets are named as in
+* the schematic (x1.x1.va), so the extracted cell will need its own names.
+* Tighten reltol. The default 1e-3 lets an operating point stop some 50 uV from the
+* solution, about 1% of the tempco span.
+.option reltol=1e-5
+.param nodeset_temp=27
+.nodeset v(vref)=\{0.6129-0.000001*(nodeset_temp-27)\}
+.nodeset v(x1.pg)=\{0.5001+0.001124*(nodeset_temp-27)\}
+.nodeset v(x1.x1.va)=\{0.6871-0.001775*(nodeset_temp-27)\}
+.nodeset v(x1.x1.vb)=\{0.6886-0.001776*(nodeset_temp-27)\}
+.nodeset v(x1.x1.ve2)=\{0.6316-0.001957*(nodeset_temp-27)\}
+.nodeset v(x1.x1.ta)=\{0.4141-0.001069*(nodeset_temp-27)\}
+.nodeset v(x1.x1.tb)=\{0.4146-0.001069*(nodeset_temp-27)\}
+.nodeset v(x1.x1.pb)=\{0.7518+0.001443*(nodeset_temp-27)\}
+.nodeset v(x1.x1.mg)=\{0.4758-0.000848*(nodeset_temp-27)\}
+.nodeset v(x1.x1.otas)=\{1.4182-0.002427*(nodeset_temp-27)\}
+.nodeset v(x1.x1.otaa)=\{0.7221-0.000043*(nodeset_temp-27)\}
+.nodeset v(x1.x1.otad)=\{0.5584+0.000824*(nodeset_temp-27)\}
+.nodeset v(x1.x1.suz)=0 v(x1.x1.suw)=1.8
+* supply rejection at 1 mHz, 1 kHz and 100 kHz
+.control
+set num_threads=1
+alterparam nodeset_temp=$temp
+reset
+* One point a decade from 1 mHz, so that points 0, 6 and 8 fall on 1 mHz, 1 kHz and 100 kHz.
+ac dec 1 1m 100k
+let psrr_db      = -db(v(vref))
+let psrr_dc_db   = psrr_db[0]
+let psrr_1k_db   = psrr_db[6]
+let psrr_100k_db = psrr_db[8]
+* A sweep that misses 1 kHz fails the row.
+let check_hz     = real(frequency[6])
+if abs(check_hz - 1000) > 1e-3
+  let psrr_1k_db = -1e3
+end
+print psrr_1k_db psrr_dc_db psrr_100k_db
+echo $&psrr_1k_db $&psrr_dc_db $&psrr_100k_db > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc
+"}

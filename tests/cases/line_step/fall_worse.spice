@@ -1,0 +1,31 @@
+* bgr stand-in: the high-pass of VDD reaches VREF with gain 0.2 rising and 0.5 falling
+*------------------------------------------------------------------------------
+* fall_worse.spice  Band-gap stand-in most disturbed by a falling supply
+*------------------------------------------------------------------------------
+.subckt bgr VDD VSS VREF IPTAT
+* core current and IPTAT
+Icore  VDD  VSS    1u
+Iiptat VDD  IPTAT  0.2u
+* high-pass of VDD, 10k x 1n
+Chp    VDD  HP     1n
+Rhp    HP   VSS    10k
+Bref   VREF VSS    V = 0.6 + 0.2 * max(v(HP), 0) + 0.5 * min(v(HP), 0)
+* inner nets that the benches' nodesets name
+Rpg    PG   VSS    1Meg
+x1     VSS  bgr_inner
+.ends
+
+.subckt bgr_inner VSS
+Rva    VA   VSS    1Meg
+Rvb    VB   VSS    1Meg
+Rta    TA   VSS    1Meg
+Rtb    TB   VSS    1Meg
+Rpb    PB   VSS    1Meg
+Rve2   VE2  VSS    1Meg
+Rmg    MG   VSS    1Meg
+Rotas  OTAS VSS    1Meg
+Rotaa  OTAA VSS    1Meg
+Rotad  OTAD VSS    1Meg
+Rsuz   SUZ  VSS    1Meg
+Rsuw   SUW  VSS    1Meg
+.ends
