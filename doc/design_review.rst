@@ -333,3 +333,16 @@ on AOUT. Its margin, 65.90 degrees, is 0.46 degrees under the Tian figure.
 The MiM is sized by ``size.tcl`` from the same bench, as the fewest units of
 20 x 20 um whose margin at ss -40 C reaches 63 degrees. It chose 4 units
 (3.25 pF, 63.81 degrees). The DRC and LVS of ``bgr_loop`` wait for its layout.
+
+2.9 Supply benches
+------------------
+
+No finding names them, but they complete the plan's bench list. ``signoff run
+signoff/bgr_sky130.toml -v`` (2026-12-20, commit 5f9eb3e) judged psrr_1k on the
+schematic at all 12 corners. The least rejection at 1 kHz is 42.3 dB at ss_125
+against 40 dB. Line regulation is at most 0.77 mV/V (sf_m40) against the stretch
+limit of 10 mV/V. The project's line-step goals hold with a peak of 16.9 mV
+(20 mV goal) and a recovery of 29.4 us (50 us goal), both at ss_m40. Known
+answers and the transient PSRR cross-check are in ``tests/line.test``,
+``tests/line_step.test`` and ``tests/psrr_tran.test`` (same commit), with the
+figures in the SKY130 schematic report, section 5.

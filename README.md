@@ -59,11 +59,12 @@ and never edited. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPE
 
 ## Benches
 
-The band-gap benches are xschem templates in `blocks/bgr/tb/` (supply, tempco, mc, loop, op), rendered by `make build` into
-plain decks in `build/sky130/decks/` and committed in `blocks/bgr/tb/decks/`. Paths that ran: signoff, for the
-locked rows on the schematic and for `bgr_qarray`'s characterisation bench (through `make characterise`); the tclsh
+The band-gap benches are xschem templates in `blocks/bgr/tb/` (supply, tempco, mc, loop, op, psrr, line,
+line_step), rendered by `make build` into plain decks in `build/sky130/decks/` and committed in
+`blocks/bgr/tb/decks/`. Paths that ran: signoff, for the locked rows on the schematic and for `bgr_qarray`'s characterisation bench (through `make characterise`); the tclsh
 path (`tools/bench.tcl`), for the second simulation on the kit's resistor-TC models (`tests/second_sim.test`), the
-loop's L/C break (`blocks/bgr/tb/loop_lc.spice`, `tests/loop_lc.test`) and the schematic runs of `size.tcl`. The
+loop's L/C break (`blocks/bgr/tb/loop_lc.spice`, `tests/loop_lc.test`), the transient PSRR check
+(`blocks/bgr/tb/psrr_tran.spice`, `tests/psrr_tran.test`) and the schematic runs of `size.tcl`. The
 CACE path is not built yet. The figures are in `doc/reports/bgr_sky130_schematic.md`.
 
 ## Documents

@@ -73,6 +73,9 @@ gives what each prints.
 | mc | operating point, one mismatch sample a run | vref |
 | loop | two AC runs on `bgr_loop` with a Tian probe between AOUT and PG, 1 mHz to 1 GHz | pm_deg, ugf_hz, dc_gain_db |
 | op | operating point (characterisation, no row) | tail_vsd_v, tail_vdsat_v, tail_margin_v, vref |
+| psrr | AC 1 V on VDD, one point a decade from 1 mHz | psrr_1k_db, psrr_dc_db (1 mHz), psrr_100k_db |
+| line | operating points with VDD stepped 1% at a time from 1.8 V out to +-10% | reg_mv_per_v, vref_min, vref_max |
+| line_step | transient, VDD steps of +10% and -10% of 1.8 V in 1 us from a settled VREF | peak_mv, recovery_us, and each per step |
 
 A cold operating point finds a second DC solution (VREF 1.66 V and 4 mA at tt_27). It is no physical state. VB
 and VE2 sit near -13.7 kV there, where the kit's xhigh_po model turns the resistance of a segment negative past
@@ -85,10 +88,9 @@ follow the temperature, all 120 mismatch samples converge without gmin stepping.
 
 ## 3 Sign-off figures
 
-The figures below are from `signoff run signoff/bgr_sky130.toml -v` (2026-12-20, commit 453642e) on the schematic,
-with signoff's combined models. Its verdict was SIGNOFF FAIL only because the pending row for the tt_27 samples
-of vref_sigma_tt_27_125 had nothing left to hold, and that row has been removed. Each row is given at its worst
-corner, and the margin is the distance to the limit as a share of the limit.
+The figures below are from `signoff run signoff/bgr_sky130.toml -v` (2026-12-20, commit 5f9eb3e) on the schematic,
+with signoff's combined models. Its verdict was SIGNOFF OPEN, with every failure on the pending list. Each row is
+given at its worst corner, and the margin is the distance to the limit as a share of the limit.
 
 | row | worst corner | value | limit | margin |
 |-----|--------------|-------|-------|--------|
@@ -98,12 +100,13 @@ corner, and the margin is the distance to the limit as a share of the limit.
 | vref_sigma_tt_27_125 (project row) | tt_27, 40 samples | 1.41% | 2% max | 29% |
 | iptat_is_ptat | ff_27 | 1.674 | 1.4 min | 20% |
 | phase_margin | tt_m40 | 63.7 degrees | 45 degrees min | 42% |
+| psrr_1k | ss_125 | 42.3 dB | 40 dB min | 2.3 dB |
 | vref_accuracy (stretch) | ss_27 | 0.6053 V (0.9% over 0.6 V) | 0.582 to 0.618 V | 2.1 points of the 3% band |
 
 The supply current runs from 1.139 uA (ss_m40) to 1.891 uA (ff_125), and the tempco from 42.5 ppm/C (sf_27) to
 47.5 ppm/C. signoff samples the locked vref_sigma row at its first typical corner, tt_m40, only. The project's own
 row vref_sigma_tt_27_125 in `signoff/bgr_sky130.toml` samples tt_27 (1.41%) and tt_125 (1.35%) as well, and all
-80 of its samples ran. The spec group took 59 s on 8 cores.
+80 of its samples ran. The spec group took 117 s on 6 cores.
 
 ## 4 Loop
 
@@ -170,7 +173,63 @@ The core gain of section 1 was checked by `tclsh tests/size.test` (2026-12-20, c
 points at tt -40 C, with 0 and 1 mV in series with the VA-side input, move VREF by 9.590 mV. Times the tap
 fraction 59 / 98 this gives 5.774, 0.27% under the record's 5.789 from the AC run (the limit is 2%).
 
-## 5 Second simulation on the resistor-TC models
+## 5 Supply rejection, line regulation and line steps
+
+The figures below are from `signoff run signoff/bgr_sky130.toml -v` (2026-12-20, commit 5f9eb3e) on the schematic,
+verdict SIGNOFF OPEN. The psrr_1k row is the specification's. Line regulation is its stretch row, and the two
+line-step figures are the project's own stretch rows in `signoff/bgr_sky130.toml`, with the goals of a peak under
+20 mV and a recovery under 50 us.
+
+| figure | worst corner | value | limit or goal | margin |
+|--------|--------------|-------|---------------|--------|
+| psrr.psrr_1k_db | ss_125 | 42.3 dB | 40 dB min | 2.3 dB |
+| line.reg_mv_per_v | sf_m40 | 0.77 mV/V | 10 mV/V max (stretch) | 92% |
+| line_step.peak_mv | ss_m40 | 16.9 mV | 20 mV goal | 3.1 mV |
+| line_step.recovery_us | ss_m40 | 29.4 us | 50 us goal | 41% |
+
+The table below gives the supply rejection at each corner, from the same run.
+
+| corner | psrr_dc_db (1 mHz) | psrr_1k_db | psrr_100k_db |
+|--------|--------------------|------------|--------------|
+| tt_m40 | 81.2 | 50.1 | 38.6 |
+| tt_27 | 82.5 | 43.7 | 32.7 |
+| tt_125 | 86.8 | 43.5 | 32.0 |
+| ss_m40 | 82.6 | 49.9 | 37.8 |
+| ss_27 | 84.1 | 42.4 | 31.2 |
+| ss_125 | 88.1 | 42.3 | 31.4 |
+| ff_m40 | 79.3 | 50.9 | 32.3 |
+| ff_27 | 80.2 | 45.2 | 31.8 |
+| ff_125 | 84.9 | 45.0 | 31.0 |
+| sf_m40 | 77.6 | 51.3 | 39.4 |
+| sf_27 | 79.6 | 44.0 | 32.8 |
+| sf_125 | 83.7 | 43.5 | 31.7 |
+
+The rejection falls from about 80 dB at DC to 42 to 51 dB at 1 kHz, where the loop gain is down to about 20 dB.
+At 1 kHz it meets the row at every corner, so no supply path was changed. The margin of 2.3 dB at ss_125 is
+small, and the extracted layout must be checked against it.
+
+The transient cross-check is `tclsh tests/psrr_tran.test` (2026-12-20, commit 5f9eb3e), through `tools/bench.tcl`
+at tt 27 C. `blocks/bgr/tb/psrr_tran.spice` puts a 10 mV, 1 kHz sine on VDD, waits 1 ms, and takes the 1 kHz
+component of VREF and of VDD over three whole periods. It gives 43.653 dB against the AC bench's 43.653 dB, within
+the test's 1.5 dB. On a stand-in with one pole at 1 kHz it gives 56.991 dB against the hand value 56.990 dB.
+
+The line bench steps VDD from its nominal value out to +10% and then to -10% in 1% steps. Each point starts from
+the solution of its neighbour, because under signoff's ngspice settings (ngbehavior=hsa) every point of a plain
+DC sweep is solved afresh from the guesses, and the guesses for 1.8 V fell back to gmin stepping below about
+1.66 V. VREF rises smoothly with VDD at every corner, most steeply at the low end. `tclsh tests/line.test`
+(2026-12-20, commit 5f9eb3e) gives 2.0000 and 3.0000 mV/V for stand-ins with set slopes of 2 and 3 mV/V, and
+2.0250 mV/V for a parabola whose maximum lies inside the sweep, against hand values of 2, 3 and 2.025 mV/V.
+
+The line-step bench holds VDD at 1.8 V for 20 us, steps it up by 0.18 V in 1 us, holds 150 us, returns, holds,
+steps down by 0.18 V and returns. The peak is the largest deviation from the VREF settled just before the next
+change, and the recovery is the time from the end of the ramp until VREF stays within 1% of that value. The bench
+prints the greater of the two steps. Both peaks come at the end of the ramp except at ff_125, where the loop's own
+response peaks about 13 us later. `tclsh tests/line_step.test` (2026-12-20, commit 5f9eb3e) runs the committed
+deck's control block on stand-ins. A first-order high-pass of VDD with a 10 us time constant gives 85.613 mV and
+26.500 us against the hand values 85.646 mV and 26.585 us. Stand-ins whose up step or down step is the larger
+each report that step, a flat VREF gives 0 and 0, and a VREF that keeps drifting gives the failing value 1e4.
+
+## 6 Second simulation on the resistor-TC models
 
 The figures below are from `tclsh tests/second_sim.test` (2026-12-20, commit 453642e), which runs
 `tools/second_sim.tcl` on the kit's `libs.tech/ngspice` models. Those models give res_xhigh_po its temperature
@@ -186,12 +245,12 @@ coefficient, which signoff's combined models do not. Passives follow the transis
 The worst tempco is 53.5 ppm/C at ss_27, a margin of 29% against the 75 ppm/C limit. The limits (3 uA, 75 ppm/C,
 1.4) are read from the locked table.
 
-## 6 Open items
+## 7 Open items
 
 The rows below stay on the pending list, with their reasons there.
 
 - The layout of `bgr` and `bgr_loop`, so every row above is judged on the schematic only.
-- psrr_1k, settle_10us, settle_fast_ramp and settle_1ms_ramp, whose benches are not built.
+- settle_10us, settle_fast_ramp and settle_1ms_ramp, whose benches are not built.
 - The three circuit faults ptat_resistor_short, amplifier_pair_0p6 and startup_removed.
 - The spurious DC solution of section 2, until the start-up benches show that no supply ramp ends there.
 - The SG13G2 sizing record, which must carry the same loop, core-gain, tap and headroom lines.
