@@ -229,7 +229,28 @@ deck's control block on stand-ins. A first-order high-pass of VDD with a 10 us t
 26.500 us against the hand values 85.646 mV and 26.585 us. Stand-ins whose up step or down step is the larger
 each report that step, a flat VREF gives 0 and 0, and a VREF that keeps drifting gives the failing value 1e4.
 
-## 6 Second simulation on the resistor-TC models
+## 6 Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds with `make build`,
+and judges with the one row that the locked table names. The predictions below were written before each fault's
+first run.
+
+- ptat_resistor_short (spec:tempco): R1 loses 3 of its 10 segments. The PTAT current rises by 1 / 0.7, so the
+  PTAT part of VREF grows from 0.258 V to about 0.369 V at 27 C and VREF to about 0.71 V. Its slope goes from
+  +0.86 to +1.23 mV/K against about -0.90 mV/K from the CTAT part (VBE's -1.84 mV/K through R3 / R2), so VREF
+  rises by some 54 mV over the 165 C span. Predicted tempco: about 460 ppm/C at every process corner, caught.
+- amplifier_pair_0p6 (spec:vref_sigma): the VB-side input device MB is 57.6 um wide against 96 um. At the pair's
+  gm / I of 21.5 /V (tt -40 C, from the sizing record) the systematic offset is about (I / gm) ln(1 / 0.6) =
+  24 mV at the taps, which moves VB - VA by about -39 mV. At -40 C delta-VBE is only 43.7 mV, so the PTAT current
+  falls to about a tenth and the mean VREF to about 0.39 V. The budget's amplifier term grows by
+  sqrt((1 + 1 / 0.6) / 2) = 1.155, from 0.971% to 1.12%, which keeps the absolute sigma near 8 mV. Predicted
+  sigma / mean: about 2.1 to 2.3%, caught only narrowly. Near this point the core is close to losing its PTAT
+  current altogether, so the linear budget is a weak guide.
+- startup_removed (spec:settle_10us): the start-up device MS is taken out. The beta-multiplier has no other
+  start path, so the amplifier's tail stays off, and the MiM from PG to VDD carries PG up with the supply ramp,
+  which keeps the mirror off. Predicted: VREF stays near 0 V and settle_us prints 1e4 at every corner, caught.
+
+## 7 Second simulation on the resistor-TC models
 
 The figures below are from `tclsh tests/second_sim.test` (2026-12-20, commit 453642e), which runs
 `tools/second_sim.tcl` on the kit's `libs.tech/ngspice` models. Those models give res_xhigh_po its temperature
@@ -245,7 +266,7 @@ coefficient, which signoff's combined models do not. Passives follow the transis
 The worst tempco is 53.5 ppm/C at ss_27, a margin of 29% against the 75 ppm/C limit. The limits (3 uA, 75 ppm/C,
 1.4) are read from the locked table.
 
-## 7 Open items
+## 8 Open items
 
 The rows below stay on the pending list, with their reasons there.
 
