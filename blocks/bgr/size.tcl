@@ -758,6 +758,7 @@ append text [row core_gain_hand [format $g $hand_gain] "linearised core, for com
 append text [row core_ratio_r3_r1 [format $g [expr {$r3_ohm / $r1_ohm}]] "R3 / R1, not used"]
 append text "# amplifier: gain x sqrt(pair^2 + 2 (load gm ratio)^2 + (pull-up gm ratio)^2) / tap / VREF <= 1.0%\n"
 append text [row sigma_amplifier_pct [pct $sigma_amplifier] "pair [expr {$pair_w_um * $pair_l_um}] um2, load [expr {$load_w_um * $load_l_um * $load_stack}] um2"]
+append text [row amplifier_offset_mv [format $g [expr {$offset_v * 1e3}]] "one sigma, at the taps"]
 append text [row pair_gm_per_a [format $g $pair_gm_per_a] "gm / I, 1/V, tt -40 C"]
 append text [row load_gm_per_a [format $g $load_gm_per_a]]
 append text [row pullup_gm_per_a [format $g $pullup_gm_per_a]]

@@ -250,6 +250,26 @@ first run.
   start path, so the amplifier's tail stays off, and the MiM from PG to VDD carries PG up with the supply ramp,
   which keeps the mirror off. Predicted: VREF stays near 0 V and settle_us prints 1e4 at every corner, caught.
 
+The table below puts the measured figures beside the predictions. They are from `signoff run
+signoff/bgr_sky130.toml --only faults -v` (2026-12-20, commit 9e6f7de with the two patches added, as committed
+next), on the schematic.
+
+| fault | row | predicted | measured | verdict |
+|-------|-----|-----------|----------|---------|
+| ptat_resistor_short | tempco | about 460 ppm/C | 527.9 to 538.8 ppm/C (worst ff_27) | caught |
+| amplifier_pair_0p6 | vref_sigma | 2.1 to 2.3% | 1.21% over 36 samples, mean 0.510 V | missed |
+| startup_removed | settle_10us | 1e4 | not run, the start-up benches are not built | open |
+
+The PTAT part grew a little more than predicted, because the diode current and VBE rose with it. The pair fault
+moved the mean VREF from 0.602 V to 0.510 V, not to 0.39 V, and the absolute sigma fell from 8.9 to 6.2 mV: the
+offset lowers the core's PTAT current, and the gain from every offset to VREF falls with it, which the linear
+budget does not see. So vref_sigma, the row that the locked table names, cannot catch this fault. It would show in
+VREF's value (the stretch row vref_accuracy reads 0.51 V against 0.582 V), but no locked row judges that. The fault
+stays on the pending list as a miss, and the design is left as it is. Four of the 40 fault samples also landed on
+the resistor model's spurious solutions (VREF 1.69 V or -13.8 kV) and two overflowed it, because the benches'
+guesses fit the healthy core and every faulty sample fell back to gmin stepping. signoff therefore reports the run
+as an error rather than a pass.
+
 ## 7 Second simulation on the resistor-TC models
 
 The figures below are from `tclsh tests/second_sim.test` (2026-12-20, commit 453642e), which runs
