@@ -17,7 +17,7 @@ DOCUTILS := docutils==0.23.2
 # band-gap cells and benches built so far
 BGR_CELLS   := bgr_qarray bgr bgr_loop
 BGR_LAYOUTS := bgr_qarray
-BGR_BENCHES := supply tempco mc loop op psrr line line_step
+BGR_BENCHES := supply tempco mc loop op psrr line line_step startup startup_fast startup_slow
 
 .PHONY: all build netlists decks layouts views venv check-layout second-sim characterise signoff test clean
 all: build

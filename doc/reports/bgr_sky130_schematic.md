@@ -229,7 +229,47 @@ deck's control block on stand-ins. A first-order high-pass of VDD with a 10 us t
 26.500 us against the hand values 85.646 mV and 26.585 us. Stand-ins whose up step or down step is the larger
 each report that step, a flat VREF gives 0 and 0, and a VREF that keeps drifting gives the failing value 1e4.
 
-## 6 Planted faults
+## 6 Start-up
+
+The start-up benches `startup`, `startup_fast` and `startup_slow` ramp VDD from 0 V in 10 us, 1 us and 1 ms from
+the all-off state, with no nodeset, initial condition or uic, and run 400 us past the ramp. settle_us is the time
+from the end of the ramp to the last exit of VREF from 1% of its final value, and a final VREF outside 0.45 to
+0.75 V prints 1e4. `tclsh tests/startup.test` (2026-12-20, commit of this section) runs the decks' control block on
+stand-ins: a lag of 20 us after the ramp gives 91.80 us against the hand value 92.10 us, a ringing RLC gives 220.26
+us against 218.21 us, a core that never starts gives 1e4, and finals just inside and outside the window fall on
+their sides of it. The benches are built but not yet listed for signoff, for the reasons below.
+
+The table below gives settle_us in us from `tclsh tools/bench.tcl` on each template at each corner (2026-12-20,
+the templates as committed with this section, on the working tree of commit b45f073).
+
+| corner | 10 us ramp | 1 us ramp | 1 ms ramp |
+|--------|-----------|-----------|-----------|
+| tt_m40 | 1e4 (spurious solution) | 162.2 | 0 |
+| tt_27 | 106.8 | 108.8 | 0 |
+| tt_125 | 95.4 | 97.7 | 0 |
+| ss_m40 | 185.5 | 189.0 | 0 |
+| ss_27 | 114.1 | 178.7 | 0 |
+| ss_125 | 111.3 | 113.6 | 0 |
+| ff_m40 | 130.0 | 132.9 | 0 |
+| ff_27 | 89.0 | 91.0 | 0 |
+| ff_125 | 80.1 | 82.6 | 0 |
+| sf_m40 | 149.9 | 155.6 | 0 |
+| sf_27 | 103.4 | 105.2 | 0 |
+| sf_125 | 93.0 | 95.1 | 0 |
+
+Over the 40 mismatch seeds at tt_m40 on the 10 us ramp, 36 settle in 147.9 to 169.5 us. Three findings keep the
+benches out of sign-off:
+
+- At tt_m40 the nominal run and seeds 13, 21, 23 and 30 end on the resistor model's spurious solution (VREF
+  -13.6 kV, 2.67 V or 1.69 V, 1.4 to 4 mA from VDD). After Newton fails and the step is cut, a point is accepted
+  with resistor segments near 10 kV. The window check fails each such run, so it is never counted as a start.
+- Runs take 20 to 240 s on one core against the 20 s budget. Each Newton iteration costs 6.5 to 8.5 ms, because
+  the 288 xhigh_po segments are behavioural resistors.
+- At the -40 C corners, and at ss_27 on the 1 us ramp, the start-up comparator fires a second time when VREF
+  falls through 0.46 V during the first slew. PG is pulled to ground again, which adds 60 to 90 us and leaves 7%
+  margin at ss_m40.
+
+## 7 Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds with `make build`,
 and judges with the one row that the locked table names. The predictions below were written before each fault's
@@ -258,7 +298,7 @@ next), on the schematic.
 |-------|-----|-----------|----------|---------|
 | ptat_resistor_short | tempco | about 460 ppm/C | 527.9 to 538.8 ppm/C (worst ff_27) | caught |
 | amplifier_pair_0p6 | vref_sigma | 2.1 to 2.3% | 1.21% over 36 samples, mean 0.510 V | missed |
-| startup_removed | settle_10us | 1e4 | not run, the start-up benches are not built | open |
+| startup_removed | settle_10us | 1e4 | not run, the start-up benches are not listed yet | open |
 
 The PTAT part grew a little more than predicted, because the diode current and VBE rose with it. The pair fault
 moved the mean VREF from 0.602 V to 0.510 V, not to 0.39 V, and the absolute sigma fell from 8.9 to 6.2 mV: the
@@ -270,7 +310,7 @@ the resistor model's spurious solutions (VREF 1.69 V or -13.8 kV) and two overfl
 guesses fit the healthy core and every faulty sample fell back to gmin stepping. signoff therefore reports the run
 as an error rather than a pass.
 
-## 7 Second simulation on the resistor-TC models
+## 8 Second simulation on the resistor-TC models
 
 The figures below are from `tclsh tests/second_sim.test` (2026-12-20, commit 453642e), which runs
 `tools/second_sim.tcl` on the kit's `libs.tech/ngspice` models. Those models give res_xhigh_po its temperature
@@ -286,12 +326,12 @@ coefficient, which signoff's combined models do not. Passives follow the transis
 The worst tempco is 53.5 ppm/C at ss_27, a margin of 29% against the 75 ppm/C limit. The limits (3 uA, 75 ppm/C,
 1.4) are read from the locked table.
 
-## 8 Open items
+## 9 Open items
 
 The rows below stay on the pending list, with their reasons there.
 
 - The layout of `bgr` and `bgr_loop`, so every row above is judged on the schematic only.
-- settle_10us, settle_fast_ramp and settle_1ms_ramp, whose benches are not built.
+- settle_10us, settle_fast_ramp and settle_1ms_ramp, whose benches are built but not listed (section 6).
 - The three circuit faults ptat_resistor_short, amplifier_pair_0p6 and startup_removed.
 - The spurious DC solution of section 2, until the start-up benches show that no supply ramp ends there.
 - The SG13G2 sizing record, which must carry the same loop, core-gain, tap and headroom lines.
