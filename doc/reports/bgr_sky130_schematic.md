@@ -234,13 +234,13 @@ each report that step, a flat VREF gives 0 and 0, and a VREF that keeps drifting
 The start-up benches `startup`, `startup_fast` and `startup_slow` ramp VDD from 0 V in 10 us, 1 us and 1 ms from
 the all-off state, with no nodeset, initial condition or uic, and run 400 us past the ramp. settle_us is the time
 from the end of the ramp to the last exit of VREF from 1% of its final value, and a final VREF outside 0.45 to
-0.75 V prints 1e4. `tclsh tests/startup.test` (2026-12-20, commit of this section) runs the decks' control block on
+0.75 V prints 1e4. `tclsh tests/startup.test` (2026-12-20, commit 7708eaa) runs the decks' control block on
 stand-ins: a lag of 20 us after the ramp gives 91.80 us against the hand value 92.10 us, a ringing RLC gives 220.26
 us against 218.21 us, a core that never starts gives 1e4, and finals just inside and outside the window fall on
 their sides of it. The benches are built but not yet listed for signoff, for the reasons below.
 
 The table below gives settle_us in us from `tclsh tools/bench.tcl` on each template at each corner (2026-12-20,
-the templates as committed with this section, on the working tree of commit b45f073).
+on the working tree of commit b45f073 with the templates that were then committed unchanged as 7708eaa).
 
 | corner | 10 us ramp | 1 us ramp | 1 ms ramp |
 |--------|-----------|-----------|-----------|
