@@ -42,7 +42,8 @@ exists and passes.
        0.45 to 0.75 V prints 1e4.
      - RC known-answer cases (settles during the ramp gives 0, never starts gives
        1e4, a known time constant). startup_removed gives 1e4.
-     - Open: the start-up benches are not built.
+     - Partly shown (section 2.10). The measure and its known answers exist.
+       The benches are not listed for signoff yet.
    * - DR3
      - high
      - CACE netlists the schematic again with xschem on every run, so a mapper run
@@ -106,7 +107,7 @@ exists and passes.
        run.
      - signoff's faults item amplifier_pair_0p6, with predicted and measured
        sigma/mean.
-     - Open: the pair primitive is not built.
+     - A miss on the schematic (section 2.10). The pair primitive is not built.
    * - DR10
      - high
      - The primitives drew flat into the edit cell, so the layout check could find
@@ -142,7 +143,8 @@ exists and passes.
        VA/R2a, not by a fixed VA threshold.
      - Start-up benches over the 40 seeds at the -40 C corners. startup_removed
        still caught.
-     - Open: not simulated (section 2.4).
+     - Open (section 2.10). The start-up comparator fires a second time at the
+       -40 C corners.
    * - SR2
      - high
      - SG13G2 at 125 C. An OTA whose output is an input device's drain needs VSG_in
@@ -173,7 +175,8 @@ exists and passes.
        over the seeds run in ``make characterise``.
      - CI's time at each landing. The skewed start-up test. The mismatch start-up
        row.
-     - Open: the start-up benches are not built.
+     - Open (section 2.10). The start-up runs take 20 to 240 s each on one
+       core, far over their 20 s budget.
    * - RR3
      - medium
      - The tail headroom check sat at sf -40 C, where the PMOS is fast. The PMOS
@@ -346,3 +349,23 @@ limit of 10 mV/V. The project's line-step goals hold with a peak of 16.9 mV
 answers and the transient PSRR cross-check are in ``tests/line.test``,
 ``tests/line_step.test`` and ``tests/psrr_tran.test`` (same commit), with the
 figures in the SKY130 schematic report, section 5.
+
+2.10 Start-up and the circuit faults (DR2, DR9, SR1, RR2)
+----------------------------------------------------------
+
+``tclsh tests/startup.test`` (2026-12-20, commit 7708eaa) holds the settle_us
+measure to its known answers: 0 for a start during the ramp, 1e4 for a core
+that never starts, 91.80 us against the hand value 92.10 us for a lag after the
+ramp, and the last exit, not the first entry, for a ringing start. The benches
+ran by hand at all 12 corners and over 40 seeds at tt_m40 (SKY130 schematic
+report, section 6). The runs that stayed physical settle within 189 us, but at
+tt_m40 five of 41 runs end on the resistor model's spurious solution, each run
+takes 20 to 240 s, and at the -40 C corners the start-up comparator fires a
+second time when VREF falls through 0.46 V. The benches therefore stay out of
+sign-off, and SR1 and RR2 stay open.
+
+``signoff run signoff/bgr_sky130.toml --only faults -v`` (2026-12-20, the
+patches of commit b45f073) caught ptat_resistor_short by tempco (528 to 539
+ppm/C). amplifier_pair_0p6 was predicted at 2.1 to 2.3% and measured at 1.21%
+(mean 0.510 V), so vref_sigma misses it: the offset lowers the core's PTAT
+current and its gain with it. The miss is listed in ``signoff/pending``.
