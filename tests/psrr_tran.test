@@ -58,6 +58,24 @@ test psrr_tran-pole "the transient figure of a one-pole stand-in is the hand val
     expr {abs([dict get $got tran_psrr_1k_db] - 56.990) < 0.05}
 } -result 1
 
+# The AC bench on the same stand-in: the pole is 3 dB down at 1 kHz and 40 dB down at
+# 100 kHz, and 1 mHz is DC.
+test psrr_tran-pole-ac "the AC bench's three figures of the one-pole stand-in against the hand values" -body {
+    set got [bench $ac [file join $cases bgr_psrr_pole.spice] [file join $tmp pole_ac] -models none]
+    set dc_db [expr {-20 * log10(2e-3)}]
+    list [expr {abs([dict get $got psrr_dc_db] - $dc_db) < 0.01}] \
+        [expr {abs([dict get $got psrr_1k_db] - ($dc_db + 10 * log10(2))) < 0.01}] \
+        [expr {abs([dict get $got psrr_100k_db] - ($dc_db + 10 * log10(1 + 100 * 100))) < 0.01}]
+} -result {1 1 1}
+
+test psrr_tran-ac-grid "an AC sweep that misses 1 kHz fails the 1 kHz figure" -body {
+    set fh [open [file join $root blocks bgr tb decks psrr.spice]]; set text [read $fh]; close $fh
+    if {![regsub -line {^ac dec 1 1m 100k$} $text {ac dec 1 2m 200k} text]} { error "no sweep line in the psrr deck" }
+    set deck [file join $tmp off_grid.spice]
+    set fh [open $deck w]; puts -nonewline $fh $text; close $fh
+    dict get [bench $deck [file join $cases bgr_psrr_pole.spice] [file join $tmp off_grid] -models none] psrr_1k_db
+} -match regexp -result {^-1(\.0*)?e\+0?3$|^-1000(\.0*)?$}
+
 #--- Runs ---------------------------------------------------------------------
 
 test psrr_tran-tt "the transient rejection at tt 27 C is within 1.5 dB of the AC rejection" -body {
