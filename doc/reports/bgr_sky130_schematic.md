@@ -212,6 +212,9 @@ The transient cross-check is `tclsh tests/psrr_tran.test` (2026-12-20, commit 5f
 at tt 27 C. `blocks/bgr/tb/psrr_tran.spice` puts a 10 mV, 1 kHz sine on VDD, waits 1 ms, and takes the 1 kHz
 component of VREF and of VDD over three whole periods. It gives 43.653 dB against the AC bench's 43.653 dB, within
 the test's 1.5 dB. On a stand-in with one pole at 1 kHz it gives 56.991 dB against the hand value 56.990 dB.
+The AC bench itself, on the same stand-in (2 mV/V through a 1 kHz pole), gives 53.979, 56.990 and 93.980 dB at
+1 mHz, 1 kHz and 100 kHz against the hand values 53.979, 56.990 and 93.980 dB, and a sweep that misses 1 kHz prints
+-1000 (`tclsh tests/psrr_tran.test`, 2026-12-20, commit 63c5489).
 
 The line bench steps VDD from its nominal value out to +10% and then to -10% in 1% steps. Each point starts from
 the solution of its neighbour, because under signoff's ngspice settings (ngbehavior=hsa) every point of a plain
