@@ -63,8 +63,8 @@ C {devices/lab_pin.sym} 720 610 0 0 {name=l40 sig_type=std_logic lab=TB,R2BB_[1:
 C {devices/lab_pin.sym} 720 670 0 0 {name=l41 sig_type=std_logic lab=R2BB_[1:58],VSS}
 C {devices/lab_pin.sym} 740 640 0 1 {name=l42 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
 C {waskel/rhigh.sym} 720 800 0 0 {name=R3[1:48] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 770 0 0 {name=l43 sig_type=std_logic lab=VREF,R3_[1:47]}
-C {devices/lab_pin.sym} 720 830 0 0 {name=l44 sig_type=std_logic lab=R3_[1:47],VSS}
+C {devices/lab_pin.sym} 720 770 0 0 {name=l43 sig_type=std_logic lab=VREF,R3_[1:23],ST,R3_[25:47]}
+C {devices/lab_pin.sym} 720 830 0 0 {name=l44 sig_type=std_logic lab=R3_[1:23],ST,R3_[25:47],VSS}
 C {devices/lab_pin.sym} 740 800 0 1 {name=l45 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
 C {waskel/rhigh.sym} 720 960 0 0 {name=RM[1:34] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 930 0 0 {name=l46 sig_type=std_logic lab=MS,RM_[1:33]}
@@ -173,6 +173,7 @@ C {devices/lab_pin.sym} 1420 640 0 0 {name=l126 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1460 610 0 1 {name=l127 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1460 640 0 1 {name=l128 sig_type=std_logic lab=VDD}
 T {start-up} 1740 -130 0 0 0.35 0.35 {}
+T {MS pulls PG toward ST, the middle of R3, so the kick stops near the working point} 1740 1860 0 0 0.2 0.2 {}
 C {waskel/pmos4.sym} 1800 0 0 0 {name=PT[1:8] W=sense_tail_w_um L=sense_tail_l_um m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l129 sig_type=std_logic lab=PT_[1:7],SUT}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l130 sig_type=std_logic lab=PG,PG,PG,PG,PG,PG,PG,PG}
@@ -221,13 +222,13 @@ C {devices/lab_pin.sym} 1820 1280 0 1 {name=l164 sig_type=std_logic lab=VSS}
 C {waskel/nmos4.sym} 1800 1440 0 0 {name=MS W=startup_w_um L=startup_l_um m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1410 0 1 {name=l165 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1780 1440 0 0 {name=l166 sig_type=std_logic lab=SUZ}
-C {devices/lab_pin.sym} 1820 1470 0 1 {name=l167 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 1470 0 1 {name=l167 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 1820 1440 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {waskel/pmos4.sym} 1800 1600 0 0 {name=PK[1:4] W=sense_tail_w_um L=sense_tail_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1630 0 1 {name=l169 sig_type=std_logic lab=PK_[1:3],SUK}
-C {devices/lab_pin.sym} 1780 1600 0 0 {name=l170 sig_type=std_logic lab=PG,PG,PG,PG}
-C {devices/lab_pin.sym} 1820 1570 0 1 {name=l171 sig_type=std_logic lab=VDD,PK_[1:3]}
-C {devices/lab_pin.sym} 1820 1600 0 1 {name=l172 sig_type=std_logic lab=VDD,VDD,VDD,VDD}
+C {waskel/pmos4.sym} 1800 1600 0 0 {name=PK W=sense_tail_w_um L=sense_tail_l_um m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1630 0 1 {name=l169 sig_type=std_logic lab=SUK}
+C {devices/lab_pin.sym} 1780 1600 0 0 {name=l170 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1820 1570 0 1 {name=l171 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 1600 0 1 {name=l172 sig_type=std_logic lab=VDD}
 C {waskel/nmos4.sym} 1800 1760 0 0 {name=NK W=logic_w_um L=logic_l_um m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1730 0 1 {name=l173 sig_type=std_logic lab=SUK}
 C {devices/lab_pin.sym} 1780 1760 0 0 {name=l174 sig_type=std_logic lab=SUZ}

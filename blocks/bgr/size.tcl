@@ -77,12 +77,13 @@ set sizes(sky130) {
     sense_tail_w_um       0.42
     sense_tail_l_um       20
     sense_tail_stack      8
-    kick_stack            4
+    kick_stack            1
     release_stack         1
     logic_w_um            0.42
     logic_l_um            1
     startup_w_um          0.42
-    startup_l_um          1
+    startup_l_um          8
+    startup_tap_segments  24
     cc_w_um               20
     cc_l_um               20
 }
@@ -569,6 +570,14 @@ foreach process {tt ss ff sf} {
     set tail_margin($process) [dict get $op($process) tail_margin_v]
 }
 set tail_headroom_v   [dict get $op(ss) tail_vsd_v]
+
+# Start-up clamp: MS pulls PG toward ST, so the kick stops once V(PG) falls to V(ST).
+# PG is lowest at -40 C, and ST must sit under it there for the kick to reach the working point.
+set clamps {}
+foreach process {tt ss ff sf} {
+    lappend clamps $process [expr {[dict get $op($process) pg_v] - [dict get $op($process) st_v]}]
+}
+lassign [size_limits::least $clamps] clamp_corner clamp_margin_v
 set gate_high_v       [expr {$kit_vdd_v - [corner_value ff 125 vsg_mirror]}]
 set output_headroom_v [expr {[corner_value ff 125 out_high] - $gate_high_v}]
 set gate_low_v        [expr {$kit_vdd_v - [corner_value sf -40 vsg_mirror]}]
@@ -710,6 +719,9 @@ append text [row logic_w_um $logic_w_um]
 append text [row logic_l_um $logic_l_um]
 append text [row startup_w_um $startup_w_um "minimum width"]
 append text [row startup_l_um $startup_l_um]
+append text [row startup_tap_segments $startup_tap_segments "MS source on ST, segments of R3 above VSS"]
+append text "# startup_clamp_margin_v = least V(PG) - V(ST) over the -40 C corners, schematic operating point\n"
+append text [row startup_clamp_margin_v [format $g $clamp_margin_v] "$clamp_corner -40 C"]
 append text [rule "Compensation"]
 append text "# C = 2 fF/um2 x (w + 0.15) x (l + 0.15) a unit\n"
 append text [row cc_w_um $cc_w_um]

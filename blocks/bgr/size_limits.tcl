@@ -20,6 +20,7 @@ namespace eval size_limits {
         sigma_tap_pct            max  0.5
         sigma_total_pct          max  2.0
         loop_margin_worst_deg    min  45
+        startup_clamp_margin_v   min  0.05
     }
 }
 

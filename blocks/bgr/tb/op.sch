@@ -49,7 +49,7 @@ value="* Start each solution near the working point at the run's temperature. Th
 .nodeset v(x1.x1.otaa)=\{0.7221-0.000043*(nodeset_temp-27)\}
 .nodeset v(x1.x1.otad)=\{0.5584+0.000824*(nodeset_temp-27)\}
 .nodeset v(x1.x1.suz)=0 v(x1.x1.suw)=1.8
-* tail headroom and VREF
+* tail headroom, VREF and the start-up clamp
 .control
 set num_threads=1
 alterparam nodeset_temp=$temp
@@ -60,7 +60,10 @@ let tail_vsd_v    = v(vdd) - v(x1.x1.otas)
 let tail_vdsat_v  = abs(@m.x1.x1.xmt.msky130_fd_pr__pfet_01v8[vdsat])
 let tail_margin_v = tail_vsd_v - tail_vdsat_v
 let vref          = v(vref)
-print tail_vsd_v tail_vdsat_v tail_margin_v vref
-echo $&tail_vsd_v $&tail_vdsat_v $&tail_margin_v $&vref > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* PG and the clamp tap ST, where the start-up device's source sits
+let pg_v          = v(x1.pg)
+let st_v          = v(x1.x1.st)
+print tail_vsd_v tail_vdsat_v tail_margin_v vref pg_v st_v
+echo $&tail_vsd_v $&tail_vdsat_v $&tail_margin_v $&vref $&pg_v $&st_v > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
