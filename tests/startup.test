@@ -87,10 +87,11 @@ foreach bench $benches {
     } -result 1
 }
 
-# One set of cases covers the three benches only while they differ in the ramp alone.
-test startup-same-text "the three decks differ only in their titles and ramp_s" -body {
+# One set of cases covers the three benches only while they differ in the ramp and the
+# count of points alone.
+test startup-same-text "the three decks differ only in their titles, ramp_s and points" -body {
     lmap bench {startup_fast startup_slow} {
-        set strip {^\* startup\w* bench: .*\n|^\* startup\w*\.spice .*\n|^\.param ramp_s=\S+\n}
+        set strip {^\* startup\w* bench: .*\n|^\* startup\w*\.spice .*\n|^\.param ramp_s=\S+\n|^\.param points=\S+\n}
         expr {[regsub -all -line $strip [slurp [deck startup]] ""] eq [regsub -all -line $strip [slurp [deck $bench]] ""]}
     }
 } -result {1 1}

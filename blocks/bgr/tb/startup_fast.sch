@@ -36,15 +36,19 @@ value="* The run starts from the operating point with VDD at 0 V. It sets no nod
 .param stop_s=\{ramp_s+hold_s\}
 .csparam ramp_s=\{ramp_s\}
 .csparam stop_s=\{stop_s\}
-* The longest step is 1/200 of the 400 us hold, set by count rather than by time, so that
-* each run has a bounded number of points and the three ramps see the hold alike. The
-* tran step of 10 ps only sets the first step (0.1 ps). A longer first step fails Newton
-* at the all-off point several times over, at 100 iterations a failure.
+* The longest step is the run's length over points, set by count rather than by time,
+* so that each run has a bounded number of points: 200 on the 10 us and 1 us ramps and
+* 400 on the 1 ms ramp. The tran step of 10 ps only sets the first step (0.1 ps). A
+* longer first step fails Newton at the all-off point several times over.
 .param points=200
-.csparam step_s=\{hold_s/points\}
+.csparam step_s=\{stop_s/points\}
 * Use Gear integration. The trapezoidal rule leaves an undamped sawtooth of up to 15 mV
 * on VREF after the start-up kick, which the 1% band would count as unsettled.
 .option method=gear
+* Loosen vntol to 0.1 mV and abstol to 10 pA. With the defaults, Newton fails again and
+* again while VDD is a few millivolts, at 125 C above all, and one run took 200 s. The 1%
+* band on VREF is 6 mV, 60 times vntol.
+.option vntol=1e-4 abstol=1e-11
 * settling of VREF into 1% of its value at the end of the run
 .control
 set num_threads=1
