@@ -37,9 +37,11 @@ value="* The run starts from the operating point with VDD at 0 V. It sets no nod
 .csparam ramp_s=\{ramp_s\}
 .csparam stop_s=\{stop_s\}
 * The longest step is the run's length over points, set by count rather than by time,
-* so that each run has a bounded number of points: 200 on the 10 us and 1 us ramps and
-* 700 on the 1 ms ramp, about 2 us each. The tran step of 10 ps only sets the first step
-* (0.1 ps). A longer first step fails Newton at the all-off point several times over.
+* so that each run has a bounded number of points: 200 on the 10 us and 1 us ramps, about
+* 2 us each, and 1400 on the 1 ms ramp, about 1 us. With 2 us steps on the 1 ms ramp, three
+* of 41 runs at tt_m40 ended on the resistor model's spurious solutions while the kick held
+* PG low near 1.15 V of VDD. The tran step of 10 ps only sets the first step (0.1 ps). A
+* longer first step fails Newton at the all-off point several times over.
 .param points=200
 .csparam step_s=\{stop_s/points\}
 * Use Gear integration. The trapezoidal rule leaves an undamped sawtooth of up to 15 mV
