@@ -87,11 +87,11 @@ foreach bench $benches {
     } -result 1
 }
 
-# One set of cases covers the three benches only while they differ in the ramp and the
-# count of points alone.
-test startup-same-text "the three decks differ only in their titles, ramp_s and points" -body {
+# One set of cases covers the three benches only while they differ in the ramp, the count
+# of points and the 1 ms ramp's tighter reltol alone.
+test startup-same-text "the three decks differ only in their titles, ramp_s, points and reltol" -body {
     lmap bench {startup_fast startup_slow} {
-        set strip {^\* startup\w* bench: .*\n|^\* startup\w*\.spice .*\n|^\.param ramp_s=\S+\n|^\.param points=\S+\n}
+        set strip {^\* startup\w* bench: .*\n|^\* startup\w*\.spice .*\n|^\.param ramp_s=\S+\n|^\.param points=\S+\n|^\* Tighten reltol.*\n(?:^\*.*\n)*?^\.option reltol=\S+\n}
         expr {[regsub -all -line $strip [slurp [deck startup]] ""] eq [regsub -all -line $strip [slurp [deck $bench]] ""]}
     }
 } -result {1 1}
