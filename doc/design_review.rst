@@ -42,8 +42,8 @@ exists and passes.
        0.45 to 0.75 V prints 1e4.
      - RC known-answer cases (settles during the ramp gives 0, never starts gives
        1e4, a known time constant). startup_removed gives 1e4.
-     - Partly shown (section 2.10). The measure and its known answers exist.
-       The benches are not listed for signoff yet.
+     - Shown on the schematic (section 2.10). settle_us meets its known answers,
+       the 1 ms ramp gives 0 at every corner, and startup_removed gives 1e4.
    * - DR3
      - high
      - CACE netlists the schematic again with xschem on every run, so a mapper run
@@ -107,7 +107,8 @@ exists and passes.
        run.
      - signoff's faults item amplifier_pair_0p6, with predicted and measured
        sigma/mean.
-     - A miss on the schematic (section 2.10). The pair primitive is not built.
+     - Caught on the schematic (section 2.10), though not as predicted. The pair
+       primitive is not built.
    * - DR10
      - high
      - The primitives drew flat into the edit cell, so the layout check could find
@@ -143,8 +144,8 @@ exists and passes.
        VA/R2a, not by a fixed VA threshold.
      - Start-up benches over the 40 seeds at the -40 C corners. startup_removed
        still caught.
-     - Open (section 2.10). The start-up comparator fires a second time at the
-       -40 C corners.
+     - Shown on the schematic (section 2.10). The 40 seeds at tt_m40 and the
+       +-3 sigma skew at ss_m40 and sf_m40 settle within 114 us.
    * - SR2
      - high
      - SG13G2 at 125 C. An OTA whose output is an input device's drain needs VSG_in
@@ -175,8 +176,9 @@ exists and passes.
        over the seeds run in ``make characterise``.
      - CI's time at each landing. The skewed start-up test. The mismatch start-up
        row.
-     - Open (section 2.10). The start-up runs take 20 to 240 s each on one
-       core, far over their 20 s budget.
+     - Partly shown (section 2.10). The row, the skew test and the seed runs in
+       ``make characterise`` exist. In CI the runs take 24 to 46 s on average,
+       over their 20 s budget, which stays open.
    * - RR3
      - medium
      - The tail headroom check sat at sf -40 C, where the PMOS is fast. The PMOS
@@ -230,11 +232,9 @@ MiM and the capacitor array are clean.
 2.4 Start-up release (SR1)
 --------------------------
 
-Not simulated, because the start-up circuit, the amplifier and the mismatch
-benches are not built. The start-up circuit must stay on until diode current
-flows, which it finds by comparing a copy of the core current with VA/R2a, not by
-a fixed VA threshold. The start-up benches run over the 40 mismatch seeds as well
-as at the nominal die.
+The start-up circuit stays on until diode current flows, which it finds by
+comparing a copy of the core current with VA/R2a, not by a fixed VA threshold.
+The runs that show it are in section 2.10.
 
 2.5 OTA output headroom on SG13G2 (SR2)
 ---------------------------------------
@@ -353,19 +353,31 @@ figures in the SKY130 schematic report, section 5.
 2.10 Start-up and the circuit faults (DR2, DR9, SR1, RR2)
 ----------------------------------------------------------
 
-``tclsh tests/startup.test`` (2026-12-20, commit 7708eaa) holds the settle_us
+``tclsh tests/startup.test`` (2026-12-20, commit 1e98686) holds the settle_us
 measure to its known answers: 0 for a start during the ramp, 1e4 for a core
 that never starts, 91.80 us against the hand value 92.10 us for a lag after the
-ramp, and the last exit, not the first entry, for a ringing start. The benches
-ran by hand at all 12 corners and over 40 seeds at tt_m40 (SKY130 schematic
-report, section 6). The runs that stayed physical settle within 189 us, but at
-tt_m40 five of 41 runs end on the resistor model's spurious solution, each run
-takes 20 to 240 s, and at the -40 C corners the start-up comparator fires a
-second time when VREF falls through 0.46 V. The benches therefore stay out of
-sign-off, and SR1 and RR2 stay open.
+ramp, and the last exit, not the first entry, for a ringing start.
+``signoff run signoff/bgr_sky130.toml -v`` (2026-12-20, commit 1e98686) judges the
+three start-up rows on the schematic at all 12 corners. The 10 us ramp settles
+within 113.0 us (ss_m40), the 1 us ramp within 114.6 us (ss_m40), and the 1 ms
+ramp before its end at every corner. The project's row settle_10us_seeds gives
+94.7 to 101.1 us over the 40 seeds at tt_m40. ``tclsh tests/startup_skew.test``
+(2026-12-20, commit 54f69ab) skews the amplifier input by +3 and -3 sigma of its
+offset (1.835 mV) at ss_m40 and sf_m40, and the four runs settle in 98.6 to
+113.4 us. ``make characterise`` (commit 1e98686) runs the 1 us and 1 ms ramps over the
+same seeds: the worst of 41 runs settles in 103.0 us on the 1 us ramp, and every
+run on the 1 ms ramp settles before the ramp ends.
 
-``signoff run signoff/bgr_sky130.toml --only faults -v`` (2026-12-20, the
-patches of commit b45f073) caught ptat_resistor_short by tempco (528 to 539
-ppm/C). amplifier_pair_0p6 was predicted at 2.1 to 2.3% and measured at 1.21%
-(mean 0.510 V), so vref_sigma misses it: the offset lowers the core's PTAT
-current and its gain with it. The miss is listed in ``signoff/pending``.
+These runs needed a new start-up circuit. The first one pulled PG to VSS, so
+VREF ran to the rail, settling took up to 185.5 us, its comparator fired a
+second time at -40 C, and five of 41 runs at tt_m40 ended on the resistor
+model's spurious solution. MS now pulls PG toward the middle of R3, so the
+pull stops near PG's working point (SKY130 schematic report, section 6).
+
+The same run caught all three circuit faults. ptat_resistor_short gave 527.4
+to 538.1 ppm/C on tempco, against about 460 predicted. startup_removed gave 1e4
+at every corner, as predicted. amplifier_pair_0p6 was predicted at 2.1 to 2.3%
+and measured at 17.7%. Its mean VREF falls to about 0.51 V, next to the start-up
+comparator's trip point, so the start-up stays partly on, and two of the 40
+samples sit at 0.19 V and 0.06 V. The catch rests on those two samples and
+not on the offset that the budget predicted, as the schematic report explains.

@@ -32,7 +32,7 @@ Each tool below can also be run alone from the project's root.
 | `tclsh tools/bench.tcl ?options? DECK.spice` | runs one deck in plain ngspice at one condition and prints its `name = value` figures: `-models combined\|ngspice\|none`, `-corner tt\|ss\|ff\|sf`, `-passives typical\|high\|low`, `-temp C`, `-vdd V`, `-seed N`, `-dut FILE` (repeatable), `-dir RUN_FOLDER`, `-deck_only 1` |
 | `tclsh tools/second_sim.tcl ?options?` | supply, tempco and IPTAT rows on the kit's resistor-TC models at tt, ss, ff and sf, limits read from the locked table: `-limits TABLE`, `-dut FILE`, `-decks FOLDER`, `-models SET`, `-dir FOLDER`, `-results FILE` (judge a results file, run nothing) |
 | `$PYTHON_EXE tools/check_layout.py KINDS_FILE GDS_FOLDER` | each primitive cell of a block's GDS must sit in a closed tap ring with contacts; exit 0 only on PASS |
-| `tclsh tools/sim_table.tcl BENCH FIGURE... < SIM_OUTPUT` | turns `signoff sim` output into a Markdown table, one row a corner; any unread line or missing figure fails |
+| `tclsh tools/sim_table.tcl ?-runs DIR? ?-worst FIGURE ?-max LIMIT?? BENCH FIGURE... < SIM_OUTPUT` | turns `signoff sim` output into a Markdown table, one row a corner, with each mismatch sample read from the run logs under DIR (`signoff sim --out DIR`) and the greatest value of FIGURE named against LIMIT; any unread line, missing figure or sample fails |
 | `bash tools/ci_tally.sh LOG STATUS` | CI's count of a `make test` log, ending in `N passed, N failed` |
 | `tclsh tests/all.tcl ?DIR?` | runs every `*.test` (those named `*.magic.test` in Magic batch); failed cases listed in `tests/misses` are printed, not counted |
 | `tclsh blocks/bgr/study/vsg_sg13g2.tcl` | PMOS VSG on SG13G2 at 125 C for the second review's case 2 (work folder `build/study/vsg_sg13g2`) |
@@ -60,11 +60,13 @@ and never edited. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPE
 ## Benches
 
 The band-gap benches are xschem templates in `blocks/bgr/tb/` (supply, tempco, mc, loop, op, psrr, line,
-line_step), rendered by `make build` into plain decks in `build/sky130/decks/` and committed in
+line_step, startup, startup_fast, startup_slow), rendered by `make build` into plain decks in `build/sky130/decks/` and committed in
 `blocks/bgr/tb/decks/`. Paths that ran: signoff, for the locked rows on the schematic and for `bgr_qarray`'s characterisation bench (through `make characterise`); the tclsh
 path (`tools/bench.tcl`), for the second simulation on the kit's resistor-TC models (`tests/second_sim.test`), the
 loop's L/C break (`blocks/bgr/tb/loop_lc.spice`, `tests/loop_lc.test`), the transient PSRR check
-(`blocks/bgr/tb/psrr_tran.spice`, `tests/psrr_tran.test`) and the schematic runs of `size.tcl`. The
+(`blocks/bgr/tb/psrr_tran.spice`, `tests/psrr_tran.test`), the start-up runs with the amplifier input skewed by
++-3 sigma (`tests/startup_skew.test`) and the schematic runs of `size.tcl`. `make characterise` runs the 1 us and
+1 ms start-up ramps over the 40 mismatch seeds at tt_m40 through `signoff sim`. The
 CACE path is not built yet. The figures are in `doc/reports/bgr_sky130_schematic.md`.
 
 ## Documents

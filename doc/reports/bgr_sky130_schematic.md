@@ -17,15 +17,17 @@ keeps them apart on ports AOUT and PG for the loop bench. Every size is bound by
   8/4 um device.
 - Beta-multiplier: NMOS 4/4 um against eight units with the resistor in their source, PMOS 2/10 um mirrors. Its
   gate line PB biases the tail (4 units) and the IPTAT leg (2 units, 0.1 uA at tt 27 C).
-- Start-up: a comparator, fed by a copy of the core current, holds the start-up device MS (NMOS 0.42/1 um, PG to
-  VSS) on until the core current exceeds 1.23 times the share VA/R2a and the beta-multiplier runs. The same
-  signal passes a core-current copy into the beta-multiplier's gate node, its only start path.
+- Start-up: a comparator, fed by a copy of the core current, holds the start-up device MS (NMOS 0.42/8 um) on
+  until the core current exceeds 1.23 times the share VA/R2a and the beta-multiplier runs. MS pulls the mirror
+  gates PG toward ST, the middle of R3, not toward VSS. VREF rises as PG falls, so the pull stops near PG's
+  working point and the core never runs to the rail (section 6). The same signal passes a core-current copy
+  (one 0.42/20 um device) into the beta-multiplier's gate node, its only start path.
 - Compensation: a MiM of 4 units of 20 x 20 um (3.25 pF) from PG to VDD. `size.tcl` takes the fewest units whose
   phase margin at ss -40 C reaches 63 degrees (60 plus 3 for the wiring capacitance that extraction will add),
-  from the loop bench on the schematic. The margin moves little with the MiM (57.7 degrees with one unit, 63.8
+  from the loop bench on the schematic. The margin moves little with the MiM (57.1 degrees with one unit, 63.4
   with four), because the mirror gates load PG with about 12 pF of their own.
 
-The table below gives the record's figures, from `tclsh blocks/bgr/size.tcl sky130` (2026-12-20, commit 453642e).
+The table below gives the record's figures, from `tclsh blocks/bgr/size.tcl sky130` (2026-12-20, commit 3f50b00).
 The device-level parts use the kit's `libs.tech/ngspice` models with the resistor temperature coefficient. The
 core gain, the tail operating point and the loop are runs of the drawn schematic, netlisted against a draft
 record, on signoff's combined models.
@@ -38,9 +40,10 @@ record, on signoff's combined models.
 | tail headroom VDD - V(OTAS) at ss -40 C | 0.218 V | 0.1 V min |
 | tail margin over VDSAT, worst -40 C corner (sf) | 0.123 V | above 0 |
 | amplifier output headroom at ff 125 C | 0.871 V | above 0 |
-| phase margin at ss -40 C, 4 MiM units | 63.81 degrees | 63 degrees aim, 45 min |
-| least phase margin over the -40 C corners (tt) | 63.69 degrees | 45 min |
-| unity-gain frequency at ss -40 C | 8.77 kHz | none |
+| phase margin at ss -40 C, 4 MiM units | 63.43 degrees | 63 degrees aim, 45 min |
+| least phase margin over the -40 C corners (ff) | 63.30 degrees | 45 min |
+| unity-gain frequency at ss -40 C | 8.89 kHz | none |
+| start-up clamp V(PG) - V(ST), least at -40 C (sf) | 0.089 V | 0.05 V min |
 | core gain dVREF / d(VB - VA) at tt -40 C | 5.789 | none |
 | sigma: amplifier | 0.971% | 1.0% max |
 | sigma: P3:P1 and P2:P1 mirror | 0.573% | 0.8% max |
@@ -72,41 +75,49 @@ gives what each prints.
 | tempco | operating points from -40 to 125 C in 5 C steps | tc_ppm (box method), iptat_ratio, vref_min, vref_max |
 | mc | operating point, one mismatch sample a run | vref |
 | loop | two AC runs on `bgr_loop` with a Tian probe between AOUT and PG, 1 mHz to 1 GHz | pm_deg, ugf_hz, dc_gain_db |
-| op | operating point (characterisation, no row) | tail_vsd_v, tail_vdsat_v, tail_margin_v, vref |
+| op | operating point (characterisation, no row) | tail_vsd_v, tail_vdsat_v, tail_margin_v, vref, pg_v, st_v |
 | psrr | AC 1 V on VDD, one point a decade from 1 mHz | psrr_1k_db, psrr_dc_db (1 mHz), psrr_100k_db |
 | line | operating points with VDD stepped 1% at a time from 1.8 V out to +-10% | reg_mv_per_v, vref_min, vref_max |
 | line_step | transient, VDD steps of +10% and -10% of 1.8 V in 1 us from a settled VREF | peak_mv, recovery_us, and each per step |
+| startup, startup_fast, startup_slow | transient, VDD ramps from 0 V in 10 us, 1 us and 1 ms, then 400 us | settle_us, vref_final, t_out_us |
 
 A cold operating point finds a second DC solution (VREF 1.66 V and 4 mA at tt_27). It is no physical state. VB
 and VE2 sit near -13.7 kV there, where the kit's xhigh_po model turns the resistance of a segment negative past
-about 200 V across it. Each deck therefore starts its solution from guesses on VREF and fourteen inner nets. The
+about 200 V across it. Each deck but the start-up ones therefore starts its solution from guesses on VREF and fourteen inner nets. The
 guesses are straight lines through the tt working points at -40, 27 and 125 C, and the deck sets them from the
 run's temperature with `alterparam` and `reset`. With guesses for 27 C alone, one mismatch sample at tt_m40
 (seed 7) landed on the spurious solution and two samples at tt_27 overflowed the resistor model. With guesses that
 follow the temperature, all 120 mismatch samples converge without gmin stepping. The decks also set reltol to
 1e-5. The default 1e-3 let an operating point stop up to 45 uV from the solution, about 1% of the tempco span.
+A transient can reach such a solution as well. With the first start-up circuit, the nominal 10 us ramp at
+tt_m40 ended with VREF at -13.6 kV, and with MS on ST but 0.42/1 um it ended with R3's inner nodes near 0.7 GV.
+No start-up run of the present design ends there (section 6).
 
 ## 3 Sign-off figures
 
-The figures below are from `signoff run signoff/bgr_sky130.toml -v` (2026-12-20, commit 5f9eb3e) on the schematic,
+The figures below are from `signoff run signoff/bgr_sky130.toml -v` (2026-12-20, commit 1e98686) on the schematic,
 with signoff's combined models. Its verdict was SIGNOFF OPEN, with every failure on the pending list. Each row is
 given at its worst corner, and the margin is the distance to the limit as a share of the limit.
 
 | row | worst corner | value | limit | margin |
 |-----|--------------|-------|-------|--------|
 | supply_current | ff_125 | 1.891 uA | 3 uA max | 37% |
-| tempco | ss_27 | 47.5 ppm/C | 75 ppm/C max | 37% |
-| vref_sigma | tt_m40, 40 samples | 1.48% | 2% max | 26% |
-| vref_sigma_tt_27_125 (project row) | tt_27, 40 samples | 1.41% | 2% max | 29% |
+| tempco | ss_27 | 47.9 ppm/C | 75 ppm/C max | 36% |
+| vref_sigma | tt_m40, 40 samples | 1.46% | 2% max | 27% |
+| vref_sigma_tt_27_125 (project row) | tt_27, 40 samples | 1.40% | 2% max | 30% |
 | iptat_is_ptat | ff_27 | 1.674 | 1.4 min | 20% |
-| phase_margin | tt_m40 | 63.7 degrees | 45 degrees min | 42% |
+| phase_margin | ff_m40 | 63.3 degrees | 45 degrees min | 41% |
 | psrr_1k | ss_125 | 42.3 dB | 40 dB min | 2.3 dB |
+| settle_10us | ss_m40 | 113.0 us | 200 us max | 44% |
+| settle_fast_ramp | ss_m40 | 114.6 us | 200 us max | 43% |
+| settle_1ms_ramp | every corner | 0 us | 200 us max | 100% |
+| settle_10us_seeds (project row) | tt_m40, seed 20 of 40 | 101.1 us | 200 us max | 49% |
 | vref_accuracy (stretch) | ss_27 | 0.6053 V (0.9% over 0.6 V) | 0.582 to 0.618 V | 2.1 points of the 3% band |
 
-The supply current runs from 1.139 uA (ss_m40) to 1.891 uA (ff_125), and the tempco from 42.5 ppm/C (sf_27) to
-47.5 ppm/C. signoff samples the locked vref_sigma row at its first typical corner, tt_m40, only. The project's own
-row vref_sigma_tt_27_125 in `signoff/bgr_sky130.toml` samples tt_27 (1.41%) and tt_125 (1.35%) as well, and all
-80 of its samples ran. The spec group took 117 s on 6 cores.
+The supply current runs from 1.139 uA (ss_m40) to 1.891 uA (ff_125), and the tempco from 43.4 ppm/C (ff_27) to
+47.9 ppm/C. signoff samples the locked vref_sigma row at its first typical corner, tt_m40, only. The project's own
+row vref_sigma_tt_27_125 in `signoff/bgr_sky130.toml` samples tt_27 (1.40%) and tt_125 (1.35%) as well, and all
+80 of its samples ran. The spec group took 451 s on 6 cores.
 
 ## 4 Loop
 
@@ -120,20 +131,20 @@ specification sets none. The figures below are from the sign-off run of section 
 
 | corner | pm_deg | ugf_hz | dc_gain_db |
 |--------|--------|--------|------------|
-| tt_m40 | 63.69 | 9918 | 73.1 |
-| tt_27 | 66.36 | 9377 | 71.8 |
-| tt_125 | 66.83 | 9545 | 70.7 |
-| ss_m40 | 63.81 | 8772 | 74.1 |
-| ss_27 | 66.39 | 8337 | 73.0 |
-| ss_125 | 66.69 | 8558 | 72.1 |
-| ff_m40 | 63.70 | 11343 | 72.0 |
-| ff_27 | 66.45 | 10659 | 70.5 |
-| ff_125 | 67.09 | 10742 | 69.0 |
-| sf_m40 | 63.95 | 9804 | 72.2 |
-| sf_27 | 66.52 | 9296 | 71.0 |
-| sf_125 | 66.94 | 9484 | 69.8 |
+| tt_m40 | 63.30 | 10059 | 73.1 |
+| tt_27 | 65.99 | 9515 | 71.8 |
+| tt_125 | 66.46 | 9685 | 70.8 |
+| ss_m40 | 63.43 | 8893 | 74.1 |
+| ss_27 | 66.03 | 8456 | 73.0 |
+| ss_125 | 66.33 | 8679 | 72.2 |
+| ff_m40 | 63.30 | 11509 | 72.0 |
+| ff_27 | 66.06 | 10821 | 70.5 |
+| ff_125 | 66.71 | 10906 | 69.1 |
+| sf_m40 | 63.57 | 9943 | 72.2 |
+| sf_27 | 66.15 | 9432 | 71.0 |
+| sf_125 | 66.56 | 9622 | 70.1 |
 
-The least margin is 63.7 degrees at tt_m40, 18.7 degrees (42%) over the 45 degree limit. The margin is lowest at
+The least margin is 63.3 degrees at ff_m40, 18.3 degrees (41%) over the 45 degree limit. The margin is lowest at
 -40 C at every process corner, where the crossover sits closest to the amplifier's mirror pole.
 
 The probe was checked on ideal loops, by `tclsh tests/loop_probe.test` (2026-12-20, commit 474033e). Each case
@@ -163,7 +174,7 @@ figure means nothing.
 
 | method | pm_deg | ugf_hz |
 |--------|--------|--------|
-| Tian probe (loop bench) | 66.36 | 9377 |
+| Tian probe (loop bench, first start-up circuit) | 66.36 | 9377 |
 | L/C break with replica load | 65.90 | 9377 |
 
 The two margins agree within 0.46 degrees, against the 3 degree limit of the test. The replica leaves out PG's
@@ -175,7 +186,7 @@ fraction 59 / 98 this gives 5.774, 0.27% under the record's 5.789 from the AC ru
 
 ## 5 Supply rejection, line regulation and line steps
 
-The figures below are from `signoff run signoff/bgr_sky130.toml -v` (2026-12-20, commit 5f9eb3e) on the schematic,
+The figures below are from `signoff run signoff/bgr_sky130.toml -v` (2026-12-20, commit 1e98686) on the schematic,
 verdict SIGNOFF OPEN. The psrr_1k row is the specification's. Line regulation is its stretch row, and the two
 line-step figures are the project's own stretch rows in `signoff/bgr_sky130.toml`, with the goals of a peak under
 20 mV and a recovery under 50 us.
@@ -192,17 +203,17 @@ The table below gives the supply rejection at each corner, from the same run.
 | corner | psrr_dc_db (1 mHz) | psrr_1k_db | psrr_100k_db |
 |--------|--------------------|------------|--------------|
 | tt_m40 | 81.2 | 50.1 | 38.6 |
-| tt_27 | 82.5 | 43.7 | 32.7 |
-| tt_125 | 86.8 | 43.5 | 32.0 |
-| ss_m40 | 82.6 | 49.9 | 37.8 |
-| ss_27 | 84.1 | 42.4 | 31.2 |
-| ss_125 | 88.1 | 42.3 | 31.4 |
-| ff_m40 | 79.3 | 50.9 | 32.3 |
+| tt_27 | 82.5 | 43.7 | 32.8 |
+| tt_125 | 88.7 | 43.5 | 32.0 |
+| ss_m40 | 82.6 | 49.9 | 38.2 |
+| ss_27 | 84.2 | 42.4 | 31.3 |
+| ss_125 | 90.1 | 42.3 | 31.4 |
+| ff_m40 | 79.3 | 50.9 | 32.1 |
 | ff_27 | 80.2 | 45.2 | 31.8 |
-| ff_125 | 84.9 | 45.0 | 31.0 |
-| sf_m40 | 77.6 | 51.3 | 39.4 |
-| sf_27 | 79.6 | 44.0 | 32.8 |
-| sf_125 | 83.7 | 43.5 | 31.7 |
+| ff_125 | 86.6 | 45.0 | 31.0 |
+| sf_m40 | 77.7 | 51.3 | 39.5 |
+| sf_27 | 79.6 | 44.0 | 32.9 |
+| sf_125 | 87.5 | 43.5 | 31.8 |
 
 The rejection falls from about 80 dB at DC to 42 to 51 dB at 1 kHz, where the loop gain is down to about 20 dB.
 At 1 kHz it meets the row at every corner, so no supply path was changed. The margin of 2.3 dB at ss_125 is
@@ -237,40 +248,103 @@ each report that step, a flat VREF gives 0 and 0, and a VREF that keeps drifting
 The start-up benches `startup`, `startup_fast` and `startup_slow` ramp VDD from 0 V in 10 us, 1 us and 1 ms from
 the all-off state, with no nodeset, initial condition or uic, and run 400 us past the ramp. settle_us is the time
 from the end of the ramp to the last exit of VREF from 1% of its final value, and a final VREF outside 0.45 to
-0.75 V prints 1e4. `tclsh tests/startup.test` (2026-12-20, commit 7708eaa) runs the decks' control block on
-stand-ins: a lag of 20 us after the ramp gives 91.80 us against the hand value 92.10 us, a ringing RLC gives 220.26
-us against 218.21 us, a core that never starts gives 1e4, and finals just inside and outside the window fall on
-their sides of it. The benches are built but not yet listed for signoff, for the reasons below.
+0.75 V prints 1e4. `tclsh tests/startup.test` (2026-12-20, commit 1e98686) runs the decks' control block on stand-ins: a lag of
+20 us after the ramp gives 91.80 us against the hand value 92.10 us, a ringing RLC gives 220.26 us against 218.21
+us, a core that never starts gives 1e4, and finals just inside and outside the window fall on their sides of it.
 
-The table below gives settle_us in us from `tclsh tools/bench.tcl` on each template at each corner (2026-12-20,
-on the working tree of commit b45f073 with the templates that were then committed unchanged as 7708eaa).
+### 6.1 Start-up sequence
+
+The start-up comparator sees no core current while VDD rises, so it turns MS on once VDD passes about 1.4 V. MS
+pulls PG toward ST, the middle of R3. The core current makes VREF rise as PG falls, so the pull stops once V(PG)
+has fallen to about V(ST) = VREF / 2, a little below PG's working point. The kick also passes a copy of the core
+current into the beta-multiplier's gate node. The comparator lets go when VREF exceeds 1.23 times the tap
+voltage and the beta-multiplier's current reaches the release pull-up, and the amplifier then takes PG to its
+working point. At tt_27 on the 10 us ramp (`tclsh tools/bench.tcl` on the committed deck, 2026-12-20, commit 3f50b00), MS turns
+on at 7.8 us and off at 27.9 us, VREF peaks at 0.88 V at 51 us, and VREF stays within 1% from 94.0 us on.
+
+The sizing record holds the clamp's margin. The least V(PG) - V(ST) over the -40 C corners is 0.089 V (sf -40 C),
+against a limit of 0.05 V in `blocks/bgr/size_limits.tcl`. PG is lowest at -40 C, and ST must stay under it there,
+or the pull would stop before the core reaches its working point. `tclsh tests/size.test` (2026-12-20, commit 3f50b00) holds the
+figure to a second one, V(PG) - VREF / 2 from the op bench at sf -40 C.
+
+The first start-up circuit pulled PG to VSS with a 0.42/1 um device. It drove PG to ground within 2 us, VREF ran
+to 1.68 V, and the amplifier, slewing 0.2 uA into about 15 pF, took 60 to 90 us to bring it back. That design
+settled in 185.5 us at ss_m40 (7% margin), and at the -40 C corners its comparator fired a second time when VREF
+fell through the tap voltage. The violent kick also threw ngspice onto the resistor model's spurious solution at
+tt_m40 (section 2). MS on ST is 0.42/8 um. A 0.42/1 um device on ST drove a spike into ST that threw the nominal
+tt_m40 run onto the spurious solution as well (VREF 2.66 V, R3's inner nodes near 0.7 GV). With the longer device
+the 10 us ramp settles in 113.0 us at ss_m40, and no run ends on the spurious solution. The multiplier kick is one
+0.42/20 um device in place of four in series, so it passes about four times the current and the beta-multiplier
+starts sooner.
+
+### 6.2 Settling at the corners
+
+The table below gives settle_us in us at each corner, from `signoff run signoff/bgr_sky130.toml -v` (2026-12-20, commit 1e98686) on the schematic.
 
 | corner | 10 us ramp | 1 us ramp | 1 ms ramp |
 |--------|-----------|-----------|-----------|
-| tt_m40 | 1e4 (spurious solution) | 162.2 | 0 |
-| tt_27 | 106.8 | 108.8 | 0 |
-| tt_125 | 95.4 | 97.7 | 0 |
-| ss_m40 | 185.5 | 189.0 | 0 |
-| ss_27 | 114.1 | 178.7 | 0 |
-| ss_125 | 111.3 | 113.6 | 0 |
-| ff_m40 | 130.0 | 132.9 | 0 |
-| ff_27 | 89.0 | 91.0 | 0 |
-| ff_125 | 80.1 | 82.6 | 0 |
-| sf_m40 | 149.9 | 155.6 | 0 |
-| sf_27 | 103.4 | 105.2 | 0 |
-| sf_125 | 93.0 | 95.1 | 0 |
+| tt_m40 | 97.7 | 100.1 | 0 |
+| tt_27 | 84.0 | 87.1 | 0 |
+| tt_125 | 72.6 | 75.6 | 0 |
+| ss_m40 | 113.0 | 114.6 | 0 |
+| ss_27 | 96.3 | 98.9 | 0 |
+| ss_125 | 84.0 | 86.8 | 0 |
+| ff_m40 | 83.3 | 85.4 | 0 |
+| ff_27 | 72.3 | 74.7 | 0 |
+| ff_125 | 61.3 | 64.4 | 0 |
+| sf_m40 | 98.5 | 101.9 | 0 |
+| sf_27 | 85.2 | 87.3 | 0 |
+| sf_125 | 72.9 | 75.9 | 0 |
 
-Over the 40 mismatch seeds at tt_m40 on the 10 us ramp, 36 settle in 147.9 to 169.5 us. Three findings keep the
-benches out of sign-off:
+The worst corner is ss_m40 on both short ramps, with 113.0 us (44% margin) on the 10 us ramp and 114.6 us (43%)
+on the 1 us ramp. On the 1 ms ramp VREF is within 1% of its final value before the ramp ends at every corner.
 
-- At tt_m40 the nominal run and seeds 13, 21, 23 and 30 end on the resistor model's spurious solution (VREF
-  -13.6 kV, 2.67 V or 1.69 V, 1.4 to 4 mA from VDD). After Newton fails and the step is cut, a point is accepted
-  with resistor segments near 10 kV. The window check fails each such run, so it is never counted as a start.
-- Runs take 20 to 240 s on one core against the 20 s budget. Each Newton iteration costs 6.5 to 8.5 ms, because
-  the 288 xhigh_po segments are behavioural resistors.
-- At the -40 C corners, and at ss_27 on the 1 us ramp, the start-up comparator fires a second time when VREF
-  falls through 0.46 V during the first slew. PG is pulled to ground again, which adds 60 to 90 us and leaves 7%
-  margin at ss_m40.
+### 6.3 Mismatch and a skewed amplifier
+
+The project's row settle_10us_seeds runs the 10 us ramp over the 40 fixed mismatch seeds at tt_m40, and every
+sample must hold. In the sign-off run of section 6.2 all 40 samples settle, in 94.7 to 101.1 us (worst seed 20, a margin of 49%), against 97.7 us on the nominal die.
+
+`tclsh tests/startup_skew.test` (2026-12-20, commit 54f69ab) puts a DC source of +3 and -3 times the amplifier's offset sigma
+(0.6116 mV at the taps, from the sizing record, so 1.835 mV) in series with the VA-side input, on a copy of the
+netlist, and runs the 10 us ramp at ss_m40 and sf_m40. The table below gives the four runs.
+
+| corner | skew | settle_us | final VREF |
+|--------|------|-----------|------------|
+| ss_m40 | +3 sigma | 113.4 | 0.6205 V |
+| ss_m40 | -3 sigma | 113.2 | 0.5852 V |
+| sf_m40 | +3 sigma | 98.6 | 0.6188 V |
+| sf_m40 | -3 sigma | 98.7 | 0.5835 V |
+
+The 1 us and 1 ms ramps over the same 40 seeds run in `make characterise`, and their tables are in the report
+`bgr: start-up over the mismatch seeds`. From `make characterise` (2026-12-20, commit 1e98686), all 41 runs on the 1 us ramp settle within 103.0 us (worst seed 25, a margin of 48%), and all 41 on the 1 ms ramp are within 1% of their final value before the ramp ends.
+
+### 6.4 Simulation settings and run time
+
+The start-up decks loosen vntol to 0.1 mV and abstol to 10 pA. With ngspice's defaults, Newton failed again and
+again while VDD was a few millivolts, above all at 125 C, and single runs took up to 200 s. The 1% band on VREF
+is 6 mV, 60 times vntol. The longest step is the run's length over 200 points on the 10 us and 1 us ramps, about
+2 us, and over 1400 points on the 1 ms ramp, about 1 us. The 1 ms ramp also tightens reltol to 1e-4.
+
+The 1 ms ramp needed both. On it the kick holds PG low for some 100 us while VDD passes 1.1 to 1.2 V, and the core,
+the beta-multiplier and the comparator all move slowly through that phase. With 3.5 us steps, seed 26 at tt_m40
+ended at 0.20 V. With 2 us steps, the nominal run at tt_m40 stopped with a time step too small, and seeds 26 and 37
+ended with PB above VDD or below VSS, where the beta-multiplier's resistor sits on the model's spurious solution.
+With 1 us steps and reltol 1e-3, ss_m40 ended with the tap TA at 5.4 kV. With 1 us steps and reltol 1e-4, all 12
+corners and all 41 runs at tt_m40 end at their working point (`signoff sim signoff/bgr_sky130.toml startup_slow
+--schematic`, with and without `--corner tt_m40 --samples 40`, 2026-12-20, on commit 6de4147 with the tighter
+reltol that was committed next as 1e98686). Each failure was a single time step in which the solution jumped to a
+state that no physical circuit holds, so it is a hazard of the kit's resistor model under ngspice and not of the
+design. The known answers hold at these settings (section 6).
+
+The start-up runs are the slowest benches. Each Newton iteration costs about 5.6 ms, nearly all of it in the 288
+behavioural xhigh_po segments. With linear resistors of the same values an iteration costs 0.2 ms (a scratch run at
+tt_27 on the first start-up circuit). A run takes 2000 to 8000 iterations, most of them in the first microseconds
+of the ramp and in the kick, and more at 125 C. In CI on 2 cores (`.ci/run` on a clean clone of commit a694272, two
+runs at a time, 2026-12-20), the runs took 23.9 s on average on the 10 us ramp (52 runs, up to 50 s at ff_125),
+29.0 s on the 1 us ramp (up to 44 s at tt_125) and 45.5 s on the 1 ms ramp with 700 points (up to 82 s at ff_125).
+The plan's budget of 20 s a run on one core is therefore not met, and it stays on the pending list. That CI run
+took 34 min 41 s in all, inside the plan's 60 minutes.
+
 
 ## 7 Planted faults
 
@@ -293,25 +367,30 @@ first run.
   start path, so the amplifier's tail stays off, and the MiM from PG to VDD carries PG up with the supply ramp,
   which keeps the mirror off. Predicted: VREF stays near 0 V and settle_us prints 1e4 at every corner, caught.
 
-The table below puts the measured figures beside the predictions. They are from `signoff run
-signoff/bgr_sky130.toml --only faults -v` (2026-12-20, commit 9e6f7de with the two patches added, as committed
-next), on the schematic.
+The table below puts the measured figures beside the predictions. ptat_resistor_short and amplifier_pair_0p6
+were first run with `signoff run signoff/bgr_sky130.toml --only faults -v` (2026-12-20, commit 9e6f7de with the two
+patches added), on the first start-up circuit. The measured figures are from `signoff run
+signoff/bgr_sky130.toml -v` (2026-12-20, commit 1e98686), on the schematic.
 
-| fault | row | predicted | measured | verdict |
-|-------|-----|-----------|----------|---------|
-| ptat_resistor_short | tempco | about 460 ppm/C | 527.9 to 538.8 ppm/C (worst ff_27) | caught |
-| amplifier_pair_0p6 | vref_sigma | 2.1 to 2.3% | 1.21% over 36 samples, mean 0.510 V | missed |
-| startup_removed | settle_10us | 1e4 | not run, the start-up benches are not listed yet | open |
+| fault | row | predicted | measured, first start-up circuit | measured | verdict |
+|-------|-----|-----------|----------------------------------|----------|---------|
+| ptat_resistor_short | tempco | about 460 ppm/C | 527.9 to 538.8 ppm/C | 527.4 to 538.1 ppm/C (worst ff_27) | caught |
+| amplifier_pair_0p6 | vref_sigma | 2.1 to 2.3% | 1.21% over 36 samples, mean 0.510 V | 17.7% over 40 samples, mean 0.489 V (1.19% without samples 2 and 32) | caught |
+| startup_removed | settle_10us | 1e4 | not run | 1e4 at all 12 corners | caught |
 
-The PTAT part grew a little more than predicted, because the diode current and VBE rose with it. The pair fault
-moved the mean VREF from 0.602 V to 0.510 V, not to 0.39 V, and the absolute sigma fell from 8.9 to 6.2 mV: the
-offset lowers the core's PTAT current, and the gain from every offset to VREF falls with it, which the linear
-budget does not see. So vref_sigma, the row that the locked table names, cannot catch this fault. It would show in
-VREF's value (the stretch row vref_accuracy reads 0.51 V against 0.582 V), but no locked row judges that. The fault
-stays on the pending list as a miss, and the design is left as it is. Four of the 40 fault samples also landed on
-the resistor model's spurious solutions (VREF 1.69 V or -13.8 kV) and two overflowed it, because the benches'
-guesses fit the healthy core and every faulty sample fell back to gmin stepping. signoff therefore reports the run
-as an error rather than a pass.
+The PTAT part grew a little more than predicted, because the diode current and VBE rose with it.
+
+The pair fault was a miss on the first start-up circuit. It moved the mean VREF from 0.602 V to 0.510 V, not to
+0.39 V, and the absolute sigma fell from 8.9 to 6.2 mV. The offset lowers the core's PTAT current, and the gain
+from every offset to VREF falls with it, which the linear budget does not see. On the present circuit the mean is
+again about 0.51 V, but that is now next to the start-up comparator's trip point, where VREF exceeds the tap TA by
+about 20 mV. The comparator then stays half on (SUZ near 0.94 V in the operating point of seeds 2, 5 and 32), MS
+holds PG toward ST, and the operating point has more than one solution. Samples 2 and 32 land at 0.19 V and 0.06 V,
+and these two carry the sigma to 17.7%. Without them the other 38 give 1.19%, which would be a miss. Run again outside signoff's ngspice settings, the same two samples solve
+at 0.50 V and 0.51 V. The start-up transient of the faulty core at tt_m40 does not settle either (seed 32 ends with
+SUZ high and VREF at 0.78 V, seed 5 on the resistor model's spurious solution, both by `tclsh tools/bench.tcl` on
+a copy of the netlist). The fault is therefore caught for a real reason, the start-up staying on, but not through
+the offset that the budget predicted, and the catch rests on two samples. The design is left as it is.
 
 ## 8 Second simulation on the resistor-TC models
 
@@ -334,7 +413,5 @@ The worst tempco is 53.5 ppm/C at ss_27, a margin of 29% against the 75 ppm/C li
 The rows below stay on the pending list, with their reasons there.
 
 - The layout of `bgr` and `bgr_loop`, so every row above is judged on the schematic only.
-- settle_10us, settle_fast_ramp and settle_1ms_ramp, whose benches are built but not listed (section 6).
-- The three circuit faults ptat_resistor_short, amplifier_pair_0p6 and startup_removed.
-- The spurious DC solution of section 2, until the start-up benches show that no supply ramp ends there.
+- The run-time budget of 20 s a transient, which the start-up runs exceed (section 6.4).
 - The SG13G2 sizing record, which must carry the same loop, core-gain, tap and headroom lines.
