@@ -103,14 +103,43 @@ foreach {corner process passives} {ss_m40 ss high sf_m40 sf typical} {
     }
 }
 foreach {name job} $jobs {
+    if {[catch {finish_run $job} result($name)]} { set result($name) [dict create error $result($name)] }
     test skew-$name "10 us ramp at $name of the amplifier offset settles within 200 us" -body {
-        set got [finish_run $job]
+        set got $result($name)
+        if {[dict exists $got error]} { error [dict get $got error] }
         set settle [dict get $got settle_us]
         set final  [dict get $got vref_final]
         puts "startup_skew: $name settle_us = $settle vref_final = $final"
         list [expr {$settle <= $settle_max_us}] \
             [expr {$final >= [lindex $window 0] && $final <= [lindex $window 1]}]
     } -result {1 1}
+}
+
+#--- Hand value --------------------------------------------------------------
+
+# A skew v in series with the VA-side input settles the loop with VB - VA moved by v / tap,
+# which raises the PTAT current, so VREF rises by core_gain x v / tap. Between +3 and -3
+# sigma the settled VREF then differs by 6 sigma x core_gain / tap. The record's core gain
+# is for tt -40 C, so the limit is 5%.
+proc record_value {name} {
+    if {![regexp -line "^set\\s+$name\\s+(\\S+)" [slurp $::record] -> value]} {
+        error "the sizing record has no $name"
+    }
+    return $value
+}
+set tap  [expr {double([record_value r2_bottom_segments]) / ([record_value r2_top_segments] + [record_value r2_bottom_segments])}]
+set hand_mv [expr {6 * $sigma * [record_value core_gain] / $tap}]
+foreach corner {ss_m40 sf_m40} {
+    test skew-span-$corner "$corner: final VREF at +3 sigma over -3 sigma by 6 sigma x core_gain / tap" -body {
+        foreach sign {plus minus} {
+            set got $result(${corner}_${sign}3sigma)
+            if {[dict exists $got error]} { error [dict get $got error] }
+            set vref_at($sign) [dict get $got vref_final]
+        }
+        set span_mv [expr {($vref_at(plus) - $vref_at(minus)) * 1e3}]
+        puts "startup_skew: $corner span [format %.2f $span_mv] mV, hand [format %.2f $hand_mv] mV"
+        expr {abs($span_mv / $hand_mv - 1) < 0.05}
+    } -result 1
 }
 
 cleanupTests
