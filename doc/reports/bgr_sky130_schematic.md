@@ -315,6 +315,11 @@ netlist, and runs the 10 us ramp at ss_m40 and sf_m40. The table below gives the
 | sf_m40 | +3 sigma | 98.6 | 0.6188 V |
 | sf_m40 | -3 sigma | 98.7 | 0.5835 V |
 
+The skew holds VB - VA away from zero by the skew over the tap fraction, so the settled VREF moves by the core
+gain times that. Between +3 and -3 sigma the hand value is 6 x 0.6116 mV x 5.789 / (59 / 98) = 35.29 mV, and the
+runs give 35.28 mV at ss_m40 and 35.30 mV at sf_m40 (`tclsh tests/startup_skew.test`, 2026-12-20, commit add75b0,
+limit 5%).
+
 The 1 us and 1 ms ramps over the same 40 seeds run in `make characterise`, and their tables are in the report
 `bgr: start-up over the mismatch seeds`. From `make characterise` (2026-12-20, commit 1e98686), all 41 runs on the 1 us ramp settle within 103.0 us (worst seed 25, a margin of 48%), and all 41 on the 1 ms ramp are within 1% of their final value before the ramp ends.
 
