@@ -259,7 +259,7 @@ pulls PG toward ST, the middle of R3. The core current makes VREF rise as PG fal
 has fallen to about V(ST) = VREF / 2, a little below PG's working point. The kick also passes a copy of the core
 current into the beta-multiplier's gate node. The comparator lets go when VREF exceeds 1.23 times the tap
 voltage and the beta-multiplier's current reaches the release pull-up, and the amplifier then takes PG to its
-working point. At tt_27 on the 10 us ramp (`tclsh tools/bench.tcl` on the committed deck, 2026-12-20, commit 3f50b00), MS turns
+working point. At tt_27 on the 10 us ramp (`tclsh tools/bench.tcl` on the committed deck, 2026-12-20, commit 4d0ea9a), MS turns
 on at 7.8 us and off at 27.9 us, VREF peaks at 0.88 V at 51 us, and VREF stays within 1% from 94.0 us on.
 
 The sizing record holds the clamp's margin. The least V(PG) - V(ST) over the -40 C corners is 0.089 V (sf -40 C),
@@ -302,7 +302,8 @@ on the 1 us ramp. On the 1 ms ramp VREF is within 1% of its final value before t
 ### 6.3 Mismatch and a skewed amplifier
 
 The project's row settle_10us_seeds runs the 10 us ramp over the 40 fixed mismatch seeds at tt_m40, and every
-sample must hold. In the sign-off run of section 6.2 all 40 samples settle, in 94.7 to 101.1 us (worst seed 20, a margin of 49%), against 97.7 us on the nominal die.
+sample must hold. In the sign-off run of section 6.2 all 40 samples settle, in 94.7 to 101.1 us (worst seed 20,
+a margin of 49%), against 97.7 us on the nominal die.
 
 `tclsh tests/startup_skew.test` (2026-12-20, commit 54f69ab) puts a DC source of +3 and -3 times the amplifier's offset sigma
 (0.6116 mV at the taps, from the sizing record, so 1.835 mV) in series with the VA-side input, on a copy of the
@@ -321,7 +322,9 @@ runs give 35.28 mV at ss_m40 and 35.30 mV at sf_m40 (`tclsh tests/startup_skew.t
 limit 5%).
 
 The 1 us and 1 ms ramps over the same 40 seeds run in `make characterise`, and their tables are in the report
-`bgr: start-up over the mismatch seeds`. From `make characterise` (2026-12-20, commit 1e98686), all 41 runs on the 1 us ramp settle within 103.0 us (worst seed 25, a margin of 48%), and all 41 on the 1 ms ramp are within 1% of their final value before the ramp ends.
+`bgr: start-up over the mismatch seeds`. From `make characterise` (2026-12-20, commit 1e98686), all 41 runs on the
+1 us ramp settle within 103.0 us (worst seed 25, a margin of 48%), and all 41 on the 1 ms ramp are within 1% of
+their final value before the ramp ends.
 
 ### 6.4 Simulation settings and run time
 
@@ -339,7 +342,7 @@ corners and all 41 runs at tt_m40 end at their working point (`signoff sim signo
 --schematic`, with and without `--corner tt_m40 --samples 40`, 2026-12-20, on commit 6de4147 with the tighter
 reltol that was committed next as 1e98686). Each failure was a single time step in which the solution jumped to a
 state that no physical circuit holds, so it is a hazard of the kit's resistor model under ngspice and not of the
-design. The known answers hold at these settings (section 6).
+design. The known answers at the start of this section hold at these settings.
 
 The start-up runs are the slowest benches. Each Newton iteration costs about 5.6 ms, nearly all of it in the 288
 behavioural xhigh_po segments. With linear resistors of the same values an iteration costs 0.2 ms (a scratch run at
@@ -391,8 +394,8 @@ from every offset to VREF falls with it, which the linear budget does not see. O
 again about 0.51 V, but that is now next to the start-up comparator's trip point, where VREF exceeds the tap TA by
 about 20 mV. The comparator then stays half on (SUZ near 0.94 V in the operating point of seeds 2, 5 and 32), MS
 holds PG toward ST, and the operating point has more than one solution. Samples 2 and 32 land at 0.19 V and 0.06 V,
-and these two carry the sigma to 17.7%. Without them the other 38 give 1.19%, which would be a miss. Run again outside signoff's ngspice settings, the same two samples solve
-at 0.50 V and 0.51 V. The start-up transient of the faulty core at tt_m40 does not settle either (seed 32 ends with
+and these two carry the sigma to 17.7%. Without them the other 38 give 1.19%, which would be a miss. Run again
+outside signoff's ngspice settings, the same two samples solve at 0.50 V and 0.51 V. The start-up transient of the faulty core at tt_m40 does not settle either (seed 32 ends with
 SUZ high and VREF at 0.78 V, seed 5 on the resistor model's spurious solution, both by `tclsh tools/bench.tcl` on
 a copy of the netlist). The fault is therefore caught for a real reason, the start-up staying on, but not through
 the offset that the budget predicted, and the catch rests on two samples. The design is left as it is.
