@@ -182,6 +182,32 @@ test sim_table-spread-missing "a figure absent from the spread fails" -body {
         -runs [runs_folder absent $good_runs] startup_fast settle_us t_out_us
 } -returnCodes error -match glob -result "*no t_out_us at corner tt_m40 mismatch*"
 
+test sim_table-samples-count "the count that -samples asks for passes" -body {
+    table [case_text startup_samples.txt] -runs [runs_folder count $good_runs] -samples 3 startup_fast settle_us
+} -match glob -result "*| tt_m40_sample_3 | 98.158 |"
+
+test sim_table-samples-short "a folder one sample short fails, though the spread matches" -body {
+    table [case_text startup_samples.txt] -runs [runs_folder short $good_runs] -samples 4 startup_fast settle_us
+} -returnCodes error -match glob -result "*holds 3 sample runs of startup_fast at tt_m40, not samples 1 to 4*"
+
+test sim_table-samples-extra "a folder with one sample too many fails" -body {
+    table [case_text startup_samples.txt] -runs [runs_folder extra $good_runs] -samples 2 startup_fast settle_us
+} -returnCodes error -match glob -result "*holds 3 sample runs of startup_fast at tt_m40, not samples 1 to 2*"
+
+test sim_table-samples-gap "samples 1, 3 and 4 in place of 1 to 3 fail" -body {
+    table [case_text startup_samples.txt] \
+        -runs [runs_folder gap {tt_m40_sample_1 tt_m40_sample_1 tt_m40_sample_3 tt_m40_sample_2 tt_m40_sample_4 tt_m40_sample_3}] \
+        -samples 3 startup_fast settle_us
+} -returnCodes error -match glob -result "*not samples 1 to 3*"
+
+test sim_table-samples-garbled "a sample count that is no whole number fails" -body {
+    table [case_text startup_samples.txt] -runs [runs_folder garbled_count $good_runs] -samples 4.0 startup_fast settle_us
+} -returnCodes error -match glob -result "*-samples takes a whole number*"
+
+test sim_table-samples-alone "a sample count without -runs fails" -body {
+    table [case_text startup_samples.txt] -samples 3 startup_fast settle_us
+} -returnCodes error -match glob -result "*-samples needs -runs*"
+
 test sim_table-runs-unused "-runs without a mismatch line fails" -body {
     table "startup_fast tt_m40: settle_us=100.11" -runs [runs_folder unused $good_runs] startup_fast settle_us
 } -returnCodes error -match glob -result "*-runs was given, and no mismatch line of bench startup_fast*"

@@ -13,15 +13,17 @@ proc value_of {text} { scan $text %g }
 
 #--- Options -----------------------------------------------------------------
 
-set usage "usage: tclsh tools/sim_table.tcl \[-runs DIR\] \[-worst FIGURE \[-max LIMIT\]\] BENCH FIGURE... < SIM_OUTPUT"
+set usage "usage: tclsh tools/sim_table.tcl \[-runs DIR \[-samples N\]\] \[-worst FIGURE \[-max LIMIT\]\] BENCH FIGURE... < SIM_OUTPUT"
 set runs_dir ""
+set samples  ""
 set worst    ""
 set limit    ""
 while {[string match -* [lindex $argv 0]]} {
     set argv [lassign $argv option value]
     if {$value eq ""} { fail "$option needs a value; $usage" }
     switch -- $option {
-        -runs   { set runs_dir $value }
+        -runs    { set runs_dir $value }
+        -samples { set samples  $value }
         -worst  { set worst    $value }
         -max    { set limit    $value }
         default { fail "unknown option $option; $usage" }
@@ -32,6 +34,8 @@ set bench   [lindex $argv 0]
 set figures [lrange $argv 1 end]
 if {$worst ne "" && $worst ni $figures} { fail "-worst $worst is not among the figures asked: $figures" }
 if {$limit ne "" && $worst eq ""} { fail "-max needs -worst" }
+if {$samples ne "" && $runs_dir eq ""} { fail "-samples needs -runs" }
+if {$samples ne "" && ![regexp {^[1-9]\d*$} $samples]} { fail "-samples takes a whole number from 1, not '$samples'" }
 if {$limit ne "" && ![regexp "^$number\$" $limit]} { fail "-max takes a number, not '$limit'" }
 
 #--- Sample runs -------------------------------------------------------------
@@ -39,7 +43,7 @@ if {$limit ne "" && ![regexp "^$number\$" $limit]} { fail "-max takes a number, 
 # Rows of the samples behind one mismatch line, from the run logs that signoff sim
 # keeps in DIR/spec/BENCH/CORNER_sample_N. Its output gives only their spread.
 proc sample_rows {corner spread} {
-    global runs_dir bench figures number
+    global runs_dir samples bench figures number
     if {$runs_dir eq ""} { fail "the samples of $bench at $corner need -runs DIR" }
     set folder [file join $runs_dir spec $bench]
     set runs {}
@@ -48,6 +52,16 @@ proc sample_rows {corner spread} {
         if {[string is digit -strict $sample]} { lappend runs $run }
     }
     if {![llength $runs]} { fail "no sample run of $bench at $corner in $folder" }
+
+    # Refuse a folder short of a sample, or with one too many. The spread alone misses a
+    # sample whose values are neither the least nor the greatest.
+    if {$samples ne ""} {
+        set expected {}
+        for {set n 1} {$n <= $samples} {incr n} { lappend expected ${corner}_sample_$n }
+        if {$runs ne $expected} {
+            fail "$folder holds [llength $runs] sample runs of $bench at $corner, not samples 1 to $samples"
+        }
+    }
 
     set rows {}
     foreach run $runs {

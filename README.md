@@ -32,7 +32,7 @@ Each tool below can also be run alone from the project's root.
 | `tclsh tools/bench.tcl ?options? DECK.spice` | runs one deck in plain ngspice at one condition and prints its `name = value` figures: `-models combined\|ngspice\|none`, `-corner tt\|ss\|ff\|sf`, `-passives typical\|high\|low`, `-temp C`, `-vdd V`, `-seed N`, `-dut FILE` (repeatable), `-dir RUN_FOLDER`, `-deck_only 1` |
 | `tclsh tools/second_sim.tcl ?options?` | supply, tempco and IPTAT rows on the kit's resistor-TC models at tt, ss, ff and sf, limits read from the locked table: `-limits TABLE`, `-dut FILE`, `-decks FOLDER`, `-models SET`, `-dir FOLDER`, `-results FILE` (judge a results file, run nothing) |
 | `$PYTHON_EXE tools/check_layout.py KINDS_FILE GDS_FOLDER` | each primitive cell of a block's GDS must sit in a closed tap ring with contacts; exit 0 only on PASS |
-| `tclsh tools/sim_table.tcl ?-runs DIR? ?-worst FIGURE ?-max LIMIT?? BENCH FIGURE... < SIM_OUTPUT` | turns `signoff sim` output into a Markdown table, one row a corner, with each mismatch sample read from the run logs under DIR (`signoff sim --out DIR`) and the greatest value of FIGURE named against LIMIT; any unread line, missing figure or sample fails |
+| `tclsh tools/sim_table.tcl ?-runs DIR ?-samples N?? ?-worst FIGURE ?-max LIMIT?? BENCH FIGURE... < SIM_OUTPUT` | turns `signoff sim` output into a Markdown table, one row a corner, with each mismatch sample read from the run logs under DIR (`signoff sim --out DIR`), exactly samples 1 to N when N is given, and the greatest value of FIGURE named against LIMIT; any unread line, missing figure or sample fails |
 | `bash tools/ci_tally.sh LOG STATUS` | CI's count of a `make test` log, ending in `N passed, N failed` |
 | `tclsh tests/all.tcl ?DIR?` | runs every `*.test` (those named `*.magic.test` in Magic batch); failed cases listed in `tests/misses` are printed, not counted |
 | `tclsh blocks/bgr/study/vsg_sg13g2.tcl` | PMOS VSG on SG13G2 at 125 C for the second review's case 2 (work folder `build/study/vsg_sg13g2`) |
