@@ -364,7 +364,7 @@ ramp before its end at every corner. The project's row settle_10us_seeds gives
 94.7 to 101.1 us over the 40 seeds at tt_m40. ``tclsh tests/startup_skew.test``
 (2026-12-20, commit 54f69ab) skews the amplifier input by +3 and -3 sigma of its
 offset (1.835 mV) at ss_m40 and sf_m40, and the four runs settle in 98.6 to
-113.4 us. ``make characterise`` (commit 1e98686) runs the 1 us and 1 ms ramps over the
+113.4 us. ``make characterise`` (commit 59b1d78) runs the 1 us and 1 ms ramps over the
 same seeds: the worst of 41 runs settles in 103.0 us on the 1 us ramp, and every
 run on the 1 ms ramp settles before the ramp ends.
 

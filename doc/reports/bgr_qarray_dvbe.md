@@ -8,7 +8,7 @@ The figure dvbe_ratio is dvbe over k T / q ln 8, which is 1 for an ideal pair of
 
 ## 2 Results
 
-The figures below are from `signoff sim signoff/bgr_sky130.toml qarray` (2026-12-20, commit 1e98686), after extraction.
+The figures below are from `signoff sim signoff/bgr_sky130.toml qarray` (2026-12-20, commit 59b1d78), after extraction.
 
 | corner | dvbe_mv | vbe1_mv | dvbe_ratio |
 |---|---|---|---|

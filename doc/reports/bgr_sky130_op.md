@@ -11,7 +11,7 @@ The figures pg_v and st_v are the mirror gates PG and the start-up clamp tap ST,
 
 ## 2 Results
 
-The figures below are from `signoff sim signoff/bgr_sky130.toml op --schematic` (2026-12-20, commit 1e98686), on the schematic.
+The figures below are from `signoff sim signoff/bgr_sky130.toml op --schematic` (2026-12-20, commit 59b1d78), on the schematic.
 
 | corner | tail_vsd_v | tail_vdsat_v | tail_margin_v | vref | pg_v | st_v |
 |---|---|---|---|---|---|---|

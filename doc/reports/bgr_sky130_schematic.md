@@ -90,8 +90,9 @@ run's temperature with `alterparam` and `reset`. With guesses for 27 C alone, on
 follow the temperature, all 120 mismatch samples converge without gmin stepping. The decks also set reltol to
 1e-5. The default 1e-3 let an operating point stop up to 45 uV from the solution, about 1% of the tempco span.
 A transient can reach such a solution as well. With the first start-up circuit, the nominal 10 us ramp at
-tt_m40 ended with VREF at -13.6 kV, and with MS on ST but 0.42/1 um it ended with R3's inner nodes near 0.7 GV.
-No start-up run of the present design ends there (section 6).
+tt_m40 ended with VREF at -13.6 kV (the runs of commit b45f073), and with MS on ST but 0.42/1 um it ended with
+R3's inner nodes near 0.7 GV (a scratch run of `tools/bench.tcl` on a copy of the netlist, 2026-12-20). No
+start-up run of the present design ends there (section 6).
 
 ## 3 Sign-off figures
 
@@ -269,7 +270,7 @@ figure to a second one, V(PG) - VREF / 2 from the op bench at sf -40 C.
 
 The first start-up circuit pulled PG to VSS with a 0.42/1 um device. It drove PG to ground within 2 us, VREF ran
 to 1.68 V, and the amplifier, slewing 0.2 uA into about 15 pF, took 60 to 90 us to bring it back. That design
-settled in 185.5 us at ss_m40 (7% margin), and at the -40 C corners its comparator fired a second time when VREF
+settled in 185.5 us at ss_m40 (7% margin, the runs of commit b45f073), and at the -40 C corners its comparator fired a second time when VREF
 fell through the tap voltage. The violent kick also threw ngspice onto the resistor model's spurious solution at
 tt_m40 (section 2). MS on ST is 0.42/8 um. A 0.42/1 um device on ST drove a spike into ST that threw the nominal
 tt_m40 run onto the spurious solution as well (VREF 2.66 V, R3's inner nodes near 0.7 GV). With the longer device
@@ -322,7 +323,7 @@ runs give 35.28 mV at ss_m40 and 35.30 mV at sf_m40 (`tclsh tests/startup_skew.t
 limit 5%).
 
 The 1 us and 1 ms ramps over the same 40 seeds run in `make characterise`, and their tables are in the report
-`bgr: start-up over the mismatch seeds`. From `make characterise` (2026-12-20, commit 1e98686), all 41 runs on the
+`bgr: start-up over the mismatch seeds`. From `make characterise` (2026-12-20, commit 59b1d78), all 41 runs on the
 1 us ramp settle within 103.0 us (worst seed 25, a margin of 48%), and all 41 on the 1 ms ramp are within 1% of
 their final value before the ramp ends.
 
@@ -392,7 +393,8 @@ The pair fault was a miss on the first start-up circuit. It moved the mean VREF 
 0.39 V, and the absolute sigma fell from 8.9 to 6.2 mV. The offset lowers the core's PTAT current, and the gain
 from every offset to VREF falls with it, which the linear budget does not see. On the present circuit the mean is
 again about 0.51 V, but that is now next to the start-up comparator's trip point, where VREF exceeds the tap TA by
-about 20 mV. The comparator then stays half on (SUZ near 0.94 V in the operating point of seeds 2, 5 and 32), MS
+about 20 mV. The comparator then stays half on (SUZ near 0.94 V in the operating point of seeds 2, 5 and 32, from scratch
+reruns of the fault run's own decks, 2026-12-20), MS
 holds PG toward ST, and the operating point has more than one solution. Samples 2 and 32 land at 0.19 V and 0.06 V,
 and these two carry the sigma to 17.7%. Without them the other 38 give 1.19%, which would be a miss. Run again
 outside signoff's ngspice settings, the same two samples solve at 0.50 V and 0.51 V. The start-up transient of the faulty core at tt_m40 does not settle either (seed 32 ends with

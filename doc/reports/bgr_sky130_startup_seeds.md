@@ -7,11 +7,11 @@ Benches blocks/bgr/tb/startup_fast.sch and blocks/bgr/tb/startup_slow.sch ramp V
 The figure settle_us is the time from the end of the ramp until VREF stays within 1% of its final value vref_final, and t_out_us is the same instant counted from the start of the ramp.
 A reference that never starts prints 10000 for both times.
 Each bench runs once on the typical models at tt_m40, then on 40 fixed mismatch seeds at the same corner (tt_m40_sample_1 to tt_m40_sample_40).
-The limit on settle_us is 200 us on either ramp.
+The limit on settle_us is 200 us on the 1 us ramp and 200 us on the 1 ms ramp.
 
 ## 2 Results
 
-The figures below are from `signoff sim signoff/bgr_sky130.toml startup_fast --schematic --corner tt_m40 --samples 40 --out build/sky130/sim_startup_fast` and `signoff sim signoff/bgr_sky130.toml startup_slow --schematic --corner tt_m40 --samples 40 --out build/sky130/sim_startup_slow` (2026-12-20, commit 1e98686), on the schematic.
+The figures below are from `signoff sim signoff/bgr_sky130.toml startup_fast --schematic --corner tt_m40 --samples 40 --out build/sky130/sim_startup_fast` and `signoff sim signoff/bgr_sky130.toml startup_slow --schematic --corner tt_m40 --samples 40 --out build/sky130/sim_startup_slow` (2026-12-20, commit 59b1d78), on the schematic.
 
 The 1 us ramp (bench startup_fast) gives the following times.
 
