@@ -402,6 +402,23 @@ SUZ high and VREF at 0.78 V, seed 5 on the resistor model's spurious solution, b
 a copy of the netlist). The fault is therefore caught for a real reason, the start-up staying on, but not through
 the offset that the budget predicted, and the catch rests on two samples. The design is left as it is.
 
+### 7.1 Outlying samples of the pair fault
+
+A catch of amplifier_pair_0p6 counts only where each outlying sample is confirmed by a start-up transient of the
+same die, with the same seed and the same fault at tt_m40, that ends at the same VREF. Samples 2 and 32 are the
+outliers. Their operating points were run again from signoff's own decks (`signoff sim signoff/bgr_sky130.toml mc
+--schematic --corner tt_m40 --samples 40` on a copy with the patch, 2026-12-20, commit 47a4300), and they land at
+0.188 V and 0.057 V as in the sign-off run. Both converge only through gmin stepping. With gmin stepping turned off
+(`.option gminsteps=0`, a scratch run of the same decks), the same dies solve at 0.504 V and 0.505 V by source
+stepping, and sample 1, whose operating point is 0.523 V, solves at 0 V when a 1 pS shunt is added to each node.
+The faulty core therefore has several DC solutions, and the path of the solver picks one.
+
+The prediction below was written before the transients were run. The 10 us ramp starts from the all-off state,
+and the start-up comparator holds MS on until VREF exceeds the tap voltage TA by its trip margin. Neither die
+should come to rest at 0.19 V or 0.06 V. Each should end near the fault's mean of about 0.50 V, or higher with
+the start-up still on (an earlier scratch run of seed 32 ended at 0.78 V). If so, the two low operating points
+are solutions that no power-up reaches, the catch is not confirmed, and amplifier_pair_0p6 becomes a listed miss.
+
 ## 8 Second simulation on the resistor-TC models
 
 The figures below are from `tclsh tests/second_sim.test` (2026-12-20, commit 453642e), which runs
