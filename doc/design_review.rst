@@ -6,8 +6,9 @@ Waskel design review: findings table
 ==========
 
 The table below holds one row for each finding on the plan: DR1 to DR12 from the
-first review, SR1 and SR2 from the second, and RR1 to RR3 from the review of the
-amplifier and start-up change. Severity is high where a binding row, a sign-off
+first review, SR1 and SR2 from the second, RR1 to RR3 from the review of the
+amplifier and start-up change, and LR1 to LR3 from the review of the layout plan.
+Severity is high where a binding row, a sign-off
 check or a planted fault would give a wrong verdict, and medium where a part could
 not be built as planned. A row stays open until the test or run in its last column
 exists and passes.
@@ -188,6 +189,37 @@ exists and passes.
        the -40 C corners.
      - Shown for SKY130 from the schematic's operating point at every -40 C
        corner (section 2.6). SG13G2 is not sized yet.
+   * - LR1
+     - high
+     - The three circuit faults edit the schematic alone, and the layout takes its
+       sizes and counts from elsewhere. Each fault's extracted copy is then the
+       healthy band-gap, its row passes and the faults check fails.
+     - One source for every size and count, read by the schematic and the layout
+       alike, so that each patch changes both views. A test that each fault's copy
+       passes LVS.
+     - The faults group on the extracted netlists. The LVS of each fault's copy.
+     - Open: the band-gap is not laid out yet, and the faults are judged on the
+       schematic.
+   * - LR2
+     - high
+     - amplifier_pair_0p6 is caught through two of 40 samples (seeds 2 and 32 at
+       0.19 V and 0.06 V). The other 38 give 1.19%, which is a miss.
+     - A catch counts only where each outlying sample is confirmed by a start-up
+       transient of the same die that ends at the same VREF. Otherwise the fault
+       is a listed miss with the analysis.
+     - The start-up runs of seeds 2 and 32 with the fault at tt_m40. The fault's
+       verdict after extraction.
+     - @LR2_STATE@
+   * - LR3
+     - medium
+     - The mirror primitive took one size, gate and source for the whole group.
+       The band-gap's loads have two gate nets, NM2's source is MS, PR is
+       0.42/20 um beside a 2/10 um row, and the core legs are stacks.
+     - The primitive takes its legs one by one, each with its gate, source, size
+       and stack. PR sits beside the row.
+     - The LVS of bgr_amp and bgr_bias. The mirror's cases for two gate lines and
+       for a leg with its own source.
+     - Open: the mirror primitive is not built.
 
 2 Evidence
 ==========

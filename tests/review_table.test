@@ -28,9 +28,9 @@ test review_table-clean "doc/design_review.rst converts without a warning" -body
 test review_table-rows "the review table holds one row a finding" -body {
     set fh [open [file join $root doc design_review.rst]]; set text [read $fh]; close $fh
     set ids {}
-    foreach {- id} [regexp -all -inline -line {^   \* - ((?:DR|SR|RR)\d+)$} $text] { lappend ids $id }
+    foreach {- id} [regexp -all -inline -line {^   \* - ((?:DR|SR|RR|LR)\d+)$} $text] { lappend ids $id }
     set ids
-} -result {DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 SR1 SR2 RR1 RR2 RR3}
+} -result {DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 SR1 SR2 RR1 RR2 RR3 LR1 LR2 LR3}
 
 test review_table-garbled "a row short of one cell fails" -body {
     lassign [convert [file join $root tests cases review_table garbled.rst]] rc msg

@@ -14,55 +14,7 @@ set rows    {supply_current tempco iptat_is_ptat}
 set corners {tt_27 ss_27 ff_27 sf_27}
 set workers 2
 
-#--- Limits table ------------------------------------------------------------
-
-# Reads the flat TOML of a limits table: [[corner]] and [[spec]] entries of strings, numbers,
-# booleans and one-line arrays. Any other line fails, so that a garbled table is never half read.
-proc read_table {path} {
-    if {![file readable $path]} { fail "cannot read the limits table $path" }
-    set fh [open $path]; set text [read $fh]; close $fh
-    set table [dict create]
-    set entry ""
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> kind]} {
-            if {$entry ne ""} { dict lappend table $kind_open $entry }
-            set kind_open $kind
-            set entry [dict create]
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} { fail "$path:$n: cannot read '$line'" }
-        if {[regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> string]} {
-            set value $string
-        } else {
-            regsub {\s*#.*$} $value "" value
-            if {[regexp {^\[(.*)\]$} $value -> items]} {
-                set value [lmap item [split $items ,] {string trim [string trim $item] \"}]
-            } elseif {![regexp $::number $value] && $value ni {true false}} {
-                fail "$path:$n: cannot read the value of $key"
-            }
-        }
-        if {$entry eq "" && ![info exists kind_open]} {
-            dict set table top $key $value
-        } else {
-            dict set entry $key $value
-        }
-    }
-    if {$entry ne ""} { dict lappend table $kind_open $entry }
-    return $table
-}
-
-proc named {table kind name path} {
-    if {[dict exists $table $kind]} {
-        foreach entry [dict get $table $kind] {
-            if {[dict exists $entry name] && [dict get $entry name] eq $name} { return $entry }
-        }
-    }
-    fail "$path has no \[\[$kind\]\] named $name"
-}
+source [file join $root tools limits_table.tcl]
 
 #--- Arguments ---------------------------------------------------------------
 
