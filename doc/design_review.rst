@@ -209,7 +209,9 @@ exists and passes.
        is a listed miss with the analysis.
      - The start-up runs of seeds 2 and 32 with the fault at tt_m40. The fault's
        verdict after extraction.
-     - @LR2_STATE@
+     - Shown on the schematic (section 2.11). No power-up of either
+       die reaches its low operating point, so the catch is not confirmed,
+       and the fault is a listed miss for vref_sigma.
    * - LR3
      - medium
      - The mirror primitive took one size, gate and source for the whole group.
@@ -413,3 +415,24 @@ and measured at 17.7%. Its mean VREF falls to about 0.51 V, next to the start-up
 comparator's trip point, so the start-up stays partly on, and two of the 40
 samples sit at 0.19 V and 0.06 V. The catch rests on those two samples and
 not on the offset that the budget predicted, as the schematic report explains.
+
+2.11 The pair fault's outlying samples (LR1, LR2, LR3)
+------------------------------------------------------
+
+signoff's catch of amplifier_pair_0p6 rests on two of its 40 samples at tt_m40,
+seeds 2 and 32, whose operating points lie at 0.188 V and 0.057 V. The start-up
+bench was run on the same dies with the patch (``signoff sim
+signoff/bgr_sky130.toml startup --schematic --corner tt_m40 --samples 40`` on a
+copy with the patch, 2026-12-20, commit 47a4300), after the prediction was
+committed. The 10 us ramp ends at 0.531 V on seed 2 and at 0.783 V with the
+start-up on for seed 32. Held for longer, both dies cycle with VREF between
+0.49 and 0.68 V as the start-up comparator switches at its trip point, and
+neither comes near 0.19 V or 0.06 V. The low operating points are DC solutions
+that gmin stepping finds and no power-up reaches, so the catch is not confirmed.
+The fault stays a listed miss for vref_sigma on the pending list, and signoff's
+verdict stays what it prints. The project row vref_window catches the same patch
+at every corner, and the fault amplifier_pair_0p6_window holds that catch. The
+runs are in the SKY130 schematic report, sections 7.1 and 7.2.
+
+LR1 and LR3 wait for the layout issues. The planted faults are still judged on
+the schematic, and the mirror primitive is not built.

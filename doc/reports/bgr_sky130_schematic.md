@@ -94,6 +94,37 @@ tt_m40 ended with VREF at -13.6 kV (the runs of commit b45f073), and with MS on 
 R3's inner nodes near 0.7 GV (a scratch run of `tools/bench.tcl` on a copy of the netlist, 2026-12-20). No
 start-up run of the present design ends there (section 6).
 
+### 2.1 Run time of an operating point
+
+A healthy operating point converges from the guesses in about 23 Newton iterations and takes about 1.1 s on one
+core, most of it in reading the deck twice (once more after `reset`). The samples of the planted fault
+amplifier_pair_0p6 do not. The fault's offset puts the core some 90 mV lower in VREF and 9 mV apart at the taps,
+away from guesses that fit the healthy core. Newton then fails after its 100 iterations, and ngspice falls back
+to gmin stepping. A fault sample needs 1,100 to 1,600 iterations and 6 to 10 s alone on one core, and about 27 s
+in CI, where two run at a time. Each iteration costs about 5.6 ms, nearly all of it in loading the 288 behavioural
+xhigh_po segments. The `rusage` of sample 1 gives 6.64 s of matrix load in 7.05 s of analysis, and a `perf`
+profile puts half of the run in ngspice's expression evaluator. The plan allows 5 s an operating point.
+
+Three attempts were made through the benches' own settings, changing no circuit and no row. Each ran signoff's
+own mc decks of the fault at tt_m40 (samples 1, 2 and 32) and of the healthy core (sample 1) under signoff's
+ngspice start-up file, with one option or guess changed (scratch runs, 2026-12-20, commit 47a4300). The table
+below gives the Newton iterations of the three fault samples.
+
+| attempt | settings tried | iterations, samples 1, 2 and 32 | result |
+|---------|----------------|--------------------------------|--------|
+| none | the decks as committed | 1177, 1432, 1617 | 0.523, 0.188 and 0.057 V |
+| 1, iteration limits and stepping | itl1 300 and 1000, itl2 10 to 200, gminfactor 3 to 100, gminsteps 0, 3 and 10, srcsteps 5, noopiter | 787 to 4188 (the itl1 runs were timed only, 7.5 and 18.0 s for sample 1) | no setting under 1,000 for all three; itl2 20 gives 787, 1674 and 1143 |
+| 2, guesses | guesses on the core alone, on VREF and PG alone, on no net, without the comparator's two | 1130 to 2390 | none faster; guesses at the fault's own solution converge in 9 |
+| 3, solver | KLU, nodedamping, bypass, optran, gshunt 1 pS | 278 to 23131 | KLU takes the same iterations and time; bypass ends at 1.80 V, optran at NaN or 2.6 V, gshunt at 0 V |
+
+No setting brings the fault's samples under 5 s without moving them onto another of their DC solutions
+(section 7.1). The iterations come from the distance between the fault's state and guesses that fit the healthy
+core, and no guess that is blind to the fault can close it. The other lever is the cost of an iteration, which
+the resistor unit sets. The review of the layout plan timed the 10 us start-up ramp at ff_125 at 44.4 s with the
+present 288 segments and 8.6 s with 87 (Waskel design review, review of the layout plan). The budget therefore
+stays on the pending list until the resistor unit is chosen. No deck setting was changed, so every healthy figure
+stays as it was.
+
 ## 3 Sign-off figures
 
 The figures below are from `signoff run signoff/bgr_sky130.toml -v` (2026-12-20, commit 1e98686) on the schematic,
@@ -418,6 +449,98 @@ and the start-up comparator holds MS on until VREF exceeds the tap voltage TA by
 should come to rest at 0.19 V or 0.06 V. Each should end near the fault's mean of about 0.50 V, or higher with
 the start-up still on (an earlier scratch run of seed 32 ended at 0.78 V). If so, the two low operating points
 are solutions that no power-up reaches, the catch is not confirmed, and amplifier_pair_0p6 becomes a listed miss.
+
+The runs below were made after the prediction was committed (commit 6eefabb). They are signoff's own start-up
+deck on the copy with the patch, at tt_m40 (`signoff sim signoff/bgr_sky130.toml startup --schematic --corner
+tt_m40 --samples 40` on the copy, 2026-12-20, commit 47a4300). The same run decks were also run by ngspice under
+signoff's start-up file with the hold lengthened to 3 ms and the waveforms written out (scratch runs, 2026-12-20).
+The table below gives both.
+
+| seed | VREF of the operating point | 10 us ramp bench, at its end (410 us) | held run, from 100 us until the jump |
+|------|-----------------------------|----------------------------------------|----------------------------------------|
+| 2 | 0.188 V | 0.531 V, settle_us 399.9 us | VREF 0.492 to 0.674 V, start-up switched 454 times, jump at 874 us |
+| 32 | 0.057 V | 0.783 V with the start-up on, settle_us 1e4 | VREF 0.493 to 0.675 V, start-up switched 410 times, jump at 926 us |
+
+Neither die comes to rest at its low operating point, as predicted. The fault's mean sits at the start-up
+comparator's trip point, so the comparator fires again each time VREF falls to it, and the core cycles or is held
+up by the start-up. The operating points at 0.19 V and 0.06 V are DC solutions that no power-up reaches. The catch
+by vref_sigma is therefore not confirmed, and amplifier_pair_0p6 is a listed miss for that row. signoff's verdict
+stays what signoff prints, caught.
+
+The fault is nonetheless gross. On the nominal die the 10 us ramp at tt_m40 never settles (settle_us 399.4 us,
+VREF near 0.50 V at the end), which fails the locked row settle_10us, and VREF's mean lies 15 to 100% under
+0.6 V at every corner, which fails the project row vref_window (section 7.2). The project holds the second catch
+as the fault amplifier_pair_0p6_window in `signoff/bgr_sky130.toml`. The first is not held, because each start-up
+run of the faulty core takes several minutes. @SEEDS40@
+
+The held runs step by at most 2 us, and the start-up switches at nearly every step, so they cannot tell a
+physical cycle from a numerical one. Each ends with a single step onto the resistor model's spurious solution
+(VREF near -13.6 kV and -13.8 kV) a little before 1 ms, so the table gives them only up to that step. In no run
+does VREF come near 0.19 V or 0.06 V after the ramp.
+
+### 7.2 VREF window
+
+The specification's stretch row vref_accuracy asks VREF within 3% of 0.6 V. The project row vref_window in
+`signoff/bgr_sky130.toml` holds supply.vref to the same band, 0.582 to 0.618 V, at every corner, and it gates.
+It tightens no locked row and eases none. No locked binding row judges VREF's value, so a fault that moves the
+mean passes them all. On the healthy schematic VREF lies between 0.5997 V (sf_125) and 0.6053 V (ss_27), 17.7 mV
+and 12.7 mV inside the band.
+
+The table below gives the measured VREF of each fault over the 12 corners. The locked faults were run by
+`signoff sim signoff/bgr_sky130.toml supply --schematic` on a copy with each patch built (2026-12-20, commit
+47a4300), and the survivors of the review's fault draw by `tclsh blocks/bgr/study/survivors.tcl` (2026-12-20,
+commit e40f7fb, section 7.3).
+
+| fault | VREF over the 12 corners | vref_window |
+|-------|--------------------------|-------------|
+| ptat_resistor_short (locked) | 0.6939 to 0.7594 V | caught at 12 of 12 corners |
+| amplifier_pair_0p6 (locked) | 0.0000 to 0.5084 V | caught at 12 of 12 corners |
+| startup_removed (locked) | 0.5997 to 0.6053 V | not caught |
+| emitters_shorted (locked) | 0.5997 to 0.6053 V | not caught |
+| XPD_3 drain shorted to source (survivor) | 0.6207 to 0.6298 V | caught at 12 of 12 corners |
+| XNB_5 at half width (survivor) | 0.6078 to 0.6130 V | not caught |
+| XR3[43] shorted (survivor) | 0.5872 to 0.5927 V | not caught |
+| XPT[4] shorted (survivor) | 0.5997 to 0.6053 V | not caught |
+
+startup_removed is not caught, because the supply bench starts from guesses at the working point and the core
+holds itself there without the start-up. Its own row settle_10us catches it. emitters_shorted changes only the
+layout of `bgr_qarray`, and the window is judged on the schematic of `bgr`, so VREF does not move. Its row is lvs.
+The pair fault's operating points at 125 C land at 0 V, the zero-current state of the faulty core, and those at
+27 C and -40 C at 0.43 V and 0.51 V. The window catches it at each of them.
+
+### 7.3 Survivors of the fault draw
+
+A review drew 24 single-device faults on the schematic netlist (seed 20261220: drain-source shorts, gates tied to
+sources, open drains, half widths, one resistor segment shorted or opened) and ran them through `tools/bench.tcl`.
+Four passed every binding row. `tclsh blocks/bgr/study/survivors.tcl -jobs 4` (2026-12-20, commit e40f7fb) reruns
+these four on copies of `bgr.spice` and `bgr_loop.spice` with the edit in `bgr_core`, together with the healthy
+netlist. It runs supply and psrr at all 12 corners, tempco at the four 27 C corners, and the 10 us start-up ramp
+and the loop at tt_27, ss_m40 and ff_125, and judges each figure against the locked table and vref_window. The
+study is no gate. It prints its tables and fails only when a run or an edit fails. The summary below gives the
+worst value of each row and its corner.
+
+| fault | supply (3 uA max) | psrr_1k (40 dB min) | tempco (75 ppm/C max) | IPTAT ratio (1.4 min) | settle_10us (200 us max) | phase margin (45 deg min) | VREF tt_27, ss_m40, ff_125 |
+|-------|-------------------|---------------------|-----------------------|-----------------------|--------------------------|---------------------------|----------------------------|
+| healthy | 1.891 uA ff_125 | 42.3 dB ss_125 | 47.9 ss_27 | 1.674 ff_27 | 113.0 us ss_m40 | 63.4 deg ss_m40 | 0.6050, 0.6029, 0.6004 V |
+| XPD_3 | 1.931 uA ff_125 | 42.3 dB ss_125 | 72.9 ss_27 | 1.674 ff_27 | 112.3 us ss_m40 | 63.8 deg ss_m40 | 0.6287, 0.6277, 0.6235 V |
+| XNB_5 | 1.910 uA ff_125 | 42.3 dB ss_125 | 47.6 ff_27 | 1.674 ff_27 | 113.2 us ss_m40 | 63.1 deg ss_m40 | 0.6129, 0.6090, 0.6103 V |
+| XR3[43] | 1.891 uA ff_125 | 42.5 dB ss_125 | 47.9 ss_27 | 1.674 ff_27 | 111.1 us ss_m40 | 63.4 deg ss_m40 | 0.5924, 0.5904, 0.5878 V |
+| XPT[4] | 1.893 uA ff_125 | 42.3 dB ss_125 | 47.9 ss_27 | 1.674 ff_27 | 113.5 us ss_m40 | 63.4 deg ss_m40 | 0.6050, 0.6029, 0.6004 V |
+
+The VREF figures equal the review's to the last digit it gave. Every survivor passes every locked binding row,
+for the reasons below, and each stays on the pending list as a survivor.
+
+- XPD_3 (the top device of the pull-up diode stack, drain shorted to source): the diode side of the PD:PO mirror
+  loses its cascode, so the output stage's current ratio moves and the amplifier gains a systematic offset. VREF
+  rises by 3.4 to 4.5%. Sigma does not move, the loop is unchanged, and the tempco rises to 72.9 ppm/C at ss_27,
+  still under its limit. Only the project row vref_window sees it, at all 12 corners.
+- XNB_5 (the top device of the OTAB load stack at half width): a smaller systematic offset. VREF rises by 1.0 to
+  1.7%, inside the 3% window, and no other figure moves beyond its margin.
+- XR3[43] (one of the 48 segments of R3 shorted): a gain error of one segment in 48, so VREF falls by 2.1%. The
+  ratio R3 / R1 and R3 / R2 falls alike, so the tempco does not move. The window misses it by 5.2 mV at sf_125.
+- XPT[4] (one of the eight 0.42/20 um devices of the start-up sense stack shorted): the sense leg passes about
+  8 / 7 of its current. The comparator is off at the working point, so no operating-point figure moves beyond
+  2 nA of supply current, and the start-up settles within 1.4 us of the healthy time.
 
 ## 8 Second simulation on the resistor-TC models
 
