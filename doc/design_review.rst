@@ -108,8 +108,9 @@ exists and passes.
        run.
      - signoff's faults item amplifier_pair_0p6, with predicted and measured
        sigma/mean.
-     - Caught on the schematic (section 2.10), though not as predicted. The pair
-       primitive is not built.
+     - signoff prints it caught on the schematic, through two samples that no
+       power-up reaches, so it is a listed miss for vref_sigma (section 2.11).
+       The project row vref_window catches it. The pair primitive is not built.
    * - DR10
      - high
      - The primitives drew flat into the edit cell, so the layout check could find
@@ -414,7 +415,8 @@ at every corner, as predicted. amplifier_pair_0p6 was predicted at 2.1 to 2.3%
 and measured at 17.7%. Its mean VREF falls to about 0.51 V, next to the start-up
 comparator's trip point, so the start-up stays partly on, and two of the 40
 samples sit at 0.19 V and 0.06 V. The catch rests on those two samples and
-not on the offset that the budget predicted, as the schematic report explains.
+not on the offset that the budget predicted. Section 2.11 shows that no power-up
+of the same dies reaches them.
 
 2.11 The pair fault's outlying samples (LR1, LR2, LR3)
 ------------------------------------------------------

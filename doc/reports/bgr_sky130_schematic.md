@@ -100,8 +100,9 @@ A healthy operating point converges from the guesses in about 23 Newton iteratio
 core, most of it in reading the deck twice (once more after `reset`). The samples of the planted fault
 amplifier_pair_0p6 do not. The fault's offset puts the core some 90 mV lower in VREF and 9 mV apart at the taps,
 away from guesses that fit the healthy core. Newton then fails after its 100 iterations, and ngspice falls back
-to gmin stepping. A fault sample needs 1,100 to 1,600 iterations and 6 to 10 s alone on one core, and about 27 s
-in CI, where two run at a time. Each iteration costs about 5.6 ms, nearly all of it in loading the 288 behavioural
+to gmin stepping. A fault sample needs 1,100 to 1,600 iterations and 6 to 10 s alone on one core. In CI on 2 cores
+the 40 samples took 4 to 49 s each, 23 s at the median (`.ci/run` on a clean clone of commit 47a4300, pinned to
+two cores, 2026-12-20, with other runs on the remaining cores). Each iteration costs about 5.6 ms, nearly all of it in loading the 288 behavioural
 xhigh_po segments. The `rusage` of sample 1 gives 6.64 s of matrix load in 7.05 s of analysis, and a `perf`
 profile puts half of the run in ngspice's expression evaluator. The plan allows 5 s an operating point.
 
@@ -145,8 +146,12 @@ given at its worst corner, and the margin is the distance to the limit as a shar
 | settle_1ms_ramp | every corner | 0 us | 200 us max | 100% |
 | settle_10us_seeds (project row) | tt_m40, seed 20 of 40 | 101.1 us | 200 us max | 49% |
 | vref_accuracy (stretch) | ss_27 | 0.6053 V (0.9% over 0.6 V) | 0.582 to 0.618 V | 2.1 points of the 3% band |
+| vref_window (project row) | ss_27 | 0.6053 V | 0.582 to 0.618 V | 12.7 mV |
 
-The supply current runs from 1.139 uA (ss_m40) to 1.891 uA (ff_125), and the tempco from 43.4 ppm/C (ff_27) to
+The project row vref_window holds supply.vref to the band of vref_accuracy and gates (section 7.2). It was
+added after that run, and its figure is from `signoff sim signoff/bgr_sky130.toml supply --schematic`
+(2026-12-20, commit 47a4300), whose VREF equals the sign-off run's at every corner. The supply current runs from
+1.139 uA (ss_m40) to 1.891 uA (ff_125), and the tempco from 43.4 ppm/C (ff_27) to
 47.9 ppm/C. signoff samples the locked vref_sigma row at its first typical corner, tt_m40, only. The project's own
 row vref_sigma_tt_27_125 in `signoff/bgr_sky130.toml` samples tt_27 (1.40%) and tt_125 (1.35%) as well, and all
 80 of its samples ran. The spec group took 451 s on 6 cores.
@@ -417,21 +422,23 @@ signoff/bgr_sky130.toml -v` (2026-12-20, commit 1e98686), on the schematic.
 | ptat_resistor_short | tempco | about 460 ppm/C | 527.9 to 538.8 ppm/C | 527.4 to 538.1 ppm/C (worst ff_27) | caught |
 | amplifier_pair_0p6 | vref_sigma | 2.1 to 2.3% | 1.21% over 36 samples, mean 0.510 V | 17.7% over 40 samples, mean 0.489 V (1.19% without samples 2 and 32) | caught |
 | startup_removed | settle_10us | 1e4 | not run | 1e4 at all 12 corners | caught |
+| amplifier_pair_0p6_window (project) | vref_window | below 0.582 V | not run | 0.0000 to 0.5084 V | caught |
 
-The PTAT part grew a little more than predicted, because the diode current and VBE rose with it.
+The PTAT part grew a little more than predicted, because the diode current and VBE rose with it. The project's
+fault amplifier_pair_0p6_window applies the same patch as amplifier_pair_0p6 and is judged by the project row
+vref_window. It was caught at all 12 corners in `signoff run signoff/bgr_sky130.toml --only faults -v`
+(2026-12-20, commit 3bb70b4), which also caught the other five faults.
 
 The pair fault was a miss on the first start-up circuit. It moved the mean VREF from 0.602 V to 0.510 V, not to
 0.39 V, and the absolute sigma fell from 8.9 to 6.2 mV. The offset lowers the core's PTAT current, and the gain
 from every offset to VREF falls with it, which the linear budget does not see. On the present circuit the mean is
 again about 0.51 V, but that is now next to the start-up comparator's trip point, where VREF exceeds the tap TA by
-about 20 mV. The comparator then stays half on (SUZ near 0.94 V in the operating point of seeds 2, 5 and 32, from scratch
-reruns of the fault run's own decks, 2026-12-20), MS
-holds PG toward ST, and the operating point has more than one solution. Samples 2 and 32 land at 0.19 V and 0.06 V,
-and these two carry the sigma to 17.7%. Without them the other 38 give 1.19%, which would be a miss. Run again
-outside signoff's ngspice settings, the same two samples solve at 0.50 V and 0.51 V. The start-up transient of the faulty core at tt_m40 does not settle either (seed 32 ends with
-SUZ high and VREF at 0.78 V, seed 5 on the resistor model's spurious solution, both by `tclsh tools/bench.tcl` on
-a copy of the netlist). The fault is therefore caught for a real reason, the start-up staying on, but not through
-the offset that the budget predicted, and the catch rests on two samples. The design is left as it is.
+about 20 mV. The comparator then stays half on (SUZ near 0.94 V in the operating point of seeds 2, 5 and 32, from
+scratch reruns of the fault run's own decks, 2026-12-20), MS holds PG toward ST, and the operating point has more
+than one solution. Samples 2 and 32 land at 0.19 V and 0.06 V, and these two carry the sigma to 17.7%. Without
+them the other 38 give 1.19%, which would be a miss. Section 7.1 runs the start-up of the same two dies and finds
+that no power-up reaches those two solutions, so the catch is not confirmed and the fault is a listed miss for
+vref_sigma. The design is left as it is.
 
 ### 7.1 Outlying samples of the pair fault
 
@@ -439,9 +446,9 @@ A catch of amplifier_pair_0p6 counts only where each outlying sample is confirme
 same die, with the same seed and the same fault at tt_m40, that ends at the same VREF. Samples 2 and 32 are the
 outliers. Their operating points were run again from signoff's own decks (`signoff sim signoff/bgr_sky130.toml mc
 --schematic --corner tt_m40 --samples 40` on a copy with the patch, 2026-12-20, commit 47a4300), and they land at
-0.188 V and 0.057 V as in the sign-off run. Both converge only through gmin stepping. With gmin stepping turned off
-(`.option gminsteps=0`, a scratch run of the same decks), the same dies solve at 0.504 V and 0.505 V by source
-stepping, and sample 1, whose operating point is 0.523 V, solves at 0 V when a 1 pS shunt is added to each node.
+0.188 V and 0.057 V as in the sign-off run. Both converge only through gmin stepping. With `.option gminsteps=3`, where the fixed
+gmin ladder fails and source stepping completes (a scratch run of the same decks), the same dies solve at 0.504 V
+and 0.505 V, and sample 1, whose operating point is 0.523 V, solves at 0 V when a 1 pS shunt is added to each node.
 The faulty core therefore has several DC solutions, and the path of the solver picks one.
 
 The prediction below was written before the transients were run. The 10 us ramp starts from the all-off state,
@@ -471,12 +478,15 @@ The fault is nonetheless gross. On the nominal die the 10 us ramp at tt_m40 neve
 VREF near 0.50 V at the end), which fails the locked row settle_10us, and VREF's mean lies 15 to 100% under
 0.6 V at every corner, which fails the project row vref_window (section 7.2). The project holds the second catch
 as the fault amplifier_pair_0p6_window in `signoff/bgr_sky130.toml`. The first is not held, because each start-up
-run of the faulty core takes several minutes. @SEEDS40@
+run of the faulty core takes several minutes. In the same run over the nominal die and the 40 seeds
+no run settles. 27 end inside the bench's started window and still moving (VREF 0.492 to 0.674 V at the end,
+settle_us 399.3 to 400.0 us), 4 end above it with the start-up on (0.78 to 1.66 V), and 10 end on the resistor
+model's spurious solutions (2.66 V or -13.5 kV). The run took 48 minutes on 5 cores.
 
 The held runs step by at most 2 us, and the start-up switches at nearly every step, so they cannot tell a
 physical cycle from a numerical one. Each ends with a single step onto the resistor model's spurious solution
-(VREF near -13.6 kV and -13.8 kV) a little before 1 ms, so the table gives them only up to that step. In no run
-does VREF come near 0.19 V or 0.06 V after the ramp.
+(VREF near -13.6 kV and -13.8 kV) a little before 1 ms, so the table gives them only up to that step. In neither
+held run does VREF come near 0.19 V or 0.06 V after the ramp.
 
 ### 7.2 VREF window
 
@@ -564,4 +574,7 @@ The rows below stay on the pending list, with their reasons there.
 
 - The layout of `bgr` and `bgr_loop`, so every row above is judged on the schematic only.
 - The run-time budget of 20 s a transient, which the start-up runs exceed (section 6.4).
+- The run-time budget of 5 s an operating point, which the samples of amplifier_pair_0p6 exceed (section 2.1).
+- amplifier_pair_0p6 as a listed miss for its locked row vref_sigma (section 7.1).
+- The four survivors of the review's fault draw, which no locked binding row sees (section 7.3).
 - The SG13G2 sizing record, which must carry the same loop, core-gain, tap and headroom lines.
