@@ -422,7 +422,7 @@ signoff/bgr_sky130.toml -v` (2026-12-20, commit 1e98686), on the schematic.
 | ptat_resistor_short | tempco | about 460 ppm/C | 527.9 to 538.8 ppm/C | 527.4 to 538.1 ppm/C (worst ff_27) | caught |
 | amplifier_pair_0p6 | vref_sigma | 2.1 to 2.3% | 1.21% over 36 samples, mean 0.510 V | 17.7% over 40 samples, mean 0.489 V (1.19% without samples 2 and 32) | caught |
 | startup_removed | settle_10us | 1e4 | not run | 1e4 at all 12 corners | caught |
-| amplifier_pair_0p6_window (project) | vref_window | below 0.582 V | not run | 0.0000 to 0.5084 V | caught |
+| amplifier_pair_0p6_window (project) | vref_window | none, added after the runs of section 7.2 | not run | 0.0000 to 0.5084 V | caught |
 
 The PTAT part grew a little more than predicted, because the diode current and VBE rose with it. The project's
 fault amplifier_pair_0p6_window applies the same patch as amplifier_pair_0p6 and is judged by the project row
