@@ -427,8 +427,8 @@ bench was run on the same dies with the patch (``signoff sim
 signoff/bgr_sky130.toml startup --schematic --corner tt_m40 --samples 40`` on a
 copy with the patch, 2026-12-20, commit 47a4300), after the prediction was
 committed. The 10 us ramp ends at 0.531 V on seed 2 and at 0.783 V with the
-start-up on for seed 32. Held for longer, both dies cycle with VREF between
-0.49 and 0.68 V as the start-up comparator switches at its trip point, and
+start-up on for seed 32. Held to 3 ms (scratch runs of the same run decks, the
+same day), both dies cycle with VREF between 0.49 and 0.68 V as the start-up comparator switches at its trip point, and
 neither comes near 0.19 V or 0.06 V. The low operating points are DC solutions
 that gmin stepping finds and no power-up reaches, so the catch is not confirmed.
 The fault stays a listed miss for vref_sigma on the pending list, and signoff's

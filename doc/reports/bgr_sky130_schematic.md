@@ -96,8 +96,8 @@ start-up run of the present design ends there (section 6).
 
 ### 2.1 Run time of an operating point
 
-A healthy operating point converges from the guesses in about 23 Newton iterations and takes about 1.1 s on one
-core, most of it in reading the deck twice (once more after `reset`). The samples of the planted fault
+In scratch runs of signoff's own mc decks at tt_m40 (2026-12-20, commit 47a4300), a healthy operating point
+converges from the guesses in about 23 Newton iterations and takes about 1.1 s on one core, most of it in reading the deck twice (once more after `reset`). The samples of the planted fault
 amplifier_pair_0p6 do not. The fault's offset puts the core some 90 mV lower in VREF and 9 mV apart at the taps,
 away from guesses that fit the healthy core. Newton then fails after its 100 iterations, and ngspice falls back
 to gmin stepping. A fault sample needs 1,100 to 1,600 iterations and 6 to 10 s alone on one core. In CI on 2 cores
@@ -149,8 +149,8 @@ given at its worst corner, and the margin is the distance to the limit as a shar
 | vref_window (project row) | ss_27 | 0.6053 V | 0.582 to 0.618 V | 12.7 mV |
 
 The project row vref_window holds supply.vref to the band of vref_accuracy and gates (section 7.2). It was
-added after that run, and its figure is from `signoff sim signoff/bgr_sky130.toml supply --schematic`
-(2026-12-20, commit 47a4300), whose VREF equals the sign-off run's at every corner. The supply current runs from
+added after that run, and its figure is from `.ci/run` on a clean clone of commit b05c014 (2026-12-20), where
+signoff judged vref_window/schematic at all 12 corners, from 0.59973 V to 0.6053 V. The supply current runs from
 1.139 uA (ss_m40) to 1.891 uA (ff_125), and the tempco from 43.4 ppm/C (ff_27) to
 47.9 ppm/C. signoff samples the locked vref_sigma row at its first typical corner, tt_m40, only. The project's own
 row vref_sigma_tt_27_125 in `signoff/bgr_sky130.toml` samples tt_27 (1.40%) and tt_125 (1.35%) as well, and all
@@ -548,8 +548,8 @@ for the reasons below, and each stays on the pending list as a survivor.
   1.7%, inside the 3% window, and no other figure moves beyond its margin.
 - XR3[43] (one of the 48 segments of R3 shorted): a gain error of one segment in 48, so VREF falls by 2.1%. The
   ratio R3 / R1 and R3 / R2 falls alike, so the tempco does not move. The window misses it by 5.2 mV at sf_125.
-- XPT[4] (one of the eight 0.42/20 um devices of the start-up sense stack shorted): the sense leg passes about
-  8 / 7 of its current. The comparator is off at the working point, so no operating-point figure moves beyond
+- XPT[4] (one of the eight 0.42/20 um devices of the start-up sense stack shorted): by hand, the sense leg passes
+  about 8 / 7 of its current. The comparator is off at the working point, so no operating-point figure moves beyond
   2 nA of supply current, and the start-up settles within 1.4 us of the healthy time.
 
 ## 8 Second simulation on the resistor-TC models
