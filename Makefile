@@ -11,20 +11,27 @@ BUILD    := build/$(KIT)
 SIGNOFF  := signoff/bgr_sky130.toml
 VENV     := build/venv
 
-# pinned Python packages
-DOCUTILS := docutils==0.23.2
+# pinned Python packages: the project's checks and plots, and CACE
+DOCUTILS   := docutils==0.23.2
+MATPLOTLIB := matplotlib==3.11.2
+CACE       := cace==2.13.0
 
 # band-gap cells and benches built so far
 BGR_CELLS   := bgr_qarray bgr bgr_loop
 BGR_LAYOUTS := bgr_qarray
 BGR_BENCHES := supply tempco mc loop op psrr line line_step startup startup_fast startup_slow
+BGR_SYMBOLS := bgr bgr_loop
 
-.PHONY: all build netlists decks layouts views venv check-layout second-sim characterise signoff test clean
+# CACE datasheet of the band-gap, and its short form
+CACE_SHEET  := blocks/bgr/cace/bgr_$(KIT).yaml
+LIMITS      := signoff/bgr_$(KIT).limits.toml
+
+.PHONY: all build netlists decks models cace-templates layouts views venv cace check-layout second-sim characterise datasheet signoff test clean
 all: build
 
 #--- Build -------------------------------------------------------------------
 
-build: netlists decks layouts
+build: netlists decks models cace-templates layouts
 
 netlists:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
@@ -36,6 +43,17 @@ decks:
 	@mkdir -p $(BUILD)/decks
 	@for b in $(BGR_BENCHES); do \
 	  tclsh tools/render_bench.tcl blocks/bgr/tb/$$b.sch $(KIT) $(BUILD)/decks/$$b.spice || exit 1; done
+
+# The templates' corner library, written from the kit's files under PDK_ROOT
+models:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
+	@tclsh tools/corner_lib.tcl $(KIT) $(BUILD)/models/corners.lib.spice
+
+# CACE's template folder: the bench templates, and the block symbols they place, as primitives
+cace-templates:
+	@rm -rf $(BUILD)/cace/templates && mkdir -p $(BUILD)/cace/templates
+	@cp blocks/bgr/tb/*.sch $(BUILD)/cace/templates/
+	@for s in $(BGR_SYMBOLS); do sed 's/type=subcircuit/type=primitive/' blocks/bgr/$$s.sym > $(BUILD)/cace/templates/$$s.sym; done
 
 layouts:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
@@ -51,11 +69,16 @@ layouts:
 views: netlists decks
 	@for c in $(BGR_CELLS); do cp $(BUILD)/netlist/$$c.spice blocks/bgr/netlist/$$c.$(KIT).spice; done
 	@for b in $(BGR_BENCHES); do cp $(BUILD)/decks/$$b.spice blocks/bgr/tb/decks/$$b.spice; done
+	@tclsh tools/cace_yaml.tcl $(LIMITS) blocks/bgr/tb $(CACE_SHEET)
 
 # Python packages of the project's own checks, in a venv under build/
 venv:
 	@test -x $(VENV)/bin/python || python3 -m venv $(VENV)
-	@$(VENV)/bin/python -m pip install -q --disable-pip-version-check $(DOCUTILS)
+	@$(VENV)/bin/python -m pip install -q --disable-pip-version-check $(DOCUTILS) $(MATPLOTLIB)
+
+# CACE, in the same venv. Where it does not install, make datasheet takes the tclsh path.
+cace: venv
+	@$(VENV)/bin/python -m pip install -q --disable-pip-version-check $(CACE)
 
 #--- Checks ------------------------------------------------------------------
 
@@ -137,6 +160,27 @@ characterise: build
 	@mv $(BUILD)/bgr_sky130_startup_seeds.md doc/reports/bgr_sky130_startup_seeds.md
 	@echo "characterise: wrote doc/reports/bgr_sky130_startup_seeds.md"
 
+#--- Datasheet ---------------------------------------------------------------
+
+# The band-gap datasheet: CACE where build/venv holds it, else the tclsh path, at tt_27, ss_m40
+# and ff_125 and over 40 mismatch seeds at tt_27, with the second simulation and the plots.
+DATASHEET        ?= doc/bgr_$(KIT)_datasheet.md
+DATASHEET_README ?= README.md
+DATASHEET_JOBS   ?= 2
+datasheet: build venv
+	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH tclsh tools/datasheet.tcl -jobs $(DATASHEET_JOBS) -work $(BUILD)/datasheet
+	@tclsh tools/second_sim.tcl -dut $(BUILD)/netlist/bgr.spice -decks $(BUILD)/decks -dir $(BUILD)/datasheet_second_sim > $(BUILD)/datasheet_second_sim.txt || \
+	  { cat $(BUILD)/datasheet_second_sim.txt; exit 1; }
+	@rm -rf $(DATASHEET:.md=) && $(VENV)/bin/python tools/datasheet_plots.py \
+	  "$$(sed -n 's/^parameters //p' $(BUILD)/datasheet/path.txt)" $(DATASHEET:.md=) "make datasheet, $(RUN_STAMP)"
+	@tclsh tools/datasheet_doc.tcl -work $(BUILD)/datasheet -second $(BUILD)/datasheet_second_sim/results.txt \
+	  -plots $(DATASHEET:.md=) -stamp "$(RUN_STAMP)" -command "make datasheet" $(DATASHEET)
+	@test -z "$(DATASHEET_README)" || { path="$$(sed -n 's/^path //p' $(BUILD)/datasheet/path.txt)"; \
+	  reason="$$(sed -n 's/^reason //p' $(BUILD)/datasheet/path.txt)"; \
+	  line="Datasheet path: $$path$${reason:+ ($$reason)}, in the last \`make datasheet\` ($(RUN_STAMP))."; \
+	  sed -i "s|^Datasheet path: .*|$$line|" $(DATASHEET_README) && grep -qF "$$line" $(DATASHEET_README) || \
+	  { echo "make: $(DATASHEET_README) has no 'Datasheet path:' line"; exit 1; }; }
+
 #--- Sign-off and test -------------------------------------------------------
 
 signoff: build
@@ -147,6 +191,7 @@ test: build
 	@fail=0; \
 	tclsh tests/all.tcl || fail=1; \
 	$(MAKE) --no-print-directory check-layout || fail=1; \
+	$(MAKE) --no-print-directory datasheet DATASHEET=$(BUILD)/datasheet_doc/bgr_$(KIT)_datasheet.md DATASHEET_README= || fail=1; \
 	signoff run $(SIGNOFF) || fail=1; \
 	exit $$fail
 

@@ -68,13 +68,14 @@ test psrr_tran-pole-ac "the AC bench's three figures of the one-pole stand-in ag
         [expr {abs([dict get $got psrr_100k_db] - ($dc_db + 10 * log10(1 + 100 * 100))) < 0.01}]
 } -result {1 1 1}
 
-test psrr_tran-ac-grid "an AC sweep that misses 1 kHz fails the 1 kHz figure" -body {
+test psrr_tran-ac-grid "an AC sweep that misses 1 kHz and 100 kHz fails both figures" -body {
     set fh [open [file join $root blocks bgr tb decks psrr.spice]]; set text [read $fh]; close $fh
-    if {![regsub -line {^ac dec 1 1m 100k$} $text {ac dec 1 2m 200k} text]} { error "no sweep line in the psrr deck" }
+    if {![regsub -line {^ac dec 10 1m 100k$} $text {ac dec 10 2m 200k} text]} { error "no sweep line in the psrr deck" }
     set deck [file join $tmp off_grid.spice]
     set fh [open $deck w]; puts -nonewline $fh $text; close $fh
-    dict get [bench $deck [file join $cases bgr_psrr_pole.spice] [file join $tmp off_grid] -models none] psrr_1k_db
-} -match regexp -result {^-1(\.0*)?e\+0?3$|^-1000(\.0*)?$}
+    set got [bench $deck [file join $cases bgr_psrr_pole.spice] [file join $tmp off_grid] -models none]
+    list [expr {[dict get $got psrr_1k_db] == -1e3}] [expr {[dict get $got psrr_100k_db] == -1e3}]
+} -result {1 1}
 
 #--- Runs ---------------------------------------------------------------------
 

@@ -10,65 +10,12 @@ set number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
 
 #--- Model sets --------------------------------------------------------------
 
-# Each set is a library file and the text that selects typical passives in its sections.
-# The kits pair passive corners with typical transistors only, so the passives are swapped in here.
-set model_sets {
-    sky130 {
-        combined {
-            file     sky130A/libs.tech/combined/sky130.lib.spice
-            passives {res_nom res_@res cap_nom cap_@cap res_typical__cap_typical res_@res__cap_@cap}
-        }
-        ngspice {
-            file     sky130A/libs.tech/ngspice/sky130.lib.spice
-            passives {res_typical__cap_typical res_@res__cap_@cap}
-        }
-    }
-}
-
-# The cards of one section of a model library, with whole paths and nested sections written out.
-proc section {path name} {
-    set fh [open $path]; set text [read $fh]; close $fh
-    if {![regexp -line -indices "^\\.lib\[ \t\]+$name\[ \t\]*\$" $text start]} {
-        fail "[file tail $path] has no section $name"
-    }
-    set body [string range $text [lindex $start 1]+1 end]
-    if {![regexp -line -indices {^\.endl} $body stop]} { fail "[file tail $path]: section $name has no .endl" }
-    set cards {}
-    foreach line [split [string range $body 0 [lindex $stop 0]-1] \n] {
-        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word {"'}}]
-        if {[regexp -nocase {^\.lib\s} $line]} {
-            lappend cards {*}[section [file join [file dirname $path] [lindex $words 1]] [lindex $words 2]]
-        } elseif {[regexp -nocase {^\.include\s} $line]} {
-            lappend cards ".include \"[file normalize [file join [file dirname $path] [lindex $words 1]]]\""
-        } elseif {[string index $line 0] eq "."} {
-            lappend cards $line
-        }
-    }
-    return $cards
-}
-
-proc models {kit set corner passives seed} {
-    global model_sets env
-    if {$set eq "none"} { return {} }
-    set known [expr {[dict exists $model_sets $kit] ? [dict keys [dict get $model_sets $kit]] : {}}]
-    if {$set ni $known} { fail "no model set '$set' for kit $kit (known: none $known)" }
-    if {![info exists env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
-    set path [file join $env(PDK_ROOT) [dict get $model_sets $kit $set file]]
-    if {![file readable $path]} { fail "cannot read the model library $path" }
-    set name [expr {$seed eq "" ? $corner : "${corner}_mm"}]
-    set text [join [section $path $name] \n]
-    if {$passives ne "typical"} {
-        set map [string map [list @res $passives @cap $passives] [dict get $model_sets $kit $set passives]]
-        set swapped [string map $map $text]
-        if {$swapped eq $text} { fail "section $name of the $set models names no passive corner to replace" }
-        set text $swapped
-    }
-    return [split $text \n]
-}
+source [file join $root tools models.tcl]
 
 #--- Arguments ---------------------------------------------------------------
 
-set options {-kit sky130 -models combined -corner tt -passives typical -temp 27 -vdd 1.8 -seed "" -dir "" -deck_only 0}
+set options {-kit sky130 -models combined -corner tt -passives typical -temp 27 -vdd 1.8 -seed "" -dir "" -deck_only 0
+    -cace "" -variables "" -spiceinit ""}
 set duts {}
 set args $argv
 while {[llength $args] > 1} {
@@ -91,6 +38,15 @@ foreach {name value} [list -temp ${-temp} -vdd ${-vdd}] {
 }
 if {${-seed} ne "" && ![regexp {^[1-9]\d*$} ${-seed}]} { fail "-seed takes a whole number from 1, not '${-seed}'" }
 if {![file readable $source]} { fail "cannot read '[lindex $args 0]'" }
+
+# A CACE run takes its models, temperature and supply from the template, at the values given.
+if {${-cace} ne ""} {
+    if {[file extension $source] ne ".sch"} { fail "-cace renders a template, not '[file tail $source]'" }
+    if {[catch {dict size ${-cace}}] || ![dict exists ${-cace} N]} { fail "-cace takes names and values, N among them" }
+    if {![llength ${-variables}]} { fail "-cace needs -variables, the columns of the result file" }
+    if {[llength $duts]} { fail "-cace takes the DUT from the template, not from -dut" }
+}
+if {${-spiceinit} ne "" && ![file readable ${-spiceinit}]} { fail "cannot read the spiceinit file '${-spiceinit}'" }
 foreach dut $duts {
     if {![file readable $dut]} { fail "cannot read DUT netlist '$dut'" }
 }
@@ -110,7 +66,13 @@ file mkdir $folder
 
 #--- Deck --------------------------------------------------------------------
 
-if {[file extension $source] eq ".sch"} {
+if {${-cace} ne ""} {
+    set deck [file join $folder $bench.spice]
+    set values [dict merge ${-cace} [list simpath $folder filename $bench]]
+    if {[catch {exec tclsh [file join $root tools render_bench.tcl] -values $values $source ${-kit} $deck 2>@1} message]} {
+        fail "cannot render $source: $message"
+    }
+} elseif {[file extension $source] eq ".sch"} {
     set deck [file join $folder $bench.spice]
     if {[catch {exec tclsh [file join $root tools render_bench.tcl] $source ${-kit} $deck 2>@1} message]} {
         fail "cannot render $source: $message"
@@ -120,47 +82,57 @@ if {[file extension $source] eq ".sch"} {
 }
 set fh [open $deck]; set text [read $fh]; close $fh
 
-set body {}
-foreach line [lrange [split [string trimright $text \n] \n] 1 end] {
-    if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
-    if {[regexp -nocase {^\s*\.lib\s} $line]} { fail "$deck: '$line': a deck loads no library of its own" }
-    if {[regexp -nocase {^\s*\.include\s+["']?([^"'\s]+)} $line -> path] && [file pathtype $path] ne "absolute"} {
-        set here [file join [file dirname $deck] $path]
-        set path [expr {[file exists $here] ? $here : [file join $root $path]}]
-        set line ".include \"[file normalize $path]\""
+set run_deck [file join $folder run.spice]
+if {${-cace} ne ""} {
+    set figures ${-variables}
+    set condition [join [lmap {name value} ${-cace} {expr {$name in {corner temperature vdd seed iterations} ? "$name=$value" : [continue]}}] {, }]
+    file copy -force $deck $run_deck
+} else {
+    set body {}
+    foreach line [lrange [split [string trimright $text \n] \n] 1 end] {
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
+        if {[regexp -nocase {^\s*\.lib\s} $line]} { fail "$deck: '$line': a deck loads no library of its own" }
+        if {[regexp -nocase {^\s*\.include\s+["']?([^"'\s]+)} $line -> path] && [file pathtype $path] ne "absolute"} {
+            set here [file join [file dirname $deck] $path]
+            set path [expr {[file exists $here] ? $here : [file join $root $path]}]
+            set line ".include \"[file normalize $path]\""
+        }
+        lappend body $line
     }
-    lappend body $line
-}
 
-# Figures: every plain name that the control block prints.
-set figures {}
-set control 0
-foreach line $body {
-    if {[regexp -nocase {^\s*\.control\s*$} $line]} { set control 1; continue }
-    if {[regexp -nocase {^\s*\.endc\s*$} $line]} { set control 0; continue }
-    if {$control && [regexp -nocase {^\s*print\s+(.*)$} $line -> names]} {
-        foreach name $names {
-            if {[regexp {^[A-Za-z_]\w*$} $name] && $name ni $figures} { lappend figures $name }
+    # Figures: every plain name that the control block prints.
+    set figures {}
+    set control 0
+    foreach line $body {
+        if {[regexp -nocase {^\s*\.control\s*$} $line]} { set control 1; continue }
+        if {[regexp -nocase {^\s*\.endc\s*$} $line]} { set control 0; continue }
+        if {$control && [regexp -nocase {^\s*print\s+(.*)$} $line -> names]} {
+            foreach name $names {
+                if {[regexp {^[A-Za-z_]\w*$} $name] && $name ni $figures} { lappend figures $name }
+            }
         }
     }
-}
-if {![llength $figures]} { fail "$deck prints no figure" }
+    if {![llength $figures]} { fail "$deck prints no figure" }
 
-set condition "${-models} models, ${-corner}, ${-passives} passives, ${-temp} C, ${-vdd} V"
-if {${-seed} ne ""} { append condition ", seed ${-seed}" }
-set lines [list "* $bench at $condition: written by tools/bench.tcl"]
-lappend lines {*}[models ${-kit} ${-models} ${-corner} ${-passives} ${-seed}]
-if {${-seed} ne ""} { lappend lines ".option seed=${-seed}" }
-lappend lines ".temp ${-temp}" ".param vdd=${-vdd}"
-foreach dut $duts { lappend lines ".include \"[file normalize $dut]\"" }
-lappend lines {*}$body .end
-set run_deck [file join $folder run.spice]
-set fh [open $run_deck w]; puts $fh [join $lines \n]; close $fh
+    set condition "${-models} models, ${-corner}, ${-passives} passives, ${-temp} C, ${-vdd} V"
+    if {${-seed} ne ""} { append condition ", seed ${-seed}" }
+    set lines [list "* $bench at $condition: written by tools/bench.tcl"]
+    lappend lines {*}[models ${-kit} ${-models} ${-corner} ${-passives} ${-seed}]
+    if {${-seed} ne ""} { lappend lines ".option seed=${-seed}" }
+    lappend lines ".temp ${-temp}" ".param vdd=${-vdd}"
+    foreach dut $duts { lappend lines ".include \"[file normalize $dut]\"" }
+    lappend lines {*}$body .end
+    set fh [open $run_deck w]; puts $fh [join $lines \n]; close $fh
+}
 
 # ngspice reads its start-up file from here.
-set fh [open [file join $folder .spiceinit] w]
-puts $fh [join {"set num_threads=1" "set ng_nomodcheck" "set ngbehavior=hsa" "set numdgt=10"} \n]
-close $fh
+if {${-spiceinit} ne ""} {
+    file copy -force ${-spiceinit} [file join $folder .spiceinit]
+} else {
+    set fh [open [file join $folder .spiceinit] w]
+    puts $fh [join {"set num_threads=1" "set ng_nomodcheck" "set ngbehavior=hsa" "set numdgt=10"} \n]
+    close $fh
+}
 if {${-deck_only}} { puts $run_deck; exit 0 }
 
 #--- Run ---------------------------------------------------------------------
@@ -198,10 +170,23 @@ if {![string match "*Doing analysis at TEMP*" $log$err]} { fail "$bench ran no a
 
 #--- Figures -----------------------------------------------------------------
 
+# A CACE run writes one line of figures to its result file. A plain deck prints name = value.
 set found [dict create]
-foreach line [split $log \n] {
-    if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value] && $name in $figures} {
-        dict lappend found $name $value
+if {${-cace} ne ""} {
+    set data [file join $folder ${bench}_[dict get ${-cace} N].data]
+    if {![file readable $data]} { fail "$bench printed no figure: no result file [file tail $data] (see $folder/run.log)" }
+    set fh [open $data]; set rows [lsearch -all -inline -not [split [string trim [read $fh]] \n] ""]; close $fh
+    if {[llength $rows] != 1} { fail "$bench wrote [llength $rows] lines to [file tail $data], not one" }
+    set words [regexp -all -inline {\S+} [lindex $rows 0]]
+    if {[llength $words] != [llength $figures]} {
+        fail "$bench wrote [llength $words] figures to [file tail $data] for [llength $figures] variables ($figures)"
+    }
+    foreach name $figures value $words { dict lappend found $name $value }
+} else {
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value] && $name in $figures} {
+            dict lappend found $name $value
+        }
     }
 }
 set out {}

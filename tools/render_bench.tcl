@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 #-----------------------------------------------------------------------------
-# render_bench.tcl  Plain signoff deck from a CACE bench template
+# render_bench.tcl  Plain ngspice deck from a CACE bench template
 #-----------------------------------------------------------------------------
 
 # The scratch folder goes with a failure, unless xschem's own output is worth keeping.
@@ -13,8 +13,17 @@ set keep_scratch 0
 
 #--- Arguments ---------------------------------------------------------------
 
-if {[llength $argv] != 3} { fail "usage: tclsh tools/render_bench.tcl TEMPLATE.sch KIT OUT.spice" }
-lassign $argv template kit out
+# With -values, every CACE variable takes its value and every line stays, as CACE renders
+# the template. Without, the deck is signoff's.
+set values ""
+set args $argv
+if {[lindex $args 0] eq "-values"} {
+    set values [lindex $args 1]
+    set args [lrange $args 2 end]
+    if {[catch {dict size $values}] || ![dict size $values]} { fail "-values takes a list of names and values" }
+}
+if {[llength $args] != 3} { fail "usage: tclsh tools/render_bench.tcl ?-values {NAME VALUE ...}? TEMPLATE.sch KIT OUT.spice" }
+lassign $args template kit out
 set root [file normalize [file join [file dirname [info script]] ..]]
 switch -- $kit {
     sky130  { set pdk sky130A }
@@ -39,7 +48,7 @@ if {![regexp -line "^T \\{$bench: (\[^\}\]+)\\}" $schematic -> description]} {
 #--- CACE variables ----------------------------------------------------------
 
 # Variables the renderer knows. vdd stays a parameter; the rest live only on lines that are dropped.
-set known {vdd temperature corner PDK_ROOT PDK DUT_path seed iterations simpath filename N}
+set known {vdd temperature corner root PDK_ROOT PDK DUT_path seed iterations simpath filename N}
 
 proc variables {text} {
     set names {}
@@ -49,8 +58,15 @@ proc variables {text} {
     return $names
 }
 
+# Names with a default in the template (CACE{seed=12345}) need no value.
+set defaults {}
+foreach {-> name} [regexp -all -inline {CACE\\?\{(\w+)=[^\\\}]*\\?\}} $schematic] { lappend defaults $name }
 foreach name [variables $schematic] {
-    if {$name ni $known} { fail "$shown uses CACE\{$name\}, which no signoff deck can take (known: $known)" }
+    if {$values ne ""} {
+        if {![dict exists $values $name] && $name ni $defaults} { fail "$shown uses CACE\{$name\}, and -values gives it none" }
+    } elseif {$name ni $known} {
+        fail "$shown uses CACE\{$name\}, which no signoff deck can take (known: $known)"
+    }
 }
 
 #--- Netlist with xschem -----------------------------------------------------
@@ -99,6 +115,29 @@ if {[regexp -line {^\*.*IS MISSING.*$} $netlist missing]} { fail "xschem lost a 
 
 #--- Deck --------------------------------------------------------------------
 
+# One value a variable, or the template's default. An expression CACE[...] is
+# arithmetic on those values, as CACE evaluates it.
+proc substitute {line} {
+    global values shown
+    while {[regexp {CACE\{(\w+)(?:=([^\}]*))?\}} $line whole name default]} {
+        if {[dict exists $values $name]} {
+            set value [dict get $values $name]
+        } elseif {$default ne ""} {
+            set value $default
+        } else {
+            fail "$shown: no value for CACE\{$name\}"
+        }
+        set line [string map [list $whole $value] $line]
+    }
+    while {[regexp {CACE\[([^\]\[]*)\]} $line whole expression]} {
+        if {![regexp {^[-+*/(). 0-9eE]+$} $expression] || [catch {expr $expression} value]} {
+            fail "$shown: cannot evaluate CACE\[$expression\]"
+        }
+        set line [string map [list $whole $value] $line]
+    }
+    return $line
+}
+
 set lines  {}
 set blank  0
 set seen_threads 0
@@ -107,24 +146,30 @@ foreach line [split [string trimright $netlist \n] \n] {
     # xschem markers
     if {[regexp {^\*\* sch_path:|^\*\*\.subckt|^\*\*\.ends|^\*\*\*\* (begin|end) user architecture code} $line]} continue
 
-    # models and the DUT, which signoff supplies
-    if {[regexp -nocase {^\s*\.lib\s} $line]} {
-        if {[string match *CACE\{PDK_ROOT\}* $line]} continue
-        fail "$shown: '$line': a deck loads no library of its own"
+    if {$values ne ""} {
+        set line [substitute $line]
+    } else {
+
+        # models, supply and the DUT, which signoff supplies
+        if {[regexp -nocase {^\s*\.lib\s} $line]} {
+            if {[regexp {CACE\{(PDK_ROOT|root)\}} $line]} continue
+            fail "$shown: '$line': a deck loads no library of its own"
+        }
+        if {[regexp -nocase {^\s*\.inc(lude)?\s} $line] && [regexp {CACE\{(DUT_path|PDK_ROOT|root)\}} $line]} continue
+        if {[regexp -nocase {^\s*\.param\s+vdd\s*=\s*CACE\{vdd\}\s*$} $line]} continue
+
+        # temperature and seed, which signoff supplies
+        if {[regexp -nocase {^\s*\.temp\s} $line]} continue
+        if {[regexp -nocase {^\s*\.options?\s+seed\s*=\s*(\S+|CACE\[[^\]]*\])\s*$} $line]} continue
+        if {[regexp -nocase {^\s*\.options?\s.*\mseed\M} $line]} {
+            fail "$shown: '$line': give the seed an .option line of its own, so that it can be dropped alone"
+        }
+
+        # CACE's own result files
+        if {[string match *CACE\{simpath\}* $line] && [regexp -nocase {^\s*(echo|wrdata|write|print)\s} $line]} continue
+
+        set line [string map {CACE\{vdd\} \{vdd\}} $line]
     }
-    if {[regexp -nocase {^\s*\.inc(lude)?\s} $line] && [regexp {CACE\{(DUT_path|PDK_ROOT)\}} $line]} continue
-
-    # temperature and seed, which signoff supplies
-    if {[regexp -nocase {^\s*\.temp\s} $line]} continue
-    if {[regexp -nocase {^\s*\.options?\s+seed\s*=\s*(\S+|CACE\[[^\]]*\])\s*$} $line]} continue
-    if {[regexp -nocase {^\s*\.options?\s.*\mseed\M} $line]} {
-        fail "$shown: '$line': give the seed an .option line of its own, so that it can be dropped alone"
-    }
-
-    # CACE's own result file
-    if {[string match *CACE\{simpath\}* $line] && [regexp -nocase {^\s*(echo|wrdata|write|print)\s} $line]} continue
-
-    set line [string map {CACE\{vdd\} \{vdd\}} $line]
     if {[regexp {CACE[\{\[][^\}\]]*[\}\]]?} $line left]} {
         fail "$shown: '$line': $left is left after rendering; only vdd may stay in a deck"
     }
@@ -143,8 +188,9 @@ if {![regexp -nocase -line {^\s*\.control\s*$} [join $lines \n]]} { fail "$shown
 if {!$seen_threads} { fail "$shown: its .control block must set num_threads=1" }
 
 set rule "*[string repeat - 78]"
-set head [list "* $bench bench: generated by tools/render_bench.tcl from $shown; do not edit" \
-              $rule "* $bench.spice  $description" $rule]
+set made "generated by tools/render_bench.tcl from $shown"
+if {$values ne ""} { append made " at [join [lmap {name value} $values {string cat $name=$value}] {, }]" }
+set head [list "* $bench bench: $made; do not edit" $rule "* $bench.spice  $description" $rule]
 file mkdir [file dirname $out]
 set fh [open $out w]
 puts $fh [join [concat $head $lines] \n]

@@ -28,10 +28,12 @@ C {devices/lab_pin.sym} 100 70 0 0 {name=p10 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 100 130 0 0 {name=p11 sig_type=std_logic lab=AOUT}
 C {devices/code_shown.sym} -40 200 0 0 {name=SETUP
 only_toplevel=false
-value="* models, temperature and the cell, for CACE (signoff supplies its own)
-.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
-.include CACE\{DUT_path\}
+value="* models, temperature, supply and the cell, for CACE (signoff supplies its own)
+.lib CACE\{root\}/build/sky130/models/corners.lib.spice CACE\{corner\}
+* The loop view bgr_loop, netlisted by make build, since CACE netlists bgr alone.
+.include CACE\{root\}/build/sky130/netlist/bgr_loop.spice
 .temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
 "}
 C {devices/code_shown.sym} 400 200 0 0 {name=CONTROL
 only_toplevel=false
@@ -112,5 +114,6 @@ if pm_deg > 1e8
 end
 print pm_deg ugf_hz dc_gain_db
 echo $&pm_deg $&ugf_hz $&dc_gain_db > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+wrdata CACE\{simpath\}/CACE\{filename\}_curve_CACE\{N\}.txt t_db t_deg
 .endc
 "}

@@ -19,10 +19,11 @@ C {devices/lab_pin.sym} 540 -30 0 0 {name=p5 sig_type=std_logic lab=IPTAT}
 C {devices/gnd.sym} 540 30 0 0 {name=l3 lab=GND}
 C {devices/code_shown.sym} -40 160 0 0 {name=SETUP
 only_toplevel=false
-value="* models, temperature and the cell, for CACE (signoff supplies its own)
-.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+value="* models, temperature, supply and the cell, for CACE (signoff supplies its own)
+.lib CACE\{root\}/build/sky130/models/corners.lib.spice CACE\{corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
 "}
 C {devices/code_shown.sym} 400 160 0 0 {name=CONTROL
 only_toplevel=false
@@ -54,18 +55,23 @@ value="* Start each solution near the working point at the run's temperature. Th
 set num_threads=1
 alterparam nodeset_temp=$temp
 reset
-* One point a decade from 1 mHz, so that points 0, 6 and 8 fall on 1 mHz, 1 kHz and 100 kHz.
-ac dec 1 1m 100k
+* Ten points a decade from 1 mHz, so that points 0, 60 and 80 fall on 1 mHz, 1 kHz and 100 kHz.
+ac dec 10 1m 100k
 let psrr_db      = -db(v(vref))
 let psrr_dc_db   = psrr_db[0]
-let psrr_1k_db   = psrr_db[6]
-let psrr_100k_db = psrr_db[8]
-* A sweep that misses 1 kHz fails the row.
-let check_hz     = real(frequency[6])
+let psrr_1k_db   = psrr_db[60]
+let psrr_100k_db = psrr_db[80]
+* A sweep that misses 1 kHz or 100 kHz fails the figure.
+let check_hz     = real(frequency[60])
 if abs(check_hz - 1000) > 1e-3
   let psrr_1k_db = -1e3
 end
+let check_hz     = real(frequency[80])
+if abs(check_hz - 100000) > 1e-1
+  let psrr_100k_db = -1e3
+end
 print psrr_1k_db psrr_dc_db psrr_100k_db
 echo $&psrr_1k_db $&psrr_dc_db $&psrr_100k_db > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+wrdata CACE\{simpath\}/CACE\{filename\}_curve_CACE\{N\}.txt psrr_db
 .endc
 "}

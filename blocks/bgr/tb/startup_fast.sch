@@ -20,10 +20,11 @@ C {devices/lab_pin.sym} 540 -30 0 0 {name=p5 sig_type=std_logic lab=IPTAT}
 C {devices/gnd.sym} 540 30 0 0 {name=l3 lab=GND}
 C {devices/code_shown.sym} -40 160 0 0 {name=SETUP
 only_toplevel=false
-value="* models, temperature and the cell, for CACE (signoff supplies its own)
-.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+value="* models, temperature, supply and the cell, for CACE (signoff supplies its own)
+.lib CACE\{root\}/build/sky130/models/corners.lib.spice CACE\{corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
 "}
 C {devices/code_shown.sym} 400 160 0 0 {name=CONTROL
 only_toplevel=false
@@ -80,5 +81,7 @@ if final_v ge 0.45 and final_v le 0.75
   end
 end
 print settle_us vref_final t_out_us
+echo $&settle_us $&vref_final $&t_out_us > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+wrdata CACE\{simpath\}/CACE\{filename\}_wave_CACE\{N\}.txt v(vref) v(vdd)
 .endc
 "}

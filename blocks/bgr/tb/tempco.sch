@@ -19,10 +19,11 @@ C {devices/lab_pin.sym} 540 -30 0 0 {name=p5 sig_type=std_logic lab=IPTAT}
 C {devices/gnd.sym} 540 30 0 0 {name=l3 lab=GND}
 C {devices/code_shown.sym} -40 160 0 0 {name=SETUP
 only_toplevel=false
-value="* models, temperature and the cell, for CACE (signoff supplies its own)
-.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+value="* models, temperature, supply and the cell, for CACE (signoff supplies its own)
+.lib CACE\{root\}/build/sky130/models/corners.lib.spice CACE\{corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
 "}
 C {devices/code_shown.sym} 400 160 0 0 {name=CONTROL
 only_toplevel=false
@@ -78,6 +79,7 @@ let tc_ppm      = (vref_max - vref_min) / (vref_mean * span_c) * 1e6
 * hottest over coldest
 let iptat_ratio = iptat_a[last] / iptat_a[0]
 print tc_ppm iptat_ratio vref_min vref_max
+print temp_c vref_v iptat_a > CACE\{simpath\}/CACE\{filename\}_curve_CACE\{N\}.txt
 echo $&tc_ppm $&iptat_ratio $&vref_min $&vref_max > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

@@ -12,11 +12,12 @@ sizing script and first benches.
 | command | what it does |
 |---|---|
 | `make` | builds every view that exists: netlists from the xschem schematics, layouts from Magic batch into `build/` |
-| `make test` | the test command: tcltest suites (`tests/all.tcl`), `make check-layout`, then `signoff run` for each block |
+| `make test` | the test command: tcltest suites (`tests/all.tcl`), `make check-layout`, the datasheet run into `build/`, then `signoff run` for each block |
+| `make datasheet` | runs the band-gap benches through CACE, or through the tclsh path where CACE is missing or fails, and writes `doc/bgr_sky130_datasheet.md` with its plots; about 6 minutes on 2 cores |
 
 Other targets: `make check-layout` (the project's own KLayout check of guard rings), `make signoff`, `make views`
 (copies freshly built netlists over the committed ones), `make venv` (the pinned Python packages of the project's
-own checks, in `build/venv`), `make characterise` (tables in `doc/reports` from `signoff sim` on the extracted cells
+own checks and plots, in `build/venv`), `make cace` (CACE 2.13.0 in the same venv), `make characterise` (tables in `doc/reports` from `signoff sim` on the extracted cells
 or the schematic, not a sign-off).
 
 ## Tools
@@ -28,8 +29,13 @@ Each tool below can also be run alone from the project's root.
 | `tclsh blocks/bgr/size.tcl KIT ?-out FILE? ?-work DIR?` | sizes the band-gap from the kit's diode and resistor (ngspice on the kit's `libs.tech/ngspice` models), then netlists the schematic against a draft record and runs it (core gain, tail operating point at -40 C, compensation from the loop bench), and writes the sizing record `blocks/bgr/netlist/bgr.KIT.sizing` (or FILE) only if it meets the limits in `blocks/bgr/size_limits.tcl`; SKY130 only so far; about 2 minutes |
 | `tclsh tools/netlist.tcl SCH KIT OUT` | netlists an xschem schematic for one kit with the project's xschemrc, generator named on line 1 |
 | `tclsh tools/kitnet.tcl FILE KIT` | checks a netlisted file: only the kit's own devices with their terminal counts, sizes that are numbers in the kit's unit; refuses a generic device, an unbound size name, an ideal element, an unknown kit, a missing or empty file |
-| `tclsh tools/render_bench.tcl TEMPLATE.sch KIT OUT.spice` | renders a CACE bench template into a plain signoff deck: `CACE{vdd}` becomes `{vdd}`, the model, temperature, seed and cell lines are dropped; any CACE variable left fails |
-| `tclsh tools/bench.tcl ?options? DECK.spice` | runs one deck in plain ngspice at one condition and prints its `name = value` figures: `-models combined\|ngspice\|none`, `-corner tt\|ss\|ff\|sf`, `-passives typical\|high\|low`, `-temp C`, `-vdd V`, `-seed N`, `-dut FILE` (repeatable), `-dir RUN_FOLDER`, `-deck_only 1` |
+| `tclsh tools/render_bench.tcl ?-values {NAME VALUE ...}? TEMPLATE.sch KIT OUT.spice` | renders a CACE bench template into a plain signoff deck: `CACE{vdd}` becomes `{vdd}`, the model, temperature, supply, seed and cell lines are dropped; any CACE variable left fails; with `-values`, every variable takes its value and every line stays, as CACE renders it |
+| `tclsh tools/bench.tcl ?options? DECK.spice` | runs one deck in plain ngspice at one condition and prints its `name = value` figures: `-models combined\|ngspice\|none`, `-corner tt\|ss\|ff\|sf`, `-passives typical\|high\|low`, `-temp C`, `-vdd V`, `-seed N`, `-dut FILE` (repeatable), `-dir RUN_FOLDER`, `-deck_only 1`, `-spiceinit FILE`; with `-cace {NAME VALUE ...} -variables {NAME ...}` it renders a template as CACE does (models, temperature and DUT from the template) and reads the figures from the template's result file |
+| `tclsh tools/corner_lib.tcl KIT OUT` | writes the templates' corner library (`make build` puts it in `build/KIT/models/corners.lib.spice`): sections `tt`, `ss_high`, `ff_low` and the rest, and `tt_mm` and the rest for mismatch, from the kit's combined models |
+| `tclsh tools/cace_yaml.tcl ?-points {CORNER ...}? ?-benches {BENCH ...}? ?-work FOLDER? LIMITS TEMPLATES OUT.yaml` | writes the band-gap's CACE datasheet from the locked limits table: every bench at the table's corners (`make views` writes `blocks/bgr/cace/bgr_sky130.yaml`), or the short form at the points given |
+| `tclsh tools/datasheet.tcl ?-path auto\|cace\|tclsh? ?-points {...}? ?-benches {...}? ?-sheet YAML? ?-jobs N? ?-work FOLDER?` | runs the short form by CACE (`cace` on PATH) or by the tclsh path, one `tools/bench.tcl` a run and one folder a run, and writes `results.tsv` and `path.txt` (the path and its reason) in FOLDER; a yaml that tcllib cannot read, a run that fails and a bench that writes no figure all fail it |
+| `tclsh tools/datasheet_doc.tcl -work FOLDER -second FILE -plots FOLDER -stamp TEXT -command TEXT OUT.md` | writes the datasheet from a datasheet run, the second simulation's results and the plots |
+| `build/venv/bin/python tools/datasheet_plots.py PARAMETERS OUT STAMP` | the datasheet's plots (VREF against temperature, loop gain and phase, PSRR, the three start-ups, the mismatch spread), each under 100 kB and naming its run |
 | `tclsh tools/second_sim.tcl ?options?` | supply, tempco and IPTAT rows on the kit's resistor-TC models at tt, ss, ff and sf, limits read from the locked table: `-limits TABLE`, `-dut FILE`, `-decks FOLDER`, `-models SET`, `-dir FOLDER`, `-results FILE` (judge a results file, run nothing) |
 | `$PYTHON_EXE tools/check_layout.py KINDS_FILE GDS_FOLDER` | each primitive cell of a block's GDS must sit in a closed tap ring with contacts; exit 0 only on PASS |
 | `tclsh tools/sim_table.tcl ?-runs DIR ?-samples N?? ?-worst FIGURE ?-max LIMIT?? BENCH FIGURE... < SIM_OUTPUT` | turns `signoff sim` output into a Markdown table, one row a corner, with each mismatch sample read from the run logs under DIR (`signoff sim --out DIR`), exactly samples 1 to N when N is given, and the greatest value of FIGURE named against LIMIT; any unread line, missing figure or sample fails |
@@ -67,17 +73,32 @@ path (`tools/bench.tcl`), for the second simulation on the kit's resistor-TC mod
 loop's L/C break (`blocks/bgr/tb/loop_lc.spice`, `tests/loop_lc.test`), the transient PSRR check
 (`blocks/bgr/tb/psrr_tran.spice`, `tests/psrr_tran.test`), the start-up runs with the amplifier input skewed by
 +-3 sigma (`tests/startup_skew.test`) and the schematic runs of `size.tcl`. `make characterise` runs the 1 us and
-1 ms start-up ramps over the 40 mismatch seeds at tt_m40 through `signoff sim`. The
-CACE path is not built yet. The figures are in `doc/reports/bgr_sky130_schematic.md`.
+1 ms start-up ramps over the 40 mismatch seeds at tt_m40 through `signoff sim`. The figures are in `doc/reports/bgr_sky130_schematic.md`.
+
+The CACE datasheet `blocks/bgr/cace/bgr_sky130.yaml` drives the same templates (staged by `make build` in
+`build/sky130/cace/templates` with the block symbols as primitives). CACE netlists `bgr.sch` itself through the
+project's xschemrc (`blocks/bgr/xschemrc` sources `xschem/xschemrc`), and `tests/datasheet_agree.test` holds that
+netlist to the committed one. The loop bench includes the loop view `bgr_loop` from `make build`, because CACE
+netlists only the datasheet's own cell. `make datasheet` runs the short form (tt_27, ss_m40, ff_125, and the 40
+mismatch seeds at tt_27). Where `cace` is not in `build/venv` or fails, it takes the tclsh path, which renders the
+same templates at the same conditions (`tools/render_bench.tcl -values`) and runs ngspice directly. The datasheet's
+first section and the line below name the path that ran.
+
+Datasheet path: cace, in the last `make datasheet` (2026-12-20, commit 11d0342, with local changes).
 
 ## Documents
 
-The review table of the plan's findings is `doc/design_review.rst`. Reports and datasheets are in `doc/reports/`.
+The review table of the plan's findings is `doc/design_review.rst`. The band-gap datasheet is `doc/bgr_sky130_datasheet.md`,
+and reports are in `doc/reports/`.
 
 ## Needs
 
 Magic, xschem, netgen, ngspice, KLayout with `$PYTHON_EXE` holding its Python module, tclsh, `signoff`, and
-`$PDK_ROOT` with sky130A. `.ci/run` installs the Debian packages it calls and the pinned Python packages (docutils, into `build/venv`), and fails if a tool is missing.
+`$PDK_ROOT` with sky130A. `.ci/run` installs the Debian packages it calls and the pinned Python packages (docutils
+and matplotlib, into `build/venv`), and fails if a tool is missing. It also installs CACE 2.13.0, the version that
+the registry serves, into the same venv. A CACE that does not install fails nothing there, and `make datasheet`
+then takes the tclsh path and says so. Only `tests/datasheet_agree.test`, whose three-way comparison cannot run
+without CACE, then fails.
 
 ## Sizes and kits
 
