@@ -54,7 +54,8 @@ exists and passes.
        record. ``tools/kitnet.tcl`` only checks.
      - ``make build`` and a CACE run give the same netlist. kitnet.tcl refuses a
        generic device, a symbolic size and nokit.
-     - Partly shown (section 2.1). The CACE run is not built.
+     - Shown on SKY130 (section 2.1). CACE netlists bgr.sch through the project's
+       xschemrc, and its netlist equals the committed view line for line.
    * - DR4
      - high
      - SKY130 at ff, 125 C and low resistance. The core scales as 1/R and the PTAT
@@ -238,8 +239,17 @@ number in place of a name stops xschem with no netlist. ``tools/kitnet.tcl``
 refuses a generic device, an unbound size, a wrong-kit model and nokit.
 ``tclsh tests/kitnet.test`` (30 cases, 2026-12-20, commit 5da554a) netlists a
 schematic with one instance of each symbol for both kits and holds both results
-to the expected kit lines. The CACE run that must give the same netlist is not
-built, so DR3 stays partly open.
+to the expected kit lines.
+
+CACE runs xschem in ``blocks/bgr``, where ``blocks/bgr/xschemrc`` sources the
+project's xschemrc, so the kit devices and sizes come from the same binding.
+``tclsh tests/datasheet_agree.test`` (17 cases, 2026-12-20, commit 31cbfcd) runs
+CACE 2.13.0 on the supply, tempco and loop benches at tt_27 and holds the netlist
+that CACE wrote and included to ``blocks/bgr/netlist/bgr.sky130.spice``, device
+line for device line. In the same run the CACE path, the tclsh path and
+``signoff sim`` agree on supply.idd_ua (1.43262 uA), supply.vref (0.604981 V),
+tempco.tc_ppm (45.8383 ppm/C) and loop.pm_deg (65.9944 degrees) to the six digits
+that the benches write. The SG13G2 datasheet is not built.
 
 2.2 Layout check (DR10)
 -----------------------
