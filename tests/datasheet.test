@@ -103,7 +103,7 @@ test datasheet-path-no-figure "a bench that prints no figure fails" -body {
 
 test datasheet-path-short-line "a bench that writes fewer figures than its variables fails" -body {
     run tools/datasheet.tcl -sheet [file join $cases short_line.yaml] -templates $cases -path tclsh -work [file join $tmp short_line]
-} -returnCodes error -match glob -result "*wrote 1 figures*for 2 variables*"
+} -returnCodes error -match glob -result "*holds 1 figures for 2 variables*"
 
 test datasheet-path-cace-missing "asking for the CACE path with cace hidden from PATH fails" -body {
     set saved $::env(PATH)
@@ -157,7 +157,7 @@ proc work {name figures args} {
         close [open [file join $folder plots $plot.png] w]
     }
     set fh [open [file join $folder path.txt] w]
-    puts $fh "path tclsh\nreason asked for with -path tclsh\nversion \nparameters x\nseconds 1"
+    puts $fh "path tclsh\nreason asked for with -path tclsh\nversion \nparameters x\nseconds 1\njobs 2"
     close $fh
     set fh [open [file join $folder results.tsv] w]
     puts $fh [join {parameter run sample corner temperature figure value} \t]

@@ -8,9 +8,10 @@ proc fail {msg} { puts stderr "bench.tcl: $msg"; exit 1 }
 set root [file normalize [file join [file dirname [info script]] ..]]
 set number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
 
-#--- Model sets --------------------------------------------------------------
+#--- Libraries ---------------------------------------------------------------
 
 source [file join $root tools models.tcl]
+source [file join $root tools runs.tcl]
 
 #--- Arguments ---------------------------------------------------------------
 
@@ -175,13 +176,7 @@ set found [dict create]
 if {${-cace} ne ""} {
     set data [file join $folder ${bench}_[dict get ${-cace} N].data]
     if {![file readable $data]} { fail "$bench printed no figure: no result file [file tail $data] (see $folder/run.log)" }
-    set fh [open $data]; set rows [lsearch -all -inline -not [split [string trim [read $fh]] \n] ""]; close $fh
-    if {[llength $rows] != 1} { fail "$bench wrote [llength $rows] lines to [file tail $data], not one" }
-    set words [regexp -all -inline {\S+} [lindex $rows 0]]
-    if {[llength $words] != [llength $figures]} {
-        fail "$bench wrote [llength $words] figures to [file tail $data] for [llength $figures] variables ($figures)"
-    }
-    foreach name $figures value $words { dict lappend found $name $value }
+    foreach name $figures value [read_result_file $data $figures] { dict lappend found $name $value }
 } else {
     foreach line [split $log \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value] && $name in $figures} {

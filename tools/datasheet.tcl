@@ -8,6 +8,7 @@ proc fail {msg} { puts stderr "datasheet.tcl: $msg"; exit 1 }
 set root   [file normalize [file join [file dirname [info script]] ..]]
 set number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
 package require yaml
+source [file join $root tools runs.tcl]
 
 #--- Arguments ---------------------------------------------------------------
 
@@ -92,36 +93,12 @@ proc condition_values {condition} {
     fail "a condition has no value: $condition"
 }
 
-proc launch {job} {
-    global jobs running
-    if {[catch {open |[concat [dict get $jobs $job command] [list 2>@1]] r} channel]} {
-        fail "cannot start run $job: $channel"
-    }
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list collect $channel $job]
-    incr running
-}
-
-proc collect {channel job} {
-    global output status running queue
-    append output($job) [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    set status($job) [catch {close $channel}]
-    incr running -1
-    if {[llength $queue]} {
-        set queue [lassign $queue next]
-        launch $next
-    } elseif {!$running} {
-        set ::done 1
-    }
-}
-
 proc run_tclsh {} {
-    global data root work jobs running queue status output sheet
+    global data root work
     set parameters [file join $work tclsh parameters]
     set defaults [dict get $data default_conditions]
     set jobs [dict create]
+    set runs [dict create]
     dict for {name parameter} [dict get $data parameters] {
         set tool [dict get $parameter tool ngspice]
         set template [file join $::templates_folder [dict get $tool template]]
@@ -152,9 +129,8 @@ proc run_tclsh {} {
                     set folder [file join $folder run_$inner]
                     dict set values $collate $sample
                 }
-                dict set jobs "$name $index $inner" folder $folder
-                dict set jobs "$name $index $inner" values $values
-                dict set jobs "$name $index $inner" command [list tclsh [file join $root tools bench.tcl] \
+                dict set runs "$name $index $inner" [list $folder $values]
+                dict set jobs "$name $index $inner" [list tclsh [file join $root tools bench.tcl] \
                     -cace $values -variables [dict get $tool variables] -spiceinit [file join $root [dict get $tool spiceinit_path]] \
                     -dir $folder $template]
                 incr inner
@@ -162,19 +138,14 @@ proc run_tclsh {} {
             incr index
         }
     }
-    set running 0
-    set queue [dict keys $jobs]
-    while {$running < $::workers && [llength $queue]} {
-        set queue [lassign $queue job]
-        launch $job
-    }
-    vwait ::done
+    set finished [run_jobs $jobs $::workers]
 
     # conditions beside each run's results, as CACE writes them
-    foreach job [dict keys $jobs] {
-        if {$status($job)} { fail "tclsh path: run $job failed: [string trim $output($job)]" }
-        set fh [open [file join [dict get $jobs $job folder] conditions.yaml] w]
-        dict for {key value} [dict get $jobs $job values] { puts $fh "$key: $value" }
+    dict for {job run} $runs {
+        if {[dict get $finished $job status]} { fail "tclsh path: run $job failed: [string trim [dict get $finished $job output]]" }
+        lassign $run folder values
+        set fh [open [file join $folder conditions.yaml] w]
+        dict for {key value} $values { puts $fh "$key: $value" }
         close $fh
     }
     return $parameters
@@ -231,12 +202,7 @@ dict for {name parameter} [dict get $data parameters] {
         }
         set result [file join $run ${bench}_[dict get $conditions N].data]
         if {![file readable $result]} { fail "$bench printed no figure: no [file tail $result] in $run" }
-        set fh [open $result]; set lines [lsearch -all -inline -not [split [string trim [read $fh]] \n] ""]; close $fh
-        if {[llength $lines] != 1} { fail "$result holds [llength $lines] lines, not one" }
-        set words [regexp -all -inline {\S+} [lindex $lines 0]]
-        if {[llength $words] != [llength $variables]} {
-            fail "$result holds [llength $words] figures for [llength $variables] variables ($variables)"
-        }
+        set words [read_result_file $result $variables]
         set sample [expr {[dict exists $conditions iterations] ? [dict get $conditions iterations] : 0}]
         foreach variable $variables value $words {
             if {![regexp $number $value]} { fail "$result: $variable = $value, which is no number" }
@@ -256,6 +222,7 @@ puts $fh "reason $reason"
 puts $fh "version $version"
 puts $fh "parameters $parameters"
 puts $fh "seconds [expr {[clock seconds] - $started}]"
+puts $fh "jobs $workers"
 close $fh
 
 if {$path eq "cace"} {

@@ -44,7 +44,7 @@ foreach line [read_lines [file join ${-work} path.txt]] {
     if {![regexp {^(\w+) ?(.*)$} $line -> key value]} { fail "path.txt: cannot read '$line'" }
     dict set run $key $value
 }
-foreach key {path reason version seconds} {
+foreach key {path reason version seconds jobs} {
     if {![dict exists $run $key]} { fail "path.txt has no $key" }
 }
 
@@ -132,7 +132,7 @@ say "# bgr: band-gap reference on SKY130, datasheet" ""
 say "## 1 Path and run" ""
 say "The figures below are from $stamp, on the schematic, by $how."
 say "The benches ran at the three points of the short form and, for mismatch, at 40 fixed seeds at tt_27."
-say "The run took [dict get $run seconds] s." ""
+say "The benches took [dict get $run seconds] s with [dict get $run jobs] runs at a time." ""
 say "The table below names the path that ran and the reason."
 say "" "| item | value |" "|---|---|"
 say "| path | $path |"

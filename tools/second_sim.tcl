@@ -15,6 +15,7 @@ set corners {tt_27 ss_27 ff_27 sf_27}
 set workers 2
 
 source [file join $root tools limits_table.tcl]
+source [file join $root tools runs.tcl]
 
 #--- Arguments ---------------------------------------------------------------
 
@@ -56,31 +57,6 @@ set benches [lsort -unique [lmap check $checks {lindex [split [lindex $check 1] 
 
 #--- Runs --------------------------------------------------------------------
 
-proc launch {job} {
-    global jobs running
-    if {[catch {open |[concat [dict get $jobs $job command] [list 2>@1]] r} channel]} {
-        fail "cannot start the $job run: $channel"
-    }
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list collect $channel $job]
-    incr running
-}
-
-proc collect {channel job} {
-    global jobs output status running queue
-    append output($job) [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    set status($job) [catch {close $channel}]
-    incr running -1
-    if {[llength $queue]} {
-        set queue [lassign $queue next]
-        launch $next
-    } elseif {!$running} {
-        set ::done 1
-    }
-}
-
 if {[dict get $options -results] eq ""} {
     set dut    [dict get $options -dut]
     set folder [file normalize [dict get $options -dir]]
@@ -100,30 +76,25 @@ if {[dict get $options -results] eq ""} {
             if {![dict exists $entry $key]} { fail "$limits_path: corner $corner has no $key" }
         }
         foreach bench $benches {
-            dict set jobs "$corner $bench" command [list tclsh [file join $root tools bench.tcl] \
+            dict set jobs "$corner $bench" [list tclsh [file join $root tools bench.tcl] \
                 -models [dict get $options -models] -corner [dict get $entry process] -passives $passives \
                 -temp [dict get $entry temp] -vdd [dict get $entry vdd] -dut $dut \
                 -dir [file join $folder ${corner}_$bench] [file join [dict get $options -decks] $bench.spice]]
         }
     }
-    set running 0
-    set queue [dict keys $jobs]
-    while {$running < $workers && [llength $queue]} {
-        set queue [lassign $queue job]
-        launch $job
-    }
-    vwait done
+    set finished [run_jobs $jobs $workers]
 
     # one line a figure, or one line for a failed run
     set results {}
     foreach job [dict keys $jobs] {
         lassign $job corner bench
-        if {$status($job)} {
-            set reason [string trim [lindex [split [string trim $output($job)] \n] end]]
+        set output [dict get $finished $job output]
+        if {[dict get $finished $job status]} {
+            set reason [string trim [lindex [split [string trim $output] \n] end]]
             lappend results "$corner $bench: failed: $reason"
             continue
         }
-        foreach line [split [string trim $output($job)] \n] {
+        foreach line [split [string trim $output] \n] {
             lappend results "$corner $bench.$line"
         }
     }
