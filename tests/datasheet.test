@@ -117,6 +117,39 @@ test datasheet-path-unknown "an unknown path is refused" -body {
     run tools/datasheet.tcl -path spectre -work [file join $tmp unknown]
 } -returnCodes error -match glob -result "*-path takes auto, cace or tclsh*"
 
+# The stand-in cace leaves CACE's run folders, so the CACE path's reading is held to them.
+proc with_fake_cace {settings body} {
+    set saved [array get ::env]
+    set ::env(PATH) [file join $::cases fake_cace]:[path_without_cace]
+    foreach {name value} $settings { set ::env($name) $value }
+    set rc [catch {uplevel 1 $body} result]
+    foreach name [array names ::env] {
+        if {![dict exists $saved $name]} { unset ::env($name) }
+    }
+    foreach {name value} $saved { set ::env($name) $value }
+    return -code $rc $result
+}
+
+test datasheet-cace-read "the CACE path reads the figures from CACE's run folders" -body {
+    with_fake_cace {FAKE_CACE_LOG ""} {
+        run tools/datasheet.tcl -sheet [file join $cases rc.yaml] -templates $cases -path cace -work [file join $tmp fake]
+    }
+    set fh [open [file join $tmp fake results.tsv]]; set lines [lrange [split [string trim [read $fh]] \n] 1 end]; close $fh
+    lmap line $lines { lrange [split $line \t] 5 6 }
+} -result {{vout 0.9} {iin_ua 900} {vout 0.9} {iin_ua 900}}
+
+test datasheet-cace-log-error "an ngspice error in a CACE run's log fails, though CACE read a figure" -body {
+    with_fake_cace {FAKE_CACE_LOG "Error: no such vector vref"} {
+        run tools/datasheet.tcl -sheet [file join $cases rc.yaml] -templates $cases -path cace -work [file join $tmp fake_error]
+    }
+} -returnCodes error -match glob -result "*cace path: ngspice failed in*no such vector*"
+
+test datasheet-cace-fallback "where cace fails, auto takes the tclsh path and names the reason" -body {
+    with_fake_cace {FAKE_CACE_EXIT 1} {
+        run tools/datasheet.tcl -sheet [file join $cases rc.yaml] -templates $cases -path auto -work [file join $tmp fake_exit]
+    }
+} -match glob -result "*datasheet: path tclsh (cace exited with 1 (stand-in stopped))*"
+
 #--- Rendering -----------------------------------------------------------------
 
 test datasheet-render-seed "a CACE expression takes the sample's seed, as CACE renders it" -body {

@@ -151,20 +151,7 @@ if {[catch {exec ngspice -b run.spice > run.log 2> run.err} message options]} {
 set fh [open run.log]; set log [read $fh]; close $fh
 set fh [open run.err]; set err [read $fh]; close $fh
 
-set patterns {
-    {^\s*(Error|ERROR|Fatal|FATAL)\M(?!\s*=)} {error:} {simulation\(s\) aborted} {interrupted due to error}
-    {Timestep too small} {iteration limit} {no such command} {is not a valid .* line, ignored}
-    {^Undefined parameter} {Unable to open input file} {could not find a valid modelname}
-    {^Too (few|many) parameters for subcircuit} {no such vector} {Can't evaluate}
-    {^Warning from checkvalid} {^Warning: (upper|lower) limit} {^Warning : IC on non-existent node}
-    {Warning : Nodeset on non-existent node}
-}
-set errors {}
-foreach line [split $log\n$err \n] {
-    foreach pattern $patterns {
-        if {[regexp $pattern $line]} { lappend errors [string trim $line]; break }
-    }
-}
+set errors [ngspice_errors $log\n$err]
 if {[llength $errors]} { fail "ngspice failed on $bench ($condition): [lindex $errors 0] (see $folder/run.log)" }
 if {$status != 0} { fail "ngspice exited with $status on $bench ($condition) (see $folder/run.log)" }
 if {![string match "*Doing analysis at TEMP*" $log$err]} { fail "$bench ran no analysis (see $folder/run.log)" }

@@ -174,6 +174,7 @@ switch -- ${-path} {
 }
 set path cace
 set version ""
+if {$parameters ne ""} { set reason "cace is on PATH and ran every parameter" }
 if {$parameters eq ""} {
     set path tclsh
     set parameters [run_tclsh]
@@ -199,6 +200,16 @@ dict for {name parameter} [dict get $data parameters] {
         set conditions [::yaml::yaml2dict -file [file join $run conditions.yaml]]
         foreach key {corner temperature N} {
             if {![dict exists $conditions $key]} { fail "$run/conditions.yaml has no $key" }
+        }
+        # CACE reads a result file without a look at ngspice's log, so the log is read here.
+        if {$path eq "cace"} {
+            set logs [glob -nocomplain [file join $run ngspice_std*.out]]
+            if {[file join $run ngspice_stdout.out] ni $logs} { fail "cace path: $run has no ngspice_stdout.out" }
+            set text ""
+            foreach log $logs { set fh [open $log]; append text [read $fh] \n; close $fh }
+            set errors [ngspice_errors $text]
+            if {[llength $errors]} { fail "cace path: ngspice failed in $run: [lindex $errors 0]" }
+            if {![string match "*Doing analysis at TEMP*" $text]} { fail "cace path: $run ran no analysis" }
         }
         set result [file join $run ${bench}_[dict get $conditions N].data]
         if {![file readable $result]} { fail "$bench printed no figure: no [file tail $result] in $run" }

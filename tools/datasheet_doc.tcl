@@ -136,7 +136,7 @@ say "The benches took [dict get $run seconds] s with [dict get $run jobs] runs a
 say "The table below names the path that ran and the reason."
 say "" "| item | value |" "|---|---|"
 say "| path | $path |"
-say "| reason | [expr {$path eq "cace" ? "cace ran and wrote every figure" : [dict get $run reason]}] |"
+say "| reason | [dict get $run reason] |"
 say "| CACE datasheet | blocks/bgr/cace/bgr_sky130.yaml (the short form is written from the same limits table) |"
 say "| netlist | bgr.sch netlisted by [expr {$path eq "cace" ? "CACE" : "tools/render_bench.tcl"}] with the project's xschemrc, and the loop view bgr_loop from make build |"
 say "| models | build/sky130/models/corners.lib.spice, written by tools/corner_lib.tcl from the kit's combined models |"

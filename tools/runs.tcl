@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------------
-# runs.tcl  Parallel runs and CACE result files
+# runs.tcl  Parallel runs, ngspice logs and CACE result files
 #-----------------------------------------------------------------------------
 
 # Define proc fail before calling these procs. They call the caller's own fail, so that each
@@ -63,6 +63,27 @@ proc runs::collect {channel job} {
     } elseif {!$running} {
         set ::runs::done 1
     }
+}
+
+#--- ngspice logs ---------------------------------------------------------------
+
+# Lines of an ngspice log that void a run: errors, aborted analyses, lost nodes and models.
+proc ngspice_errors {text} {
+    set patterns {
+        {^\s*(Error|ERROR|Fatal|FATAL)\M(?!\s*=)} {error:} {simulation\(s\) aborted} {interrupted due to error}
+        {Timestep too small} {iteration limit} {no such command} {is not a valid .* line, ignored}
+        {^Undefined parameter} {Unable to open input file} {could not find a valid modelname}
+        {^Too (few|many) parameters for subcircuit} {no such vector} {Can't evaluate}
+        {^Warning from checkvalid} {^Warning: (upper|lower) limit} {^Warning : IC on non-existent node}
+        {Warning : Nodeset on non-existent node}
+    }
+    set errors {}
+    foreach line [split $text \n] {
+        foreach pattern $patterns {
+            if {[regexp $pattern $line]} { lappend errors [string trim $line]; break }
+        }
+    }
+    return $errors
 }
 
 #--- Result files ----------------------------------------------------------------
