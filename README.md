@@ -84,7 +84,7 @@ mismatch seeds at tt_27). Where `cace` is not in `build/venv` or fails, it takes
 same templates at the same conditions (`tools/render_bench.tcl -values`) and runs ngspice directly. The datasheet's
 first section and the line below name the path that ran.
 
-Datasheet path: cace, in the last `make datasheet` (2026-12-20, commit 11d0342, with local changes).
+Datasheet path: cace (cace is on PATH and ran every parameter), in the last `make datasheet` (2026-12-20, commit 2b06859).
 
 ## Documents
 

@@ -3,16 +3,16 @@
 
 ## 1 Path and run
 
-The figures below are from `make datasheet` (2026-12-20, commit 11d0342, with local changes), on the schematic, by the CACE path (cace 2.13.0).
+The figures below are from `make datasheet` (2026-12-20, commit 2b06859), on the schematic, by the CACE path (cace 2.13.0).
 The benches ran at the three points of the short form and, for mismatch, at 40 fixed seeds at tt_27.
-The run took 144 s.
+The benches took 381 s with 2 runs at a time.
 
 The table below names the path that ran and the reason.
 
 | item | value |
 |---|---|
 | path | cace |
-| reason | cace ran and wrote every figure |
+| reason | cace is on PATH and ran every parameter |
 | CACE datasheet | blocks/bgr/cace/bgr_sky130.yaml (the short form is written from the same limits table) |
 | netlist | bgr.sch netlisted by CACE with the project's xschemrc, and the loop view bgr_loop from make build |
 | models | build/sky130/models/corners.lib.spice, written by tools/corner_lib.tcl from the kit's combined models |
@@ -114,10 +114,25 @@ Sigma is the sample deviation, with 40 - 1 in the denominator. The figures are b
 
 The combined models that signoff loads give the high-ohmic poly no temperature coefficient. The kit's
 libs.tech/ngspice models do, so supply and tempco also run on them (tools/second_sim.tcl, the project's
-second simulation). Its figures stand beside the combined-model figures of section 5 below, from the same run.
+second simulation). Its figures are below, beside the combined-model figures of the same run where the short
+form has the corner.
 
 | corner | figure | combined models | resistor-TC models |
 |---|---|---|---|
+| tt_27 | supply.idd_ua | 1.433 | 1.486 |
+| tt_27 | supply.iptat_ua | 0.0920 | 0.0954 |
+| tt_27 | supply.vref | 0.6050 | 0.6054 |
+| tt_27 | tempco.iptat_ratio | 1.680 | 2.124 |
+| tt_27 | tempco.tc_ppm | 45.84 | 40.77 |
+| tt_27 | tempco.vref_max | 0.6050 | 0.6058 |
+| tt_27 | tempco.vref_min | 0.6004 | 0.6017 |
+| ss_27 | supply.idd_ua | not in the short form | 1.453 |
+| ss_27 | supply.iptat_ua | not in the short form | 0.0928 |
+| ss_27 | supply.vref | not in the short form | 0.6079 |
+| ss_27 | tempco.iptat_ratio | 1.684 | 2.122 |
+| ss_27 | tempco.tc_ppm | 47.93 | 53.49 |
+| ss_27 | tempco.vref_max | 0.6053 | 0.6086 |
+| ss_27 | tempco.vref_min | 0.6005 | 0.6033 |
 | ff_27 | supply.idd_ua | not in the short form | 1.521 |
 | ff_27 | supply.iptat_ua | not in the short form | 0.0982 |
 | ff_27 | supply.vref | not in the short form | 0.6027 |
@@ -132,20 +147,6 @@ second simulation). Its figures stand beside the combined-model figures of secti
 | sf_27 | tempco.tc_ppm | not in the short form | 40.91 |
 | sf_27 | tempco.vref_max | not in the short form | 0.6058 |
 | sf_27 | tempco.vref_min | not in the short form | 0.6017 |
-| ss_27 | supply.idd_ua | not in the short form | 1.453 |
-| ss_27 | supply.iptat_ua | not in the short form | 0.0928 |
-| ss_27 | supply.vref | not in the short form | 0.6079 |
-| ss_27 | tempco.iptat_ratio | 1.684 | 2.122 |
-| ss_27 | tempco.tc_ppm | 47.93 | 53.49 |
-| ss_27 | tempco.vref_max | 0.6053 | 0.6086 |
-| ss_27 | tempco.vref_min | 0.6005 | 0.6033 |
-| tt_27 | supply.idd_ua | 1.433 | 1.486 |
-| tt_27 | supply.iptat_ua | 0.092 | 0.0954 |
-| tt_27 | supply.vref | 0.605 | 0.6054 |
-| tt_27 | tempco.iptat_ratio | 1.68 | 2.124 |
-| tt_27 | tempco.tc_ppm | 45.84 | 40.77 |
-| tt_27 | tempco.vref_max | 0.605 | 0.6058 |
-| tt_27 | tempco.vref_min | 0.6004 | 0.6017 |
 
 ## 8 Plots
 
