@@ -27,7 +27,7 @@ if {![file isdirectory $templates]} { fail "no template folder $templates" }
 
 #--- Block ---------------------------------------------------------------------
 
-# Benches in datasheet order, and the mismatch bench's sample variable
+# benches in datasheet order
 set benches  {supply tempco mc psrr loop startup startup_fast startup_slow line line_step}
 foreach bench [dict get $options -benches] {
     if {$bench ni $benches} { fail "-benches: no bench $bench (known: $benches)" }
@@ -35,6 +35,7 @@ foreach bench [dict get $options -benches] {
 if {[llength [dict get $options -benches]]} {
     set benches [lmap bench $benches {expr {$bench in [dict get $options -benches] ? $bench : [continue]}}]
 }
+# the bench that runs the mismatch seeds, the block and its kits
 set mismatch mc
 set block    bgr
 set kits     {sky130 {pdk sky130A display SKY130 vdd_pin "supply, 1.8 V nominal"}}

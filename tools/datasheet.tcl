@@ -79,7 +79,7 @@ proc run_cace {executable} {
 
 #--- tclsh path --------------------------------------------------------------
 
-# Every condition set of a parameter, in CACE's order: the last condition varies fastest.
+# The values of one condition: a list, a whole-number range from minimum to maximum, or the typical value.
 proc condition_values {condition} {
     if {[dict exists $condition enumerate]} { return [dict get $condition enumerate] }
     if {[dict exists $condition minimum] && [dict exists $condition maximum]} {
