@@ -144,6 +144,12 @@ test datasheet-cace-log-error "an ngspice error in a CACE run's log fails, thoug
     }
 } -returnCodes error -match glob -result "*cace path: ngspice failed in*no such vector*"
 
+test datasheet-cace-lost-run "a CACE run folder that is missing fails, though every other run gave its figures" -body {
+    with_fake_cace {FAKE_CACE_RUNS 1} {
+        run tools/datasheet.tcl -sheet [file join $cases rc.yaml] -templates $cases -path cace -work [file join $tmp fake_lost]
+    }
+} -returnCodes error -match glob -result "*rc_tt_27 left 1 runs*not 2*"
+
 test datasheet-cace-fallback "where cace fails, auto takes the tclsh path and names the reason" -body {
     with_fake_cace {FAKE_CACE_EXIT 1} {
         run tools/datasheet.tcl -sheet [file join $cases rc.yaml] -templates $cases -path auto -work [file join $tmp fake_exit]
@@ -174,6 +180,10 @@ test datasheet-render-expression "an expression that is not arithmetic is refuse
 test datasheet-bench-cace-spice "a CACE run of a plain deck is refused" -body {
     run tools/bench.tcl -cace {N 0} -variables vref blocks/bgr/tb/decks/supply.spice
 } -returnCodes error -match glob -result "*-cace renders a template*"
+
+test datasheet-bench-cace-corner "a CACE run refuses a corner option that its values would override" -body {
+    run tools/bench.tcl -cace {N 0 corner tt} -variables vref -corner ss blocks/bgr/tb/supply.sch
+} -returnCodes error -match glob -result "*-cace takes -corner from its values*"
 
 test datasheet-bench-cace-variables "a CACE run with no variables is refused" -body {
     run tools/bench.tcl -cace {N 0} blocks/bgr/tb/supply.sch
@@ -238,11 +248,31 @@ test datasheet-doc-past-min "a value just past a minimum is missed" -body {
     lrange [row [work past_min {psrr_tt_27 psrr_1k_db 39.99}] psrr_1k] 4 6
 } -result {{40 dB min} -0.0% missed}
 
-test datasheet-doc-sigma "sigma over mean of three samples matches the hand value" -body {
-    # mean 0.61 V, sample sigma 10 mV, 1.64% of the mean
-    set text [work sigma {mc_tt_27 vref 0.60 mc_tt_27 vref 0.61 mc_tt_27 vref 0.62}]
-    lrange [row $text {0.6100 V}] 1 3
-} -result {{10.00 mV} 1.64% {0.6000 V}}
+# 20 samples at 0.60 V and 20 at 0.62 V, as many as the row takes
+proc halves {count} {
+    set figures {}
+    for {set i 0} {$i < $count} {incr i} { lappend figures mc_tt_27 vref [expr {$i % 2 ? 0.62 : 0.60}] }
+    return $figures
+}
+
+test datasheet-doc-sigma "sigma over mean of 40 samples matches the hand value" -body {
+    # mean 0.61 V, sample sigma 0.01 * sqrt(40 / 39) = 10.13 mV, 1.66% of the mean
+    lrange [row [work sigma [halves 40]] {0.6100 V}] 1 3
+} -result {{10.13 mV} 1.66% {0.6000 V}}
+
+test datasheet-doc-samples "a mismatch figure with one sample fewer than the row takes fails" -body {
+    work samples [halves 39]
+} -returnCodes error -match glob -result "*has 39 samples, and row vref_sigma takes 40*"
+
+test datasheet-doc-missing-figure "a row whose bench the sheet runs, with no figure in the results, fails" -body {
+    set fh [open [file join $cases doc.yaml]]; set sheet [read $fh]; close $fh
+    append sheet "parameters:\n  supply_tt_27:\n    tool:\n      ngspice:\n        template: supply.sch\n"
+    work missing_figure {supply_tt_27 vref 0.6} datasheet.yaml $sheet
+} -returnCodes error -match glob -result "*results.tsv holds no supply.idd_ua*"
+
+test datasheet-doc-empty-second "an empty result file of the second simulation fails" -body {
+    work empty_second {supply_tt_27 idd_ua 2.5} second.txt ""
+} -returnCodes error -match glob -result "*holds no result*"
 
 test datasheet-doc-garbled "a garbled results line fails" -body {
     work garbled {supply_tt_27 idd_ua 2.5} results.tsv "parameter\trun\tsample\tcorner\ttemperature\tfigure\tvalue\nsupply_tt_27 idd_ua"
@@ -265,7 +295,7 @@ test datasheet-doc-failed-second "a failed run of the second simulation fails" -
 
 test datasheet-doc-one-sample "a mismatch figure of one sample fails" -body {
     work one_sample {mc_tt_27 vref 0.60}
-} -returnCodes error -match glob -result "*has 1 samples*"
+} -returnCodes error -match glob -result "*has 1 samples, and row vref_sigma takes 40*"
 
 #--- Plots and the mismatch script -----------------------------------------------
 

@@ -18,12 +18,14 @@ source [file join $root tools runs.tcl]
 set options {-kit sky130 -models combined -corner tt -passives typical -temp 27 -vdd 1.8 -seed "" -dir "" -deck_only 0
     -cace "" -variables "" -spiceinit ""}
 set duts {}
+set given {}
 set args $argv
 while {[llength $args] > 1} {
     set args [lassign $args key value]
     if {$key eq "-dut"} { lappend duts $value; continue }
     if {![dict exists $options $key]} { fail "unknown option '$key' (known: -dut [dict keys $options])" }
     dict set options $key $value
+    lappend given $key
 }
 if {[llength $args] != 1 || [string index [lindex $args 0] 0] eq "-"} {
     fail "usage: tclsh tools/bench.tcl ?option value ...? DECK.spice|TEMPLATE.sch"
@@ -46,6 +48,9 @@ if {${-cace} ne ""} {
     if {[catch {dict size ${-cace}}] || ![dict exists ${-cace} N]} { fail "-cace takes names and values, N among them" }
     if {![llength ${-variables}]} { fail "-cace needs -variables, the columns of the result file" }
     if {[llength $duts]} { fail "-cace takes the DUT from the template, not from -dut" }
+    foreach key {-models -corner -passives -temp -vdd -seed} {
+        if {$key in $given} { fail "-cace takes $key from its values, not from $key" }
+    }
 }
 if {${-spiceinit} ne "" && ![file readable ${-spiceinit}]} { fail "cannot read the spiceinit file '${-spiceinit}'" }
 foreach dut $duts {

@@ -93,6 +93,19 @@ proc condition_values {condition} {
     fail "a condition has no value: $condition"
 }
 
+# Run folders that a parameter must leave: one a condition set, one a sample within it where
+# the parameter collates samples.
+proc expected_runs {parameter} {
+    global data
+    set tool [dict get $parameter tool ngspice]
+    set conditions [dict create]
+    dict for {condition value} [dict get $data default_conditions] { dict set conditions $condition [condition_values $value] }
+    dict for {condition value} [dict get $parameter conditions] { dict set conditions $condition [condition_values $value] }
+    set count 1
+    dict for {condition values} $conditions { set count [expr {$count * [llength $values]}] }
+    return $count
+}
+
 proc run_tclsh {} {
     global data root work
     set parameters [file join $work tclsh parameters]
@@ -193,10 +206,14 @@ dict for {name parameter} [dict get $data parameters] {
     set bench [file rootname [dict get $tool template]]
     set variables [dict get $tool variables]
     set folder [file join $parameters $name]
-    set runs [lsort -dictionary [glob -nocomplain -type d [file join $folder run_*] [file join $folder run_* run_*]]]
-    set runs [lmap run $runs {expr {[file exists [file join $run conditions.yaml]] ? $run : [continue]}}]
-    if {![llength $runs]} { fail "$path path: no runs of $name in $folder" }
+
+    # Every run that the sheet asks for, so that a lost run can never shrink a spread unseen.
+    set pattern [expr {[dict exists $tool collate] ? [file join $folder run_* run_*] : [file join $folder run_*]}]
+    set runs [lsort -dictionary [glob -nocomplain -type d $pattern]]
+    set expected [expected_runs $parameter]
+    if {[llength $runs] != $expected} { fail "$path path: $name left [llength $runs] runs in $folder, not $expected" }
     foreach run $runs {
+        if {![file readable [file join $run conditions.yaml]]} { fail "$path path: $run has no conditions.yaml" }
         set conditions [::yaml::yaml2dict -file [file join $run conditions.yaml]]
         foreach key {corner temperature N} {
             if {![dict exists $conditions $key]} { fail "$run/conditions.yaml has no $key" }

@@ -67,9 +67,19 @@ if {![dict size $figures]} { fail "results.tsv holds no figure" }
 
 set sheet [::yaml::yaml2dict -file [file join ${-work} datasheet.yaml]]
 
+# benches that the sheet runs, whose rows must each have a figure
+set sheet_benches {}
+if {[dict exists $sheet parameters]} {
+    dict for {name parameter} [dict get $sheet parameters] {
+        lappend sheet_benches [file rootname [dict get $parameter tool ngspice template]]
+    }
+}
+
 # second simulation: corner -> figure -> value
 set second [dict create]
-foreach line [read_lines ${-second}] {
+set lines [read_lines ${-second}]
+if {![llength $lines]} { fail "${-second} holds no result" }
+foreach line $lines {
     if {[regexp {^(\S+) (\w+\.\w+) = (\S+)$} $line -> corner figure value] && [regexp $number $value]} {
         dict set second $corner $figure $value
     } else {
@@ -186,7 +196,10 @@ foreach row [dict get $table spec] {
         set value [value_at $bench $point $figure]
         if {$value ne ""} { lappend found $point $value }
     }
-    if {![llength $found]} continue
+    if {![llength $found]} {
+        if {$bench in $sheet_benches} { fail "the sheet runs $bench, and results.tsv holds no $bench.$figure" }
+        continue
+    }
     set stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}]
     set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
 
@@ -238,7 +251,7 @@ foreach row $mismatch_rows {
     foreach point [points_of $bench] {
         set values [dict get $values_of [list ${bench}_$point $figure]]
         set count [llength $values]
-        if {$count < 2} { fail "$bench at $point has $count samples" }
+        if {$count != [dict get $row samples]} { fail "$bench at $point has $count samples, and row [dict get $row name] takes [dict get $row samples]" }
         set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
         set sum 0.0
         foreach value $values { set sum [expr {$sum + ($value - $mean) ** 2}] }
