@@ -17,8 +17,8 @@ MATPLOTLIB := matplotlib==3.11.2
 CACE       := cace==2.13.0
 
 # band-gap cells and benches built so far
-BGR_CELLS   := bgr_qarray bgr bgr_loop
-BGR_LAYOUTS := bgr_qarray
+BGR_CELLS   := bgr_qarray bgr_amp bgr bgr_loop
+BGR_LAYOUTS := bgr_qarray bgr_amp
 BGR_BENCHES := supply tempco mc loop op psrr line line_step startup startup_fast startup_slow
 BGR_SYMBOLS := bgr bgr_loop
 
@@ -125,7 +125,7 @@ characterise: build
 	  echo "# bgr: operating point of the amplifier tail and the start-up clamp"; echo; \
 	  echo "## 1 Bench"; echo; \
 	  echo "Bench blocks/bgr/tb/op.sch runs one operating point of bgr at each corner, with IPTAT delivered into a 0.9 V source."; \
-	  echo "The tail XMT of bgr_core has its source on VDD and its drain on OTAS, the common source of the input pair."; \
+	  echo "The tail XMT of the amplifier bgr_amp has its source on VDD and its drain on OTAS, the common source of the input pair."; \
 	  echo "The figure tail_vsd_v is VDD - V(OTAS), tail_vdsat_v is the magnitude of the device's vdsat, and tail_margin_v is their difference."; \
 	  echo "The tail is in saturation where tail_margin_v is positive."; \
 	  echo "The figures pg_v and st_v are the mirror gates PG and the start-up clamp tap ST, the middle of R3, where the start-up device's source sits."; echo; \

@@ -111,7 +111,9 @@ exists and passes.
        sigma/mean.
      - signoff prints it caught on the schematic, through two samples that no
        power-up reaches, so it is a listed miss for vref_sigma (section 2.11).
-       The project row vref_window catches it. The pair primitive is not built.
+       The project row vref_window catches it. The patch now edits the sizing
+       record's pair_b_w_um, which both the netlist and the bgr_amp layout read
+       (section 2.12).
    * - DR10
      - high
      - The primitives drew flat into the edit cell, so the layout check could find
@@ -121,7 +123,8 @@ exists and passes.
        kind that its ``layout.kinds`` names.
      - Planted ring-removed and dummy-removed patches fail ``make check-layout``.
        An empty block fails it.
-     - Partly shown (section 2.2).
+     - Shown for the bipolar array and the pair (sections 2.2 and 2.12). The
+       mirror and the resistor string are not built.
    * - DR11
      - high
      - A 5.477 um MiM square is 63.3 fF under the kit's model C = 2 fF/um2 x (w +
@@ -261,8 +264,8 @@ check. signoff's faults item guard_ring_missing passed in ``signoff run
 signoff/bgr_sky130.toml`` (2026-12-19, commit 8bcf643), and so does the case
 check_layout-fault-ring-missing in ``tests/check_layout.test``. A block whose kinds
 list names bjt_array but holds no such cell fails the check (case
-check_layout-no-kind). The dummy-removed fault needs the pair primitive and is
-open.
+check_layout-no-kind). The dummy-removed fault pair_dummy_missing is shown in
+section 2.12.
 
 2.3 Metal plan (DR12)
 ---------------------

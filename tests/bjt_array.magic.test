@@ -11,6 +11,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root waskel]
 package require waskel
 set rules [waskel::rules load [file join $root kits sky130 rules.tcl]]
+source [file join $root tests magic_lib.tcl]
 
 # The kit's fixed-layout PNP cell that Magic's generator places; its device is the table's device.pnp.model.
 set kit_pnp sky130_fd_pr__rf_pnp_05v5_W0p68L0p68
@@ -22,46 +23,10 @@ file delete $tmp
 file mkdir $tmp
 cd $tmp
 
-# BOX (um) set as Magic's box; its corners as Magic holds them, internal units.
-proc units {box} {
-    box values {*}[lmap v $box {format %.3fum $v}]
-    return [box values]
-}
 
-# 1 when LAYER's paint in BOX (um) reaches all four of its edges (the bounding box of Magic's selection there).
-proc spans {layer box} {
-    set want [units $box]
-    select clear
-    select area $layer
-    set got [expr {$layer in [lindex [what -list] 0] ? [select bbox] : "none"}]
-    select clear
-    return [expr {[join $got] eq [join $want]}]
-}
 
-# Magic's DRC error count over the whole edit cell and its children; anything but a count is an error.
-proc drc_count {} {
-    select top cell
-    drc check
-    drc catchup
-    set n [drc listall count total]
-    if {![string is integer -strict $n]} { error "drc listall count total gave '$n', not a count" }
-    return $n
-}
 
-# `refused` when SCRIPT fails with a message holding every one of WORDS; otherwise what happened.
-proc refused {script args} {
-    if {![catch {uplevel 1 $script} msg]} { return accepted }
-    foreach word $args {
-        if {[string first $word $msg] < 0} { return "refused without '$word': $msg" }
-    }
-    return refused
-}
 
-# 1 when a cell named CELL is in Magic's memory.
-proc cell_exists {cell} {
-    set e [cellname list exists $cell]
-    return [expr {$e ne "0" && $e ne ""}]
-}
 
 # Instances in CELL: instance id -> {celldef llx lly}, corners in internal units.
 proc instances {cell} {
@@ -77,43 +42,6 @@ proc instances {cell} {
     return $found
 }
 
-# Subcircuits of a SPICE file: name -> {ports {...} devices {{name nets model} ...}}.
-# "+" lines continue the line above; any line not understood is an error.
-proc read_spice {file} {
-    set fh [open $file]; set text [read $fh]; close $fh
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    set subckts {}
-    set cur ""
-    foreach line $lines {
-        set toks [regexp -all -inline {\S+} $line]
-        if {![llength $toks] || [string match {\**} [lindex $toks 0]]} continue
-        set toks [lsearch -all -inline -not -glob $toks *=*]
-        switch -glob -- [string tolower [lindex $toks 0]] {
-            .subckt {
-                set cur [lindex $toks 1]
-                dict set subckts $cur ports [lrange $toks 2 end]
-                dict set subckts $cur devices {}
-            }
-            .ends { set cur "" }
-            .end { }
-            x* {
-                if {$cur eq ""} { error "read_spice $file: device outside a subcircuit: $line" }
-                dict with subckts $cur {
-                    lappend devices [list [lindex $toks 0] [lrange $toks 1 end-1] [lindex $toks end]]
-                }
-            }
-            default { error "read_spice $file: line not understood: $line" }
-        }
-    }
-    return $subckts
-}
 
 # Extract CELL with Magic into the working folder and read its netlist; done once, then kept.
 # Result: instance id -> {E emitter_net B base_net C collector_net} for each instance of the kit PNP.

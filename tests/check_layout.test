@@ -54,14 +54,15 @@ test check_layout-cases-made {the case script writes the case GDS} -body {
 } -result 0
 
 # The built block and the planted fault, each in its own copy of the repository.
-test check_layout-bgr-passes {make check-layout passes on a clean build of bgr_qarray} -body {
+test check_layout-bgr-passes {make check-layout passes on a clean build of bgr_qarray and bgr_amp} -body {
     set copy [repo_copy clean]
     set built [run make -C $copy --no-print-directory build]
     if {[lindex $built 0] != 0} { return "make build: [lindex $built 1]" }
     set checked [run make -C $copy --no-print-directory check-layout]
     list [outcome $checked "bgr_qarray/waskel_bjt_array_q bjt_array: ring closed, contacts on 4 sides: PASS"] \
-        [outcome $checked "check-layout: PASS (1 cells)"]
-} -result {{rc 0: found} {rc 0: found}}
+        [outcome $checked "bgr_amp/waskel_pair_amp pair: ring closed, contacts on 4 sides, dummies at both ends of 2 rows: PASS"] \
+        [outcome $checked "check-layout: PASS (2 cells)"]
+} -result {{rc 0: found} {rc 0: found} {rc 0: found}}
 
 test check_layout-fault-ring-missing {guard_ring_missing.patch makes make check-layout fail on the ring} -body {
     set copy [repo_copy patched]
@@ -71,8 +72,21 @@ test check_layout-fault-ring-missing {guard_ring_missing.patch makes make check-
     if {[lindex $built 0] != 0} { return "make build: [lindex $built 1]" }
     set checked [run make -C $copy --no-print-directory check-layout]
     list [outcome $checked "bgr_qarray/waskel_bjt_array_q bjt_array: ring not closed"] \
-        [outcome $checked "check-layout: FAIL (1 of 1 cells)"]
-} -result {{rc 2: found} {rc 2: found}}
+        [outcome $checked "bgr_amp/waskel_pair_amp pair: ring not closed"] \
+        [outcome $checked "check-layout: FAIL (2 of 2 cells)"]
+} -result {{rc 2: found} {rc 2: found} {rc 2: found}}
+
+test check_layout-fault-pair-dummy-missing {pair_dummy_missing.patch makes make check-layout fail on the pair's top row} -body {
+    set copy [repo_copy dummy]
+    set patched [run patch -p1 -d $copy -i [file join $root tests faults pair_dummy_missing.patch]]
+    if {[lindex $patched 0] != 0} { return "patch: [lindex $patched 1]" }
+    set built [run make -C $copy --no-print-directory build]
+    if {[lindex $built 0] != 0} { return "make build: [lindex $built 1]" }
+    set checked [run make -C $copy --no-print-directory check-layout]
+    list [outcome $checked "bgr_qarray/waskel_bjt_array_q bjt_array: ring closed, contacts on 4 sides: PASS"] \
+        [outcome $checked "bgr_amp/waskel_pair_amp pair: row 2 has no dummy at its right end"] \
+        [outcome $checked "check-layout: FAIL (1 of 2 cells)"]
+} -result {{rc 2: found} {rc 2: found} {rc 2: found}}
 
 # Fixture blocks: CASE.gds with top cell CASE.
 test check_layout-good {a closed ring with licon on four sides passes} -body {
@@ -121,8 +135,72 @@ test check_layout-unknown-kind {an unknown kind fails} -body {
     outcome [check_layout [kinds unknown "good nokind_array"] $gds] "unknown kind 'nokind_array'"
 } -result {rc 1: found}
 
-test check_layout-unchecked-kind {a kind not yet checked (pair) is refused} -body {
-    outcome [check_layout [kinds pair "good pair"] $gds] "kind 'pair' is not yet checked"
+test check_layout-unchecked-kind {a kind not yet checked (mirror) is refused} -body {
+    outcome [check_layout [kinds mirror "good mirror"] $gds] "kind 'mirror' is not yet checked"
+} -result {rc 1: found}
+
+#--- Pair cells ---------------------------------------------------------------
+
+# Rows of four devices have their gates at x = 0.475, 1.875, 3.275 and 4.675 um, rows at y = 0.3 and 2.3 um.
+# The rows of six start at 0.475 um and end at 7.475 um, and the rows of four beside them run 1.875 to 6.075 um.
+foreach {case rows} {
+    pair_one_row      "1 row"
+    pair_two_rows     "2 rows"
+    pair_long_bottom  "2 rows"
+    pair_long_top     "2 rows"
+} {
+    test check_layout-$case "pair case $case passes on $rows" -body {
+        outcome [check_layout [kinds $case "$case pair"] $gds] \
+            "$case/waskel_pair_f pair: ring closed, contacts on 4 sides, dummies at both ends of $rows: PASS"
+    } -result {rc 0: found}
+}
+
+foreach {case what message} {
+    pair_no_left             "the left dummy absent"
+        "row 1 has no dummy at its left end: the gate at (1.875,0.300 um) is not tied to the ring"
+    pair_no_right            "the right dummy absent"
+        "row 1 has no dummy at its right end: the gate at (3.275,0.300 um) is not tied to the ring"
+    pair_row2_no_left        "row 2 without its left dummy and row 1 whole"
+        "row 2 has no dummy at its left end: the gate at (1.875,2.300 um) is not tied to the ring"
+    pair_drain_open          "the left dummy's gate and source tied and its drain not"
+        "row 1 has no dummy at its left end: the gate at (0.475,0.300 um) is not tied to the ring"
+    pair_other_net           "the left dummy tied to its neighbour's source"
+        "row 1 has no dummy at its left end: the gate at (0.475,0.300 um) is not tied to the ring"
+    pair_via_open            "the right dummy's metal2 without a via at the ring"
+        "row 1 has no dummy at its right end: the gate at (4.675,0.300 um) is not tied to the ring"
+    pair_nwell_only          "the left dummy joined to the ring only through nwell"
+        "row 1 has no dummy at its left end: the gate at (0.475,0.300 um) is not tied to the ring"
+    pair_short_top_left      "a short row 2 over a long row 1, row 2's left end untied"
+        "row 2 has no dummy at its left end: the gate at (1.875,2.300 um) is not tied to the ring"
+    pair_short_top_right     "a short row 2 over a long row 1, row 2's right end untied"
+        "row 2 has no dummy at its right end: the gate at (6.075,2.300 um) is not tied to the ring"
+    pair_short_bottom_left   "a short row 1 under a long row 2, row 1's left end untied"
+        "row 1 has no dummy at its left end: the gate at (1.875,0.300 um) is not tied to the ring"
+    pair_short_bottom_right  "a short row 1 under a long row 2, row 1's right end untied"
+        "row 1 has no dummy at its right end: the gate at (6.075,0.300 um) is not tied to the ring"
+    pair_no_gates            "devices without poly"
+        "no gates: the cell's instances draw no poly 66/20 over diffusion 65/20"
+    pair_open_top            "good dummies in a ring without its top side"
+        "ring not closed: no polygon of the cell's own tap 65/44 has a hole"
+} {
+    test check_layout-$case "a pair with $what fails" -body {
+        outcome [check_layout [kinds $case "$case pair"] $gds] "$case/waskel_pair_f pair: $message: FAIL"
+    } -result {rc 1: found}
+}
+
+test check_layout-pair_both_ends_untied {a pair row untied at both ends fails on both} -body {
+    set result [check_layout [kinds pair_both_ends_untied "pair_both_ends_untied pair"] $gds]
+    list [outcome $result "row 1 has no dummy at its left end: the gate at (0.475,0.300 um) is not tied"] \
+        [outcome $result "row 1 has no dummy at its right end: the gate at (4.675,0.300 um) is not tied"]
+} -result {{rc 1: found} {rc 1: found}}
+
+test check_layout-pair-mixed {a passing pair and a failing one in one kinds file fail together} -body {
+    outcome [check_layout [kinds pair_mixed "pair_one_row pair\npair_no_left pair"] $gds] \
+        "check-layout: FAIL (1 of 2 cells)"
+} -result {rc 1: found}
+
+test check_layout-garbled-gds {a GDS file that cannot be read fails} -body {
+    outcome [check_layout [kinds garbled_gds "garbled pair"] $gds] "cannot read GDS"
 } -result {rc 1: found}
 
 test check_layout-missing-kinds {a missing kinds file fails} -body {

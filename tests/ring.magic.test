@@ -11,6 +11,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root waskel]
 package require waskel
 set rules [waskel::rules load [file join $root kits sky130 rules.tcl]]
+source [file join $root tests magic_lib.tcl]
 
 # Scratch folder for the selections that `covers` saves, removed at the end.
 close [file tempfile tmp waskel_ring]
@@ -31,11 +32,6 @@ set inset [expr {[dict get $rules tap.enc_licon] + $cut + max([dict get $rules l
 set least [format %.3f [expr {2 * $inset + $cut}]]
 set under [format %.3f [expr {$least - [dict get $rules grid]}]]
 
-# BOX (um) set as Magic's box; its corners as Magic holds them, internal units.
-proc units {box} {
-    box values {*}[lmap v $box {format %.3fum $v}]
-    return [box values]
-}
 
 # Paint types under BOX (um) in the edit cell, sorted.
 proc paint_in {box} {
@@ -129,24 +125,7 @@ proc corners {box w} {
                  [list $x0 [expr {$y1 - $w}] [expr {$x0 + $w}] $y1] [list [expr {$x1 - $w}] [expr {$y1 - $w}] $x1 $y1]]
 }
 
-# Magic's DRC error count over the whole edit cell and its children; anything but a count is an error.
-proc drc_count {} {
-    select top cell
-    drc check
-    drc catchup
-    set n [drc listall count total]
-    if {![string is integer -strict $n]} { error "drc listall count total gave '$n', not a count" }
-    return $n
-}
 
-# `refused` when SCRIPT fails with a message holding every one of WORDS; otherwise what happened.
-proc refused {script args} {
-    if {![catch {uplevel 1 $script} msg]} { return accepted }
-    foreach word $args {
-        if {[string first $word $msg] < 0} { return "refused without '$word': $msg" }
-    }
-    return refused
-}
 
 # psub ring, 5 um square, drawn once; the cases after it read its paint back.
 set psub_box {0 0 5 5}

@@ -36,14 +36,14 @@ proc refused {script args} {
     return refused
 }
 
-# Every key the primitives read with a literal `dict get $rules KEY` ($kind and $unit spelled out).
+# Every key the primitives read with a literal `dict get $rules KEY` ($kind, $guard, $unit and $type spelled out).
 proc keys_read {} {
     global root
     set keys {}
     foreach f [glob [file join $root waskel *.tcl]] {
         set fh [open $f]; set text [read $fh]; close $fh
         foreach {- key} [regexp -all -inline {dict get \$rules ([^\s\]]+)} $text] {
-            foreach k [list [string map {$kind psub $unit pnp} $key] [string map {$kind nwell $unit pnp} $key]] {
+            foreach k [list [string map {$kind psub $guard psub $unit pnp $type pmos} $key] [string map {$kind nwell $guard nwell $unit pnp $type nmos} $key]] {
                 if {$k ni $keys} { lappend keys $k }
             }
         }

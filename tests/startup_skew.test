@@ -78,7 +78,7 @@ test skew-source "the copy carries the skew in series with XMA's gate and nothin
 } -result {TAS 1 1}
 
 test skew-no-record-line "a record without amplifier_offset_mv fails" -body {
-    offset_sigma_mv [spill [file join $tmp bare.sizing] "set pair_w_um 96\n"]
+    offset_sigma_mv [spill [file join $tmp bare.sizing] "set pair_a_w_um 96\n"]
 } -returnCodes error -match glob -result "*has no amplifier_offset_mv*"
 
 test skew-garbled-record "a record whose offset is no number fails" -body {
@@ -86,7 +86,7 @@ test skew-garbled-record "a record whose offset is no number fails" -body {
 } -returnCodes error -match glob -result "*not a positive number*"
 
 test skew-no-input-device "a netlist without XMA on TA fails" -body {
-    skewed [spill [file join $tmp no_pair.spice] "* no pair\n.subckt bgr_core A B\n.ends\n"] 1.0 \
+    skewed [spill [file join $tmp no_pair.spice] "* no pair\n.subckt bgr_amp A B\n.ends\n"] 1.0 \
         [file join $tmp no_pair_skewed.spice]
 } -returnCodes error -match glob -result "*no input device XMA on TA*"
 

@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------------
-# check_layout.py  Guard-ring check on a block's GDS
+# check_layout.py  Guard-ring and end-dummy check on a block's GDS
 #-----------------------------------------------------------------------------
 
 import os
@@ -12,11 +12,22 @@ import klayout.db as db
 
 # Kinds of primitive; a kind's cells are named waskel_KIND_*. Only the checked ones may be listed yet.
 KINDS = ("bjt_array", "pair", "mirror", "res_string")
-CHECKED_KINDS = ("bjt_array",)
+CHECKED_KINDS = ("bjt_array", "pair")
 
-DIFF = (65, 20)
-TAP = (65, 44)
+# kinds with end dummies
+DUMMY_KINDS = ("pair", "mirror")
+
+DIFF  = (65, 20)
+TAP   = (65, 44)
+POLY  = (66, 20)
 LICON = (66, 44)
+LI    = (67, 20)
+MCON  = (67, 44)
+MET1  = (68, 20)
+VIA   = (68, 44)
+MET2  = (69, 20)
+VIA2  = (69, 44)
+MET3  = (70, 20)
 
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -61,6 +72,17 @@ def um(box, dbu):
     return f"({box.left * dbu:.3f},{box.bottom * dbu:.3f};{box.right * dbu:.3f},{box.top * dbu:.3f} um)"
 
 
+def point_um(point, dbu):
+    return f"({point.x * dbu:.3f},{point.y * dbu:.3f} um)"
+
+
+def inner_point(polygon):
+    """A point inside POLYGON: the vertex mean of its first trapezoid, which is convex."""
+    piece = polygon.decompose_trapezoids()[0]
+    points = list(piece.each_point())
+    return db.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
+
+
 def side_strips(outer, hole):
     """The four sides of a ring between its hole's bbox and its outer bbox, corners left out."""
     return {
@@ -74,63 +96,163 @@ def side_strips(outer, hole):
 #--- Checks ------------------------------------------------------------------
 
 
-def check_ring(cell):
-    """'' if CELL's devices sit in a closed tap ring with licon on its four sides, else the reason."""
+def find_ring(cell):
+    """(ring, '') if CELL's devices sit in a closed tap ring with licon on its four sides, else (None, reason)."""
     dbu = cell.layout().dbu
     devices = region(cell, DIFF, min_depth=1) + region(cell, TAP, min_depth=1)
     if devices.is_empty():
-        return "no devices: the cell's instances draw no diffusion 65/20 or tap 65/44"
+        return None, "no devices: the cell's instances draw no diffusion 65/20 or tap 65/44"
     device_box = devices.bbox()
     # The ring is the cell's own tap; tap in the instances belongs to the devices.
     ring_tap = region(cell, TAP, max_depth=0).merged()
     if ring_tap.is_empty():
-        return "no ring: the cell draws no tap 65/44 of its own"
+        return None, "no ring: the cell draws no tap 65/44 of its own"
     licon = region(cell, LICON)
 
     rings = [p for p in ring_tap.each() if p.holes() > 0]
     if not rings:
-        return "ring not closed: no polygon of the cell's own tap 65/44 has a hole"
+        return None, "ring not closed: no polygon of the cell's own tap 65/44 has a hole"
     reasons = []
     for ring in rings:
-        for h in range(ring.holes()):
-            hole = db.Polygon(list(ring.each_point_hole(h)))
-            if not (db.Region(device_box) - db.Region(hole)).is_empty():
+        # A ring may be split into several holes by straps of tap across it; every device must sit in one.
+        holes = [db.Polygon(list(ring.each_point_hole(h))) for h in range(ring.holes())]
+        if not (devices - db.Region(holes)).is_empty():
+            continue
+        on_ring = licon.inside(db.Region(ring))
+        bare = []
+        for hole in holes:
+            if db.Region(hole).interacting(devices).is_empty():
                 continue
-            on_ring = licon.inside(db.Region(ring))
             strips = side_strips(ring.bbox(), hole.bbox())
-            bare = [s for s, box in strips.items() if (on_ring & db.Region(box)).is_empty()]
-            if not bare:
-                return ""
-            reasons.append("no licon 66/44 on the ring's " + ", ".join(bare) + " side" + ("s" if len(bare) > 1 else ""))
+            bare += [s for s, box in strips.items() if (on_ring & db.Region(box)).is_empty() and s not in bare]
+        if not bare:
+            return ring, ""
+        reasons.append("no licon 66/44 on the ring's " + ", ".join(bare) + " side" + ("s" if len(bare) > 1 else ""))
     if reasons:
-        return reasons[0]
-    return f"ring does not enclose the devices: no hole of the tap ring holds their bbox {um(device_box, dbu)}"
+        return None, reasons[0]
+    return None, f"ring does not enclose the devices: no hole of the tap ring holds their bbox {um(device_box, dbu)}"
+
+
+def gate_rows(gates):
+    """GATES in rows of overlapping y-extent, bottom row first, each row ordered by x."""
+    rows = []
+    row_top = None
+    for gate in sorted(gates, key=lambda g: (g.bbox().bottom, g.bbox().left)):
+        box = gate.bbox()
+        if rows and box.bottom < row_top:
+            rows[-1].append(gate)
+            row_top = max(row_top, box.top)
+        else:
+            rows.append([gate])
+            row_top = box.top
+    return [sorted(row, key=lambda g: (g.bbox().center().x, g.bbox().center().y)) for row in rows]
+
+
+class Nets:
+    """Flat connectivity of a cell's conducting layers, probed by polygon."""
+
+    def __init__(self, cell):
+        diff = region(cell, DIFF)
+        poly = region(cell, POLY)
+        # Wells are left out on purpose. The body joins every device through them.
+        self.layers = {
+            "source_drain": diff - poly,
+            "poly":         poly,
+            "tap":          region(cell, TAP),
+            "licon":        region(cell, LICON),
+            "li":           region(cell, LI),
+            "mcon":         region(cell, MCON),
+            "met1":         region(cell, MET1),
+            "via":          region(cell, VIA),
+            "met2":         region(cell, MET2),
+            "via2":         region(cell, VIA2),
+            "met3":         region(cell, MET3),
+        }
+        self.extractor = db.LayoutToNetlist(cell.name, cell.layout().dbu)
+        for name, layer in self.layers.items():
+            self.extractor.register(layer, name)
+            self.extractor.connect(layer)
+        # Source/drain and poly touch at every gate edge, so they join only through licon.
+        for contact, layers in (("licon", ("source_drain", "poly", "tap", "li")),
+                                ("mcon", ("li", "met1")),
+                                ("via", ("met1", "met2")),
+                                ("via2", ("met2", "met3"))):
+            for name in layers:
+                self.extractor.connect(self.layers[contact], self.layers[name])
+        self.extractor.extract_netlist()
+
+    def net(self, layer, polygon):
+        """Cluster id of the net of LAYER at a point inside POLYGON, None where LAYER has no shape."""
+        net = self.extractor.probe_net(self.layers[layer], inner_point(polygon))
+        return None if net is None else net.cluster_id
+
+    def is_tied(self, gate, ring_net):
+        """True if GATE's poly and at least two source/drain regions are all on RING_NET."""
+        regions = [p.dup() for p in self.layers["source_drain"].interacting(db.Region(gate)).each()]
+        if len(regions) < 2:
+            return False
+        nets = [self.net("poly", gate)] + [self.net("source_drain", r) for r in regions]
+        return all(n == ring_net for n in nets)
+
+
+def check_dummies(cell, ring):
+    """(rows, '') if every row of gates ends in a dummy tied to RING on both sides, else (rows, reasons)."""
+    dbu = cell.layout().dbu
+    gates = (region(cell, POLY, min_depth=1) & region(cell, DIFF, min_depth=1)).merged()
+    if gates.is_empty():
+        return 0, "no gates: the cell's instances draw no poly 66/20 over diffusion 65/20"
+    nets = Nets(cell)
+    ring_net = nets.net("tap", ring)
+    if ring_net is None:
+        return 0, f"cannot probe the ring's net at {point_um(inner_point(ring), dbu)}"
+    rows = gate_rows([g.dup() for g in gates.each()])
+    reasons = []
+    for number, row in enumerate(rows, 1):
+        for end, gate in (("left", row[0]), ("right", row[-1])):
+            if not nets.is_tied(gate, ring_net):
+                where = point_um(gate.bbox().center(), dbu)
+                reasons.append(f"row {number} has no dummy at its {end} end: the gate at {where} is not tied to the ring")
+    return len(rows), "; ".join(reasons)
+
+
+def check_cell(cell, kind):
+    """(reason, what passed) for one primitive cell of KIND, reason '' on pass."""
+    ring, reason = find_ring(cell)
+    if reason:
+        return reason, ""
+    passed = "ring closed, contacts on 4 sides"
+    if kind not in DUMMY_KINDS:
+        return "", passed
+    rows, reason = check_dummies(cell, ring)
+    if reason:
+        return reason, ""
+    return "", f"{passed}, dummies at both ends of {rows} row{'' if rows == 1 else 's'}"
 
 
 def check_block(gds_folder, cell_name, kind):
-    """Checks one kinds-file entry; returns a list of (name, reason), reason '' on pass."""
+    """Checks one kinds-file entry; returns a list of (name, reason, what passed), reason '' on pass."""
     if kind not in KINDS:
-        return [(cell_name, f"unknown kind '{kind}' (known: {' '.join(KINDS)})")]
+        return [(cell_name, f"unknown kind '{kind}' (known: {' '.join(KINDS)})", "")]
     if kind not in CHECKED_KINDS:
-        return [(cell_name, f"kind '{kind}' is not yet checked (checked: {' '.join(CHECKED_KINDS)})")]
+        return [(cell_name, f"kind '{kind}' is not yet checked (checked: {' '.join(CHECKED_KINDS)})", "")]
     gds = os.path.join(gds_folder, cell_name + ".gds")
     if not os.path.isfile(gds):
-        return [(cell_name, f"no GDS {gds}")]
+        return [(cell_name, f"no GDS {gds}", "")]
     layout = db.Layout()
     try:
         layout.read(gds)
     except RuntimeError as e:
-        return [(cell_name, f"cannot read GDS {gds}: {e}")]
+        return [(cell_name, f"cannot read GDS {gds}: {e}", "")]
     top = layout.cell(cell_name)
     if top is None or not top.is_top():
         tops = " ".join(c.name for c in layout.top_cells()) or "none"
-        return [(cell_name, f"GDS {gds} has no top cell {cell_name} (top cells: {tops})")]
+        return [(cell_name, f"GDS {gds} has no top cell {cell_name} (top cells: {tops})", "")]
     prefix = cell_prefix(kind)
     cells = sorted((layout.cell(i) for i in top.called_cells()), key=lambda c: c.name)
     cells = [c for c in cells if c.name.startswith(prefix)]
     if not cells:
-        return [(cell_name, f"block holds no cell of kind {kind} ({prefix}*)")]
-    return [(f"{cell_name}/{c.name}", check_ring(c)) for c in cells]
+        return [(cell_name, f"block holds no cell of kind {kind} ({prefix}*)", "")]
+    return [(f"{cell_name}/{c.name}", *check_cell(c, kind)) for c in cells]
 
 
 #--- Main --------------------------------------------------------------------
@@ -151,12 +273,12 @@ def main(argv):
         print(f"check-layout: {kinds_file}: {reason}: FAIL")
     for cell_name, kinds in entries:
         for kind in kinds:
-            for name, reason in check_block(gds_folder, cell_name, kind):
+            for name, reason, passed in check_block(gds_folder, cell_name, kind):
                 results.append((name, reason))
                 if reason:
                     print(f"check-layout: {name} {kind}: {reason}: FAIL")
                 else:
-                    print(f"check-layout: {name} {kind}: ring closed, contacts on 4 sides: PASS")
+                    print(f"check-layout: {name} {kind}: {passed}: PASS")
     failed = [(n, r) for n, r in results if r]
     if not results:
         print("check-layout: FAIL (0 of 0 cells): nothing was checked")

@@ -52,6 +52,13 @@ proc waskel::fmt {box} {
     return [lmap v $box {format %.3f $v}]
 }
 
+# BOX with every edge rounded to Magic's grid, halves upward, so that a box centred between two
+# grid points keeps its width.
+proc waskel::snap {box} {
+    set unit [magic::i2u 1]
+    return [lmap v $box {format %.3f [expr {floor($v / $unit + 0.5 + 1e-9) * $unit}]}]
+}
+
 # BOX grown by D on every side.
 proc waskel::grow {box d} {
     lassign $box x0 y0 x1 y1

@@ -8,7 +8,8 @@ namespace eval waskel::rules {
 
     variable kits {sky130 sg13g2}
 
-    # key kind: word (a name), num (a positive number), box (four numbers), xy (two numbers)
+    # key kind: word (a name), num (a positive number), box (four numbers), xy (two numbers),
+    # options (name value pairs)
     variable required {
         kit word  magic.tech word  grid num
         layer.tap.psub word  layer.tapc.psub word  layer.tap.nwell word  layer.tapc.nwell word
@@ -21,6 +22,12 @@ namespace eval waskel::rules {
         ring.gap num  route.m1_w num  route.m2_w num  route.li_w num
         device.pnp.gencell word  device.pnp.model word  device.pnp.pitch num
         device.pnp.diff box  device.pnp.emitter xy  device.pnp.bridge box
+        diff.space num  m3.area num  route.m3_w num  route.pin_l num  route.cell_gap num
+        device.mos.options options
+        device.pmos.gencell word  device.pmos.model word  device.pmos.wmin num  device.pmos.lmin num
+        device.pmos.channel word  device.pmos.diff word  device.pmos.sdc word  device.pmos.gatec word
+        device.nmos.gencell word  device.nmos.model word  device.nmos.wmin num  device.nmos.lmin num
+        device.nmos.channel word  device.nmos.diff word  device.nmos.sdc word  device.nmos.gatec word
     }
 }
 
@@ -68,6 +75,11 @@ proc waskel::rules::load {file} {
             num  { waskel::rules::check_numbers $file $key $value 1 }
             xy   { waskel::rules::check_numbers $file $key $value 2 }
             box  { waskel::rules::check_numbers $file $key $value 4 }
+            options {
+                if {[catch {llength $value} n] || $n == 0 || $n % 2} {
+                    error "rules $file: key '$key' must hold name value pairs, not '$value'"
+                }
+            }
         }
     }
     set kit [dict get $table kit]

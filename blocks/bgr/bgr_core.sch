@@ -71,81 +71,16 @@ C {devices/lab_pin.sym} 720 930 0 0 {name=l46 sig_type=std_logic lab=MS,RM_[1:33
 C {devices/lab_pin.sym} 720 990 0 0 {name=l47 sig_type=std_logic lab=RM_[1:33],VSS}
 C {devices/lab_pin.sym} 740 960 0 1 {name=l48 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
 T {amplifier} 1020 -130 0 0 0.35 0.35 {}
-C {waskel/pmos4.sym} 1080 0 0 0 {name=MT W=bias_w_um L=bias_l_um m=tail_m spiceprefix=X}
-C {devices/lab_pin.sym} 1100 30 0 1 {name=l49 sig_type=std_logic lab=OTAS}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l50 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1100 -30 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1100 0 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {waskel/pmos4.sym} 1080 160 0 0 {name=MA W=pair_w_um L=pair_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 190 0 1 {name=l53 sig_type=std_logic lab=OTAA}
-C {devices/lab_pin.sym} 1060 160 0 0 {name=l54 sig_type=std_logic lab=TA}
-C {devices/lab_pin.sym} 1100 130 0 1 {name=l55 sig_type=std_logic lab=OTAS}
-C {devices/lab_pin.sym} 1100 160 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {waskel/pmos4.sym} 1080 320 0 0 {name=MB W=pair_w_um L=pair_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 350 0 1 {name=l57 sig_type=std_logic lab=OTAB}
-C {devices/lab_pin.sym} 1060 320 0 0 {name=l58 sig_type=std_logic lab=TB}
-C {devices/lab_pin.sym} 1100 290 0 1 {name=l59 sig_type=std_logic lab=OTAS}
-C {devices/lab_pin.sym} 1100 320 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {waskel/nmos4.sym} 1080 480 0 0 {name=NA[1:4] W=load_w_um L=load_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 450 0 1 {name=l61 sig_type=std_logic lab=NA_[1:4]}
-C {devices/lab_pin.sym} 1060 480 0 0 {name=l62 sig_type=std_logic lab=OTAA,OTAA,OTAA,OTAA}
-C {devices/lab_pin.sym} 1100 510 0 1 {name=l63 sig_type=std_logic lab=VSS,NA_[1:3]}
-C {devices/lab_pin.sym} 1100 480 0 1 {name=l64 sig_type=std_logic lab=VSS,VSS,VSS,VSS}
-C {waskel/nmos4.sym} 1080 640 0 0 {name=NA_5 W=load_cascode_w_um L=load_cascode_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 610 0 1 {name=l65 sig_type=std_logic lab=OTAA}
-C {devices/lab_pin.sym} 1060 640 0 0 {name=l66 sig_type=std_logic lab=OTAA}
-C {devices/lab_pin.sym} 1100 670 0 1 {name=l67 sig_type=std_logic lab=NA_[4]}
-C {devices/lab_pin.sym} 1100 640 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {waskel/nmos4.sym} 1080 800 0 0 {name=NC[1:4] W=load_w_um L=load_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 770 0 1 {name=l69 sig_type=std_logic lab=NC_[1:4]}
-C {devices/lab_pin.sym} 1060 800 0 0 {name=l70 sig_type=std_logic lab=OTAA,OTAA,OTAA,OTAA}
-C {devices/lab_pin.sym} 1100 830 0 1 {name=l71 sig_type=std_logic lab=VSS,NC_[1:3]}
-C {devices/lab_pin.sym} 1100 800 0 1 {name=l72 sig_type=std_logic lab=VSS,VSS,VSS,VSS}
-C {waskel/nmos4.sym} 1080 960 0 0 {name=NC_5 W=load_cascode_w_um L=load_cascode_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 930 0 1 {name=l73 sig_type=std_logic lab=OTAD}
-C {devices/lab_pin.sym} 1060 960 0 0 {name=l74 sig_type=std_logic lab=OTAA}
-C {devices/lab_pin.sym} 1100 990 0 1 {name=l75 sig_type=std_logic lab=NC_[4]}
-C {devices/lab_pin.sym} 1100 960 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {waskel/nmos4.sym} 1080 1120 0 0 {name=NB[1:4] W=load_w_um L=load_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1090 0 1 {name=l77 sig_type=std_logic lab=NB_[1:4]}
-C {devices/lab_pin.sym} 1060 1120 0 0 {name=l78 sig_type=std_logic lab=OTAB,OTAB,OTAB,OTAB}
-C {devices/lab_pin.sym} 1100 1150 0 1 {name=l79 sig_type=std_logic lab=VSS,NB_[1:3]}
-C {devices/lab_pin.sym} 1100 1120 0 1 {name=l80 sig_type=std_logic lab=VSS,VSS,VSS,VSS}
-C {waskel/nmos4.sym} 1080 1280 0 0 {name=NB_5 W=load_cascode_w_um L=load_cascode_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1250 0 1 {name=l81 sig_type=std_logic lab=OTAB}
-C {devices/lab_pin.sym} 1060 1280 0 0 {name=l82 sig_type=std_logic lab=OTAB}
-C {devices/lab_pin.sym} 1100 1310 0 1 {name=l83 sig_type=std_logic lab=NB_[4]}
-C {devices/lab_pin.sym} 1100 1280 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {waskel/nmos4.sym} 1080 1440 0 0 {name=NO[1:4] W=load_w_um L=load_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1410 0 1 {name=l85 sig_type=std_logic lab=NO_[1:4]}
-C {devices/lab_pin.sym} 1060 1440 0 0 {name=l86 sig_type=std_logic lab=OTAB,OTAB,OTAB,OTAB}
-C {devices/lab_pin.sym} 1100 1470 0 1 {name=l87 sig_type=std_logic lab=VSS,NO_[1:3]}
-C {devices/lab_pin.sym} 1100 1440 0 1 {name=l88 sig_type=std_logic lab=VSS,VSS,VSS,VSS}
-C {waskel/nmos4.sym} 1080 1600 0 0 {name=NO_5 W=load_cascode_w_um L=load_cascode_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1570 0 1 {name=l89 sig_type=std_logic lab=AOUT}
-C {devices/lab_pin.sym} 1060 1600 0 0 {name=l90 sig_type=std_logic lab=OTAB}
-C {devices/lab_pin.sym} 1100 1630 0 1 {name=l91 sig_type=std_logic lab=NO_[4]}
-C {devices/lab_pin.sym} 1100 1600 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {waskel/pmos4.sym} 1080 1760 0 0 {name=PD[1:2] W=pullup_w_um L=pullup_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1790 0 1 {name=l93 sig_type=std_logic lab=PD_[1:2]}
-C {devices/lab_pin.sym} 1060 1760 0 0 {name=l94 sig_type=std_logic lab=OTAD,OTAD}
-C {devices/lab_pin.sym} 1100 1730 0 1 {name=l95 sig_type=std_logic lab=VDD,PD_[1]}
-C {devices/lab_pin.sym} 1100 1760 0 1 {name=l96 sig_type=std_logic lab=VDD,VDD}
-C {waskel/pmos4.sym} 1080 1920 0 0 {name=PD_3 W=pullup_cascode_w_um L=pullup_cascode_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1950 0 1 {name=l97 sig_type=std_logic lab=OTAD}
-C {devices/lab_pin.sym} 1060 1920 0 0 {name=l98 sig_type=std_logic lab=OTAD}
-C {devices/lab_pin.sym} 1100 1890 0 1 {name=l99 sig_type=std_logic lab=PD_[2]}
-C {devices/lab_pin.sym} 1100 1920 0 1 {name=l100 sig_type=std_logic lab=VDD}
-C {waskel/pmos4.sym} 1080 2080 0 0 {name=PO[1:2] W=pullup_w_um L=pullup_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 2110 0 1 {name=l101 sig_type=std_logic lab=PO_[1:2]}
-C {devices/lab_pin.sym} 1060 2080 0 0 {name=l102 sig_type=std_logic lab=OTAD,OTAD}
-C {devices/lab_pin.sym} 1100 2050 0 1 {name=l103 sig_type=std_logic lab=VDD,PO_[1]}
-C {devices/lab_pin.sym} 1100 2080 0 1 {name=l104 sig_type=std_logic lab=VDD,VDD}
-C {waskel/pmos4.sym} 1080 2240 0 0 {name=PO_3 W=pullup_cascode_w_um L=pullup_cascode_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 2270 0 1 {name=l105 sig_type=std_logic lab=AOUT}
-C {devices/lab_pin.sym} 1060 2240 0 0 {name=l106 sig_type=std_logic lab=OTAD}
-C {devices/lab_pin.sym} 1100 2210 0 1 {name=l107 sig_type=std_logic lab=PO_[2]}
-C {devices/lab_pin.sym} 1100 2240 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {bgr/bgr_amp.sym} 1080 100 0 0 {name=xamp}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l49 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 60 0 0 {name=l51 sig_type=std_logic lab=TA}
+C {devices/lab_pin.sym} 980 100 0 0 {name=l52 sig_type=std_logic lab=TB}
+C {devices/lab_pin.sym} 980 140 0 0 {name=l53 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1180 40 0 1 {name=l54 sig_type=std_logic lab=AOUT}
+C {devices/lab_pin.sym} 1180 80 0 1 {name=l55 sig_type=std_logic lab=OTAS}
+C {devices/lab_pin.sym} 1180 120 0 1 {name=l56 sig_type=std_logic lab=OTAA}
+C {devices/lab_pin.sym} 1180 160 0 1 {name=l57 sig_type=std_logic lab=OTAD}
 T {beta-multiplier and PTAT output} 1380 -130 0 0 0.35 0.35 {}
 C {waskel/pmos4.sym} 1440 0 0 0 {name=PM1 W=bias_w_um L=bias_l_um m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 30 0 1 {name=l109 sig_type=std_logic lab=PB}

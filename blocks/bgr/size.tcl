@@ -118,6 +118,11 @@ set k $kits($kit)
 dict for {name value} $sizes($kit) { set $name $value }
 dict for {name value} $k { set kit_$name $value }
 
+# Both input devices take the design width. The record holds one row a side, which the
+# schematic and the layout both read, so that a change to one side reaches both views.
+set pair_a_w_um $pair_w_um
+set pair_b_w_um $pair_w_um
+
 if {![info exists env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 set models [file join $env(PDK_ROOT) $kit_models]
 set diode_models {}
@@ -439,8 +444,9 @@ source [file join $root blocks bgr size_limits.tcl]
 
 # The sizes that the schematic binds, as a draft record in the work folder.
 proc draft {name overrides} {
-    global work sizes kit segment_l_um
-    set values [dict merge $sizes($kit) [dict create segment_l_um $segment_l_um] $overrides]
+    global work sizes kit segment_l_um pair_a_w_um pair_b_w_um
+    set solved [dict create segment_l_um $segment_l_um pair_a_w_um $pair_a_w_um pair_b_w_um $pair_b_w_um]
+    set values [dict merge $sizes($kit) $solved $overrides]
     set path [file join $work $name.sizing]
     set fh [open $path w]
     dict for {size value} $values { puts $fh [format "set %-24s %s" $size $value] }
@@ -613,7 +619,8 @@ proc sigma_vth {coefficient w area type} {
     set factor [expr {$type eq "p" ? 0.028 * 7 / $w + 0.972 : 0.035 * 7 / $w + 0.965}]
     expr {$coefficient * $factor / sqrt($area)}
 }
-set pair_v    [expr {sqrt(2) * [sigma_vth $match(pfet) $pair_w_um [expr {$pair_w_um * $pair_l_um}] p]}]
+set pair_v    [expr {hypot([sigma_vth $match(pfet) $pair_a_w_um [expr {$pair_a_w_um * $pair_l_um}] p],
+                          [sigma_vth $match(pfet) $pair_b_w_um [expr {$pair_b_w_um * $pair_l_um}] p])}]
 set load_v    [expr {sqrt(2) * [sigma_vth $match(nfet) $load_w_um [expr {$load_w_um * $load_l_um * $load_stack}] n]}]
 set pullup_v  [expr {sqrt(2) * [sigma_vth $match(pfet) $pullup_w_um [expr {$pullup_w_um * $pullup_l_um * $pullup_stack}] p]}]
 set mirror_v  [expr {sqrt(2) * [sigma_vth $match(pfet) $mirror_w_um [expr {$mirror_w_um * $mirror_l_um * $mirror_stack}] p]}]
@@ -681,7 +688,8 @@ append text [row mirror_stack $mirror_stack "series devices a leg"]
 append text [row mirror_cascode_w_um $mirror_cascode_w_um]
 append text [row mirror_cascode_l_um $mirror_cascode_l_um]
 append text [rule "Amplifier"]
-append text [row pair_w_um $pair_w_um]
+append text [row pair_a_w_um $pair_a_w_um "MA, gate on TA, VA side"]
+append text [row pair_b_w_um $pair_b_w_um "MB, gate on TB, VB side"]
 append text [row pair_l_um $pair_l_um]
 append text [row load_w_um $load_w_um]
 append text [row load_l_um $load_l_um]
@@ -769,7 +777,7 @@ append text [row core_gain [format $g $gain]]
 append text [row core_gain_hand [format $g $hand_gain] "linearised core, for comparison"]
 append text [row core_ratio_r3_r1 [format $g [expr {$r3_ohm / $r1_ohm}]] "R3 / R1, not used"]
 append text "# amplifier: gain x sqrt(pair^2 + 2 (load gm ratio)^2 + (pull-up gm ratio)^2) / tap / VREF <= 1.0%\n"
-append text [row sigma_amplifier_pct [pct $sigma_amplifier] "pair [expr {$pair_w_um * $pair_l_um}] um2, load [expr {$load_w_um * $load_l_um * $load_stack}] um2"]
+append text [row sigma_amplifier_pct [pct $sigma_amplifier] "pair [expr {$pair_a_w_um * $pair_l_um}] and [expr {$pair_b_w_um * $pair_l_um}] um2, load [expr {$load_w_um * $load_l_um * $load_stack}] um2"]
 append text [row amplifier_offset_mv [format $g [expr {$offset_v * 1e3}]] "one sigma, at the taps"]
 append text [row pair_gm_per_a [format $g $pair_gm_per_a] "gm / I, 1/V, tt -40 C"]
 append text [row load_gm_per_a [format $g $load_gm_per_a]]

@@ -40,7 +40,9 @@ set m2.space         0.14
 set via2.w           0.28
 set m3.w             0.30
 set m3.space         0.30
+set m3.area          0.24
 set nwell.enc_tap    0.18
+set diff.space       0.27
 
 #--- Guard ring and routing, um ----------------------------------------------
 
@@ -52,6 +54,11 @@ set ring.gap         0.80
 set route.m2_w       0.40
 set route.m1_w       0.40
 set route.li_w       0.20
+set route.m3_w       0.40
+set route.pin_l      1.00
+
+# gap between two primitive cells placed side by side in a block, ring to ring
+set route.cell_gap   2.00
 
 #--- Bipolar unit ------------------------------------------------------------
 
@@ -63,3 +70,26 @@ set device.pnp.pitch     3.72
 set device.pnp.diff      {0.13 0.13 3.85 3.85}
 set device.pnp.emitter   {1.99 1.99}
 set device.pnp.bridge    {2.90 1.90 3.50 2.10}
+
+#--- MOS devices -------------------------------------------------------------
+
+# Magic's own generator draws each device, one finger, with its gate contact on top only, so that
+# source and drain leave downward and the gate upward. The types name the generated cell's layers,
+# from which a primitive reads where the channel and the contacts landed.
+set device.mos.options   {nf 1 guard 0 topc 1 botc 0}
+set device.pmos.gencell  sky130::sky130_fd_pr__pfet_01v8
+set device.pmos.model    sky130_fd_pr__pfet_01v8
+set device.pmos.wmin     0.42
+set device.pmos.lmin     0.15
+set device.pmos.channel  pmos
+set device.pmos.diff     pdiff
+set device.pmos.sdc      pdiffc
+set device.pmos.gatec    polycont
+set device.nmos.gencell  sky130::sky130_fd_pr__nfet_01v8
+set device.nmos.model    sky130_fd_pr__nfet_01v8
+set device.nmos.wmin     0.42
+set device.nmos.lmin     0.15
+set device.nmos.channel  nmos
+set device.nmos.diff     ndiff
+set device.nmos.sdc      ndiffc
+set device.nmos.gatec    polycont

@@ -153,27 +153,39 @@ proc swap_field {line_name from to} {
     regsub -all "(^|\\s)[quoted $from](?=\\s|\$)" $line "\\1[string map {\\ \\\\ & \\&} $to]" line
 }
 
-# span of subckt bgr_core
-proc core_span {lines path} {
-    set starts [lsearch -all -regexp $lines {(?i)^\.subckt\s+bgr_core\s}]
-    if {[llength $starts] != 1} { fail "$path holds [llength $starts] subckt bgr_core, not one" }
-    set first [lindex $starts 0]
-    set last  [lsearch -start $first -regexp $lines {(?i)^\.ends\M}]
-    if {$last < 0} { fail "$path: subckt bgr_core has no .ends" }
-    list $first $last
+# span of the one subckt that holds an instance
+proc holder_span {lines path instance} {
+    set spans {}
+    foreach first [lsearch -all -regexp $lines {(?i)^\.subckt\s}] {
+        set name [lindex [regexp -all -inline {\S+} [lindex $lines $first]] 1]
+        set last [lsearch -start $first -regexp $lines {(?i)^\.ends\M}]
+        if {$last < 0} { fail "$path: subckt $name has no .ends" }
+        set hits [lsearch -all -regexp [lrange $lines $first $last] "^[quoted $instance]\\s"]
+        if {[llength $hits] > 1} { fail "$path: subckt $name has [llength $hits] lines of $instance, not one" }
+        if {[llength $hits]} { lappend spans [list $name $first $last [expr {$first + [lindex $hits 0]}]] }
+    }
+    if {[llength $spans] != 1} {
+        fail "$path: $instance is in [llength $spans] subckts ([join [lmap span $spans { lindex $span 0 }] {, }]), not one"
+    }
+    lindex $spans 0
 }
 
-# one edit on a netlist's lines
-proc edit {lines path change} {
+# one edit on a netlist's lines, in the subckt that holds the fault's instance
+proc edit {lines path instance change} {
     if {![llength $change]} { return [list $lines {}] }
-    lassign [core_span $lines $path] first last
+    lassign [holder_span $lines $path $instance] cell first last at
     set changed {}
     switch -- [lindex $change 0] {
         merge {
             lassign $change - net into
+            # Refuse a port as the net that is renamed, since the rename would cut the port from the
+            # body. A port as the net merged into is allowed, because OTAD and the other inner nets
+            # of the amplifier are ports of bgr_amp.
             set ports [lrange [regexp -all -inline {\S+} [lindex $lines $first]] 2 end]
+            if {$net in $ports} { fail "$path: $net is a port of $cell, which a merge never renames" }
+            set fields [lrange [regexp -all -inline {\S+} [lindex $lines $at]] 1 end]
             foreach name [list $net $into] {
-                if {$name in $ports} { fail "$path: $name is a port of bgr_core, which a merge never touches" }
+                if {$name ni $fields} { fail "$path: the line of $instance does not hold net $name" }
             }
             set into_seen 0
             for {set i [expr {$first + 1}]} {$i < $last} {incr i} {
@@ -184,18 +196,16 @@ proc edit {lines path change} {
                     lappend changed $line
                 }
             }
-            if {![llength $changed]} { fail "$path: net $net does not occur in bgr_core" }
-            if {!$into_seen} { fail "$path: net $into does not occur in bgr_core" }
+            if {![llength $changed]} { fail "$path: net $net does not occur in $cell" }
+            if {!$into_seen} { fail "$path: net $into does not occur in $cell" }
         }
         size {
-            lassign $change - instance field new_field
-            set hits [lsearch -all -regexp [lrange $lines $first $last] "^[quoted $instance]\\s"]
-            if {[llength $hits] != 1} { fail "$path: bgr_core has [llength $hits] lines of $instance, not one" }
-            set i    [expr {$first + [lindex $hits 0]}]
-            set line [lindex $lines $i]
+            lassign $change - target field new_field
+            if {$target ne $instance} { fail "$path: the size edit of $instance names $target" }
+            set line  [lindex $lines $at]
             set count [swap_field line $field $new_field]
             if {$count != 1} { fail "$path: the line of $instance holds $field $count times, not once" }
-            lset lines $i $line
+            lset lines $at $line
             lappend changed $line
         }
         default { fail "unknown edit '$change'" }
@@ -226,11 +236,11 @@ dict for {fault change} $faults {
     set changes {}
     foreach view {bgr bgr_loop} {
         set path [file join $netlists $view.spice]
-        lassign [edit [split $text($view) \n] $path $change] lines changed
+        lassign [edit [split $text($view) \n] $path $fault $change] lines changed
         lappend changes $changed
         set fh [open [file join $folder $view.spice] w]; puts -nonewline $fh [join $lines \n]; close $fh
     }
-    # Refuse an edit that changes the two views differently, since both hold one bgr_core.
+    # Refuse an edit that changes the two views differently, since both hold the same subckts.
     if {[lindex $changes 0] ne [lindex $changes 1]} {
         fail "$fault: the edit changed bgr.spice and bgr_loop.spice differently"
     }

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {op: Amplifier tail headroom and VREF at one operating point} -40 -260 0 0 0.4 0.4 {}
-T {The tail XMT of bgr_core sits between VDD and OTAS. Run it with --schematic, which keeps the device names.} -40 -220 0 0 0.2 0.2 {}
+T {The tail XMT of the amplifier bgr_amp sits between VDD and OTAS. Run it with --schematic, which keeps the device names.} -40 -220 0 0 0.2 0.2 {}
 C {bgr.sym} 300 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 300 -80 0 0 {name=p1 sig_type=std_logic lab=VDD}
 C {devices/gnd.sym} 300 80 0 0 {name=l1 lab=GND}
@@ -58,7 +58,7 @@ reset
 op
 * The kit pfet is a subcircuit around one M device, which carries the tail's vdsat.
 let tail_vsd_v    = v(vdd) - v(x1.x1.otas)
-let tail_vdsat_v  = abs(@m.x1.x1.xmt.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_vdsat_v  = abs(@m.x1.x1.xamp.xmt.msky130_fd_pr__pfet_01v8[vdsat])
 let tail_margin_v = tail_vsd_v - tail_vdsat_v
 let vref          = v(vref)
 * PG and the clamp tap ST, where the start-up device's source sits

@@ -1,11 +1,12 @@
 # Waskel
 
 Waskel is a Tcl library of analog layout primitives for Magic, and a microwatt reference laid out from them.
-Primitives (package `waskel`, each takes a kit's rule table): guard ring, 3x3 bipolar array 8:1, and later the
-common-centroid pair with dummies, the ratioed mirror, the interdigitated resistor string and the unit MiM array.
+Primitives (package `waskel`, each takes a kit's rule table): guard ring, 3x3 bipolar array 8:1, common-centroid
+pair with dummies, and later the ratioed mirror, the interdigitated resistor string and the unit MiM array.
 Blocks: a sub-1 V Banba band-gap on SKY130 at 1.8 V (the same schematic on SG13G2 at 1.2 V), a code-scaled
-bias distributor and a split unit-capacitor array. Built so far: the band-gap's bipolar array cell `bgr_qarray`, and the band-gap's schematic on SKY130 with its
-sizing script and first benches.
+bias distributor and a split unit-capacitor array. Built so far: the band-gap's bipolar array cell `bgr_qarray` and
+its amplifier cell `bgr_amp` (laid out, clean in DRC and LVS), and the band-gap's schematic on SKY130 with its
+sizing script and benches.
 
 ## Commands
 
@@ -15,7 +16,7 @@ sizing script and first benches.
 | `make test` | the test command: tcltest suites (`tests/all.tcl`), `make check-layout`, the datasheet run into `build/`, then `signoff run` for each block |
 | `make datasheet` | runs the band-gap benches through CACE, or through the tclsh path where CACE is missing or fails, and writes `doc/bgr_sky130_datasheet.md` with its plots; 7 min 12 s on 2 cores (`taskset -c 0,1 make datasheet`, 2026-12-20, commit 2b06859) |
 
-Other targets: `make check-layout` (the project's own KLayout check of guard rings), `make signoff`, `make views`
+Other targets: `make check-layout` (the project's own KLayout check of guard rings and of the end dummies of pair rows), `make signoff`, `make views`
 (copies freshly built netlists over the committed ones), `make venv` (the pinned Python packages of the project's
 own checks and plots, in `build/venv`), `make cace` (CACE 2.13.0 in the same venv), `make characterise` (tables in `doc/reports` from `signoff sim` on the extracted cells
 or the schematic, not a sign-off).
@@ -37,7 +38,7 @@ Each tool below can also be run alone from the project's root.
 | `tclsh tools/datasheet_doc.tcl -work FOLDER -second FILE -plots FOLDER -stamp TEXT -command TEXT OUT.md` | writes the datasheet from a datasheet run, the second simulation's results and the plots |
 | `build/venv/bin/python tools/datasheet_plots.py PARAMETERS OUT STAMP` | the datasheet's plots (VREF against temperature, loop gain and phase, PSRR, the three start-ups, the mismatch spread), each under 100 kB and naming its run |
 | `tclsh tools/second_sim.tcl ?options?` | supply, tempco and IPTAT rows on the kit's resistor-TC models at tt, ss, ff and sf, limits read from the locked table: `-limits TABLE`, `-dut FILE`, `-decks FOLDER`, `-models SET`, `-dir FOLDER`, `-results FILE` (judge a results file, run nothing) |
-| `$PYTHON_EXE tools/check_layout.py KINDS_FILE GDS_FOLDER` | each primitive cell of a block's GDS must sit in a closed tap ring with contacts; exit 0 only on PASS |
+| `$PYTHON_EXE tools/check_layout.py KINDS_FILE GDS_FOLDER` | each primitive cell of a block's GDS must sit in a closed tap ring with contacts, and each row of a pair cell must end on both sides in a dummy whose gate, source and drain are tied to the ring; exit 0 only on PASS |
 | `tclsh tools/sim_table.tcl ?-runs DIR ?-samples N?? ?-worst FIGURE ?-max LIMIT?? BENCH FIGURE... < SIM_OUTPUT` | turns `signoff sim` output into a Markdown table, one row a corner, with each mismatch sample read from the run logs under DIR (`signoff sim --out DIR`), exactly samples 1 to N when N is given, and the greatest value of FIGURE named against LIMIT; any unread line, missing figure or sample fails |
 | `bash tools/ci_tally.sh LOG STATUS` | CI's count of a `make test` log, ending in `N passed, N failed` |
 | `tclsh tests/all.tcl ?DIR?` | runs every `*.test` (those named `*.magic.test` in Magic batch); failed cases listed in `tests/misses` are printed, not counted |
@@ -57,6 +58,8 @@ load`, which refuses a missing key, a garbled value or an unknown kit) as its fi
 |---|---|---|
 | `waskel::ring RULES -kind psub\|nwell -box {x0 y0 x1 y1}` | the edit cell | a closed ring of tap diffusion, contacts, li and metal1 whose outer edge is the box, um |
 | `waskel::bjt_array RULES -name N ...` | `waskel_bjt_array_N` | a 3x3 array of the kit's bipolar unit, 8:1 with the unit in the centre, in a guard ring; li and metal1 inside, pins E1 (centre emitter) and E8 (the eight others) on metal2 just outside the ring, VSS (base, collector, ring) on the ring's metal1 |
+| `waskel::diff_pair RULES -name N -type pmos\|nmos -w {WA WB} -l L -fingers F -dummies D -guard nwell\|psub` | `waskel_pair_N` | the two devices of a pair as F fingers a side from Magic's own kit generator, ABBA in one row (F = 2, 6, 10 ...) or ABBA over BAAB in two rows (F a multiple of 4), so both sides share one centroid; D dummies at each row end, gate, source and drain on the body; taps between rows and a guard ring; pins A_G A_D B_G B_D S and B (body) on metal2 left of the ring. It refuses an odd or zero finger count, a finger or length under the kit's minimum or off the grid, zero dummies, no ring, a ring of the wrong well and a type the table cannot draw |
+| `waskel::device_rows RULES -cell C -type pmos\|nmos -rows {{{NAME W L GATE SOURCE DRAIN} ...} ...} -body NET -guard nwell\|psub -pins {NET ...}` | C | the engine under the pair: rows of generated devices placed as given, sources and drains routed down and gates up on metal1 to metal2 tracks, nets of several rows joined by metal1 columns at the left, the body on the ring; a net with one device that is not a pin is refused |
 
 ## Sign-off
 
