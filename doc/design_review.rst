@@ -451,3 +451,35 @@ runs are in the SKY130 schematic report, sections 7.1 and 7.2.
 
 LR1 and LR3 wait for the layout issues. The planted faults are still judged on
 the schematic, and the mirror primitive is not built.
+
+2.12 Pair primitive and the amplifier cell (DR9, DR10)
+------------------------------------------------------
+
+``waskel::diff_pair`` draws the pair as fingers from Magic's own generator, placed
+by reference. Each side's fingers go ABBA in one row, or ABBA over BAAB in two rows
+when the count divides by four, so both sides share one centroid. Every row ends in
+a dummy at each side, with gate, source and drain on the body, and the pair sits in
+a guard ring with a tap strap between its rows. ``tests/diff_pair.magic.test``
+(49 cases in Magic batch) holds the pattern, the centroid, the dummies, the pins,
+Magic's flat netlist of each side and each refusal one grid step past its limit.
+
+``bgr_amp`` is the amplifier as its own subcircuit of ``bgr_core``, laid out by
+``blocks/bgr/layout_amp.tcl`` from the sizing record. The input pair is
+``waskel_pair_amp``, eight 12 um fingers a side in two rows. The tail, the NMOS
+loads and the PMOS pull-up are rows of the same engine, each with end dummies and a
+ring. The first draw used four 24 um fingers a side, and Magic's latch-up rule LU.3
+found 14 places of P-diffusion more than 15 um from an N-tap. Shorter fingers and
+the tap straps between rows cleared it. ``signoff run signoff/bgr_sky130.toml``
+(2026-12-20, commit 56514fe) passes drc, lvs and pex on ``bgr_amp``, whose area is
+21,196 um2. That is six times the plan's figure for the amplifier, because each row
+of 2/20 um load and pull-up devices carries its own routing channels. The pending
+row for the area says so.
+
+The same run caught every planted fault. pair_dummy_missing, which drops the right
+dummies of the pair's top row, made ``make check-layout`` print "row 2 has no dummy
+at its right end". amplifier_pair_0p6 now edits ``pair_b_w_um`` in the sizing
+record, which both the netlist and ``layout_amp.tcl`` read. On a copy with the patch
+(2026-12-20, commit 56514fe, a configuration naming ``bgr_amp`` alone), LVS passed
+with MB at 57.6 um in both views, and the healthy layout against the patched netlist
+failed LVS. signoff still judges the rows on the schematic, where the fault gave
+17.7% on vref_sigma as before, so it stays a listed miss (section 2.11).
