@@ -29,11 +29,6 @@ set kits(sky130) {
     r1_segments     10
     res_low_factor  0.85
     res_high_factor 1.15
-    match_file      sky130A/libs.tech/combined/continuous/models_global.spice
-    pfet_match      sw_mm_vth0_sky130_fd_pr__pfet_01v8
-    nfet_match      sw_mm_vth0_sky130_fd_pr__nfet_01v8
-    res_match       sw_mm_sky130_fd_pr__res_xhigh_po
-    pnp_match       sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is
     passives        {tt typical ss high ff low sf typical}
     margin_aim_deg  63
     cc_max_m        12
@@ -89,6 +84,7 @@ set sizes(sky130) {
 }
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tools kit_match.tcl]
 set boltzmann_v_per_k 8.617333e-5
 set kelvin            273.15
 
@@ -126,22 +122,18 @@ set pair_b_w_um $pair_w_um
 if {![info exists env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 set models [file join $env(PDK_ROOT) $kit_models]
 set diode_models {}
-foreach path [concat $kit_models $kit_match_file $kit_diode_models] {
+foreach path [concat $kit_models $kit_diode_models] {
     set path [file join $env(PDK_ROOT) $path]
     if {![file readable $path]} { fail "model file missing: $path" }
-    if {$path ne $models && ![string match *$kit_match_file $path]} { lappend diode_models $path }
+    if {$path ne $models} { lappend diode_models $path }
 }
 file mkdir $work
 
 # Mismatch coefficients as the kit's own parameter file states them.
-set fh [open [file join $env(PDK_ROOT) $kit_match_file]]; set text [read $fh]; close $fh
-foreach kind {pfet nfet res pnp} {
-    set parameter [set kit_${kind}_match]
-    if {![regexp -line "^\\+\\s*$parameter\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        fail "no value for $parameter in $kit_match_file"
-    }
-    set match($kind) $value
+if {[catch {kit_match::table $kit} match_table] || [catch {kit_match::coefficients $kit $env(PDK_ROOT)} coefficients]} {
+    fail [expr {[info exists coefficients] ? $coefficients : $match_table}]
 }
+array set match $coefficients
 
 #--- Simulation --------------------------------------------------------------
 
@@ -616,7 +608,7 @@ set va_v     [vbe -40 [expr {$ptat_a * [ptat_scale tt -40]}]]
 
 # Threshold mismatch of a device, V, with the width factor the kit's models apply.
 proc sigma_vth {coefficient w area type} {
-    set factor [expr {$type eq "p" ? 0.028 * 7 / $w + 0.972 : 0.035 * 7 / $w + 0.965}]
+    set factor [kit_match::width_factor $::kit [expr {$type eq "p" ? "pfet" : "nfet"}] $w]
     expr {$coefficient * $factor / sqrt($area)}
 }
 set pair_v    [expr {hypot([sigma_vth $match(pfet) $pair_a_w_um [expr {$pair_a_w_um * $pair_l_um}] p],
@@ -767,9 +759,9 @@ append text [row output_headroom_v [format $g $output_headroom_v]]
 append text "# output_floor_v = (VDD - VSG_mirror) - lowest output at 99% of the arm current, sf -40 C\n"
 append text [row output_floor_v [format $g $output_floor_v]]
 append text [rule "Sigma budget"]
-append text "# Shares of VREF, one sigma, -40 C. Kit coefficients from [file tail $kit_match_file]:\n"
+append text "# Shares of VREF, one sigma, -40 C. Kit coefficients from [file tail [dict get $match_table file]]:\n"
 foreach kind {pfet nfet res pnp} {
-    append text "#   [set kit_${kind}_match] = $match($kind)\n"
+    append text "#   [dict get $match_table $kind] = $match($kind)\n"
 }
 append text "# The MOS and resistor ones are per square root of area in um2.\n"
 append text "# core_gain = dVREF / d(VB - VA) = tap x dVREF / d(offset), AC run of the schematic at tt -40 C\n"

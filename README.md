@@ -19,7 +19,8 @@ sizing script and benches.
 Other targets: `make check-layout` (the project's own KLayout check of guard rings and of the end dummies of pair rows), `make signoff`, `make views`
 (copies freshly built netlists over the committed ones), `make venv` (the pinned Python packages of the project's
 own checks and plots, in `build/venv`), `make cace` (CACE 2.13.0 in the same venv), `make characterise` (tables in `doc/reports` from `signoff sim` on the extracted cells
-or the schematic, not a sign-off).
+or the schematic, not a sign-off), `make characterise-amp` (its amplifier part alone: `doc/reports/bgr_amp.md`, offset over
+the 40 mismatch seeds, gain and output swing of the extracted `bgr_amp`, and the hand offset, about 1 minute).
 
 ## Tools
 
@@ -40,6 +41,8 @@ Each tool below can also be run alone from the project's root.
 | `tclsh tools/second_sim.tcl ?options?` | supply, tempco and IPTAT rows on the kit's resistor-TC models at tt, ss, ff and sf, limits read from the locked table: `-limits TABLE`, `-dut FILE`, `-decks FOLDER`, `-models SET`, `-dir FOLDER`, `-results FILE` (judge a results file, run nothing) |
 | `$PYTHON_EXE tools/check_layout.py KINDS_FILE GDS_FOLDER` | each primitive cell of a block's GDS must sit in a closed tap ring with contacts, and each row of a pair cell must end on both sides in a dummy whose gate, source and drain are tied to the ring; exit 0 only on PASS |
 | `tclsh tools/sim_table.tcl ?-runs DIR ?-samples N?? ?-worst FIGURE ?-max LIMIT?? BENCH FIGURE... < SIM_OUTPUT` | turns `signoff sim` output into a Markdown table, one row a corner, with each mismatch sample read from the run logs under DIR (`signoff sim --out DIR`), exactly samples 1 to N when N is given, and the greatest value of FIGURE named against LIMIT; any unread line, missing figure or sample fails |
+| `tclsh tools/amp_offset.tcl -netlist FILE -op FILE ?-measured FILE? ?-corner C? ?-kit KIT? ?-sizing FILE? ?-pdk_root DIR?` | the Pelgrom offset sigma of `bgr_amp` by hand, from the kit's mismatch coefficients, the gate areas of an extracted netlist and the gm / I figures of the `amp_op` run, and the measured sigma of an `amp_offset` run against it, PASS within 30% |
+| `tools/kit_match.tcl` (sourced) | the kit's mismatch coefficients from its own model file, and the width factor its models apply, for `size.tcl` and `tools/amp_offset.tcl` |
 | `bash tools/ci_tally.sh LOG STATUS` | CI's count of a `make test` log, ending in `N passed, N failed` |
 | `tclsh tests/all.tcl ?DIR?` | runs every `*.test` (those named `*.magic.test` in Magic batch); failed cases listed in `tests/misses` are printed, not counted |
 | `tclsh blocks/bgr/study/survivors.tcl ?-jobs N? ?-only ID?` | reruns the four survivors of the review's fault draw on copies of the bgr netlists (supply and psrr at the 12 corners, tempco at the 27 C corners, start-up and loop at tt_27, ss_m40 and ff_125) and prints their figures against the locked rows and the project row vref_window; a study, not a gate, that fails only when a run or an edit fails; about 8 minutes on 4 jobs (work folder `build/study/survivors`) |
@@ -76,7 +79,8 @@ path (`tools/bench.tcl`), for the second simulation on the kit's resistor-TC mod
 loop's L/C break (`blocks/bgr/tb/loop_lc.spice`, `tests/loop_lc.test`), the transient PSRR check
 (`blocks/bgr/tb/psrr_tran.spice`, `tests/psrr_tran.test`), the start-up runs with the amplifier input skewed by
 +-3 sigma (`tests/startup_skew.test`) and the schematic runs of `size.tcl`. `make characterise` runs the 1 us and
-1 ms start-up ramps over the 40 mismatch seeds at tt_m40 through `signoff sim`. The figures are in `doc/reports/bgr_sky130_schematic.md`.
+1 ms start-up ramps over the 40 mismatch seeds at tt_m40 through `signoff sim`, and the amplifier's own benches
+(`blocks/bgr/tb/amp_offset.spice`, `amp_gain.spice`, `amp_op.spice`) on the extracted `bgr_amp`. The figures are in `doc/reports/bgr_sky130_schematic.md`.
 
 The CACE datasheet `blocks/bgr/cace/bgr_sky130.yaml` drives the same templates (staged by `make build` in
 `build/sky130/cace/templates` with the block symbols as primitives). CACE netlists `bgr.sch` itself through the
