@@ -483,3 +483,12 @@ record, which both the netlist and ``layout_amp.tcl`` read. On a copy with the p
 with MB at 57.6 um in both views, and the healthy layout against the patched netlist
 failed LVS. signoff still judges the rows on the schematic, where the fault gave
 17.7% on vref_sigma as before, so it stays a listed miss (section 2.11).
+
+``make characterise-amp`` (2026-12-21, commit 9929c9b) runs the amplifier's own
+benches on the extracted ``bgr_amp`` (``doc/reports/bgr_amp.md``). Over the 40
+mismatch seeds at tt_27 the input offset has a sigma of 0.561 mV, 3.8% under the
+Pelgrom hand value of 0.583 mV from the kit's coefficients, the extracted gate
+areas and gm / I from the schematic. The open-loop DC gain is 78.4 to 78.9 dB at
+tt_27, ff_125, ss_m40 and sf_m40, and the slope of the open-loop sweep gives 79.3 to
+80.3 dB at its peak, a second method within 1.5 dB. At ff_125 the output reaches
+1.278 V, 0.522 V under VDD, where the incremental gain has fallen to half.
