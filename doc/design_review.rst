@@ -488,7 +488,7 @@ failed LVS. signoff still judges the rows on the schematic, where the fault gave
 benches on the extracted ``bgr_amp`` (``doc/reports/bgr_amp.md``). Over the 40
 mismatch seeds at tt_27 the input offset has a sigma of 0.561 mV, 3.8% under the
 Pelgrom hand value of 0.583 mV from the kit's coefficients, the extracted gate
-areas and gm / I from the schematic. The open-loop DC gain is 78.4 to 78.9 dB at
+areas and gm / I from the schematic. The open-loop DC gain is 78.3 to 78.9 dB at
 tt_27, ff_125, ss_m40 and sf_m40, and the slope of the open-loop sweep gives 79.3 to
 80.3 dB at its peak, a second method within 1.5 dB. At ff_125 the output reaches
 1.278 V, 0.522 V under VDD, where the incremental gain has fallen to half.
