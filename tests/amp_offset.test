@@ -185,6 +185,17 @@ test kit_match-width "the width factor at 7 um and at 2 um" -body {
     list [kit_match::width_factor sky130 pfet 7] [kit_match::width_factor sky130 nfet 2]
 } -result {1.0 1.0875}
 
+# The kit's pfet_01v8 model adds its mismatch term to delvto without the width factor, which
+# scales only the global term. Its nfet_01v8 model scales the whole of swx_vth by a length,
+# a width and an area factor. kit_match applies the width factor alone to both types.
+test kit_match-pfet-mismatch-unscaled "a pfet's mismatch term takes no width factor, as in the kit's model" -body {
+    kit_match::width_factor sky130 pfet 2
+} -result 1.0
+
+test kit_match-nfet-mismatch-factors "an nfet's mismatch term at 2/20 um takes the length, width and area factors" -body {
+    format %.4f [kit_match::width_factor sky130 nfet 2]
+} -result [format %.4f [expr {(0.992 + 0.008 * 8 / 20.0) * (0.965 + 0.035 * 7 / 2.0) * (0.999 + 0.001 * 56 / 40.0)}]]
+
 #--- Benches -------------------------------------------------------------------
 
 # Each bench's bias sizes equal the sizing record's.
