@@ -35,6 +35,29 @@ proc variant {name pattern replacement} {
     write $name $text
 }
 
+# The schematic netlist in the form of Magic's extraction of the layout: the input devices split into
+# eight 12 um fingers, a dummy on each supply, inner nets in lower case, ad/pd words and wiring
+# capacitors, written to the scratch folder.
+proc magic_form {name} {
+    set ports {VDD VSS TA TB PB AOUT OTAS OTAA OTAD}
+    set out [list "* bgr_amp in the form of Magic's extraction" ".subckt bgr_amp $ports"]
+    set n 0
+    foreach line [split [case_text schematic.spice] \n] {
+        if {![regexp {^X\S+ (.*) (sky130_fd_pr__[pn]fet_01v8) W=(\S+) L=(\S+) m=(\S+)$} $line -> nets model w l m]} continue
+        set nets [lmap net $nets { expr {$net in $ports ? $net : [string tolower $net]} }]
+        set fingers [expr {$w == 96 ? 8 : $m}]
+        set each [expr {$w == 96 ? $w / 8.0 : $w}]
+        for {set k 0} {$k < $fingers} {incr k} {
+            lappend out "X$n $nets $model ad=0.35 pd=2.58 as=0.35 ps=2.58 w=[format %g $each] l=$l"
+            incr n
+        }
+    }
+    lappend out "X$n VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 ad=0.35 pd=2.58 as=0.35 ps=2.58 w=12 l=10"
+    lappend out "X[incr n] VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.35 pd=2.58 as=0.35 ps=2.58 w=2 l=20"
+    lappend out "Cw0 AOUT OTAA 2.21461e-15" "Cw1 OTAA na_\[1\] 3.67727e-15" ".ends"
+    write $name [join $out \n]\n
+}
+
 # signoff sim output of the offset bench over samples, with the sigma given.
 proc measured {name sigma_mv} {
     write $name "amp_offset tt_27 mismatch: offset_mv=-1.2..1.1(sigma $sigma_mv), idd_ua=0.37..0.41(sigma 0.0112)\nNot a sign-off.\n"
@@ -56,8 +79,8 @@ test amp_offset-hand "the hand value of the schematic's areas, worked in the com
     hand -netlist $schematic -op $op
 } -match glob -result "*| pair | 2 | 960, 960 | 20 | 0.2604 | 0.2604 |\n| load | 4 | 160, 160, 160, 160 | 10 | 0.5771 | 0.2885 |\n| pullup | 2 | 80, 80 | 8 | 0.9907 | 0.3963 |\n| total | | | | | 0.555 |\n\nhand_offset_mv = 0.555"
 
-test amp_offset-extracted "Magic's netlist of the layout: fingers, dummies, parasitics and lower-case nets" -body {
-    hand -netlist [file join $cases extracted.spice] -op $op
+test amp_offset-extracted "Magic's form of the netlist: fingers, dummies, parasitics and lower-case nets" -body {
+    hand -netlist [magic_form magic_form.spice] -op $op
 } -match glob -result "*| pair | 2 | 960, 960 | 20 | 0.2642 | 0.2642 |\n| load | 4 | 160, 160, 160, 160 | 10 | 0.5771 | 0.2885 |\n| pullup | 2 | 80, 80 | 8 | 0.9907 | 0.3963 |*"
 
 # A 48 um side: sqrt(5.856e-3^2 x (0.97608^2 / 480 + 0.97404^2 / 960)) = 0.31931 mV, so
