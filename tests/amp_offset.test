@@ -171,6 +171,10 @@ test amp_offset-measured-other-corner "offset output of another corner fails" -b
     hand -netlist $schematic -op $op -measured [write other_corner.txt "amp_offset tt_m40 mismatch: offset_mv=-1..1(sigma 0.6)\n"]
 } -returnCodes error -match glob -result "*0 mismatch lines of amp_offset at tt_27*"
 
+test amp_offset-garbled-record "a sizing record with a line other than `set NAME VALUE` fails" -body {
+    hand -netlist $schematic -op $op -sizing [write garbled.sizing "set load_l_um 20\nset pullup_l_um 20\nputs x\n"]
+} -returnCodes error -match glob -result "*not a table of `set KEY VALUE` lines*"
+
 test amp_offset-bad-record "a sizing record without the load length fails" -body {
     hand -netlist $schematic -op $op -sizing [write short.sizing "set pullup_l_um 20\n"]
 } -returnCodes error -match glob -result "*has no load_l_um*"

@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools kit_match.tcl]
+source [file join $root waskel rules.tcl]
 
 proc fail {message} { puts stderr "amp_offset.tcl: $message"; exit 1 }
 
@@ -46,18 +47,12 @@ proc read_text {path what} {
 if {[catch {kit_match::coefficients $kit $pdk_root} match]} { fail $match }
 set cells [kit_match::cells $kit]
 
-# The record is data: it is read in a safe interpreter that has only `set`.
+# A positive number of the sizing record, which is read as data.
 proc record_value {path name} {
     global number
-    set reader [interp create -safe]
-    foreach command [$reader eval {info commands}] {
-        if {$command ne "set"} { $reader hide $command }
-    }
-    set failed [catch {$reader eval [read_text $path "sizing record"]} message]
-    if {!$failed && [$reader invokehidden info exists $name]} { set value [$reader eval [list set $name]] }
-    interp delete $reader
-    if {$failed} { fail "sizing record $path holds more than `set NAME VALUE` lines: $message" }
-    if {![info exists value]} { fail "sizing record $path has no $name" }
+    if {[catch {waskel::rules::read_table $path "sizing record"} table]} { fail $table }
+    if {![dict exists $table $name]} { fail "sizing record $path has no $name" }
+    set value [dict get $table $name]
     if {![regexp "^$number\$" $value] || $value <= 0} { fail "sizing record $path: $name is not a positive number: '$value'" }
     return $value
 }

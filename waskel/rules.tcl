@@ -37,29 +37,7 @@ proc waskel::rules::load {file} {
     if {![file isfile $file] || ![file readable $file]} {
         error "rules: cannot read rule table '$file'"
     }
-    # The table is data: read it in a safe interpreter that only has `set`.
-    set reader [interp create -safe]
-    foreach cmd [$reader eval {info commands}] {
-        if {$cmd ne "set"} { $reader hide $cmd }
-    }
-    set preset [$reader invokehidden info vars]
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
-    if {[catch {$reader eval $text} msg]} {
-        interp delete $reader
-        error "rules $file: not a table of `set KEY VALUE` lines: $msg"
-    }
-    set table [dict create]
-    foreach key [$reader invokehidden info vars] {
-        if {$key in $preset} continue
-        if {[$reader invokehidden array exists $key]} {
-            interp delete $reader
-            error "rules $file: key '$key' is an array; the table is `set KEY VALUE` lines"
-        }
-        dict set table $key [$reader eval [list set $key]]
-    }
-    interp delete $reader
+    set table [waskel::rules::read_table $file rules]
 
     foreach {key kind} $required {
         if {![dict exists $table $key]} {
@@ -86,6 +64,38 @@ proc waskel::rules::load {file} {
     if {$kit ni $kits} {
         error "rules $file: key 'kit' names unknown kit '$kit' (known: $kits)"
     }
+    return $table
+}
+
+# A file of `set KEY VALUE` lines as a dict, read as data in a safe interpreter that only has
+# `set`; WHAT names the file in messages. Rule tables and sizing records are both read this way.
+proc waskel::rules::read_table {file what} {
+    if {![file isfile $file] || ![file readable $file]} {
+        error "$what: cannot read '$file'"
+    }
+    # The table is data: read it in a safe interpreter that only has `set`.
+    set reader [interp create -safe]
+    foreach cmd [$reader eval {info commands}] {
+        if {$cmd ne "set"} { $reader hide $cmd }
+    }
+    set preset [$reader invokehidden info vars]
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
+    if {[catch {$reader eval $text} msg]} {
+        interp delete $reader
+        error "$what $file: not a table of `set KEY VALUE` lines: $msg"
+    }
+    set table [dict create]
+    foreach key [$reader invokehidden info vars] {
+        if {$key in $preset} continue
+        if {[$reader invokehidden array exists $key]} {
+            interp delete $reader
+            error "$what $file: key '$key' is an array; the table is `set KEY VALUE` lines"
+        }
+        dict set table $key [$reader eval [list set $key]]
+    }
+    interp delete $reader
     return $table
 }
 

@@ -8,11 +8,16 @@ lappend auto_path [file join $root waskel]
 package require waskel
 set rules [waskel::rules load [file join $root kits sky130 rules.tcl]]
 
-# Sizes come from the sizing record that the schematic's netlist also reads.
-namespace eval ::size [list source [file join $root blocks bgr netlist bgr.sky130.sizing]]
+# Sizes come from the sizing record that the schematic's netlist also reads, read as data.
+set record [file join $root blocks bgr netlist bgr.sky130.sizing]
+set sizes  [waskel::rules::read_table $record "sizing record"]
 proc size {name} {
-    if {![info exists ::size::$name]} { error "layout_amp: the sizing record has no $name" }
-    return [set ::size::$name]
+    if {![dict exists $::sizes $name]} { error "layout_amp: the sizing record $::record has no $name" }
+    set value [dict get $::sizes $name]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "layout_amp: $name in the sizing record $::record is not a positive number: '$value'"
+    }
+    return $value
 }
 
 # Eight fingers a side keep each input device 12 um tall, so that every point of its diffusion
