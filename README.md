@@ -20,7 +20,7 @@ Other targets: `make check-layout` (the project's own KLayout check of guard rin
 (copies freshly built netlists over the committed ones), `make venv` (the pinned Python packages of the project's
 own checks and plots, in `build/venv`), `make cace` (CACE 2.13.0 in the same venv), `make characterise` (tables in `doc/reports` from `signoff sim` on the extracted cells
 or the schematic, not a sign-off), `make characterise-amp` (its amplifier part alone: `doc/reports/bgr_amp.md`, offset over
-the 40 mismatch seeds, gain and output swing of the extracted `bgr_amp`, and the hand offset, about 1 minute).
+the 40 mismatch seeds, gain and output swing of the extracted `bgr_amp`, and the hand offset, 1 min 2 s with `taskset -c 2-7 make characterise-amp`, 2026-12-21, commit fbc88cf).
 
 ## Tools
 

@@ -16,7 +16,7 @@ Bench blocks/bgr/tb/amp_op.spice sets the gain bench's working point and prints 
 
 ## 2 Offset
 
-The figures below are from `signoff sim signoff/bgr_sky130.toml amp_offset --corner tt_27 --samples 40 --out build/sky130/sim_amp_offset` (2026-12-21, commit 9929c9b), after extraction, one row a mismatch seed.
+The figures below are from `signoff sim signoff/bgr_sky130.toml amp_offset --corner tt_27 --samples 40 --out build/sky130/sim_amp_offset` (2026-12-21, commit fbc88cf), after extraction, one row a mismatch seed.
 
 | corner | offset_mv | idd_ua | tail_vsd_v | otaa_v | otad_v |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The sigma of offset_mv over the 40 seeds is 0.561 mV.
 
 ## 3 Gain and output swing
 
-The figures below are from `signoff sim signoff/bgr_sky130.toml amp_gain --corner tt_27,ff_125,ss_m40,sf_m40 --out build/sky130/sim_amp_gain` (2026-12-21, commit 9929c9b), after extraction.
+The figures below are from `signoff sim signoff/bgr_sky130.toml amp_gain --corner tt_27,ff_125,ss_m40,sf_m40 --out build/sky130/sim_amp_gain` (2026-12-21, commit fbc88cf), after extraction.
 
 | corner | dc_gain_db | flatness_db | peak_gain_db | mid_input_v | aout_low_v | aout_high_v | aout_headroom_v |
 |---|---|---|---|---|---|---|---|
@@ -78,13 +78,13 @@ The figures below are from `signoff sim signoff/bgr_sky130.toml amp_gain --corne
 
 The hand value follows the sizing script: sqrt(pair^2 + load^2 (gm_load / gm_pair)^2 + pull-up^2 (gm_pullup / gm_pair)^2).
 Each term adds kit coefficient x width factor / sqrt(area) over its legs in quadrature, so two equal legs give sqrt(2) times one leg.
-The gm / I figures below are from `signoff sim signoff/bgr_sky130.toml amp_op --schematic --corner tt_27 --out build/sky130/sim_amp_op` (2026-12-21, commit 9929c9b), on the schematic.
+The gm / I figures below are from `signoff sim signoff/bgr_sky130.toml amp_op --schematic --corner tt_27 --out build/sky130/sim_amp_op` (2026-12-21, commit fbc88cf), on the schematic.
 
 | corner | pair_gm_per_a | load_gm_per_a | pullup_gm_per_a | pair_ua | load_ua | pullup_ua |
 |---|---|---|---|---|---|---|
 | tt_27 | 17.62 | 9.7559 | 7.2908 | 0.099511 | 0.099511 | 0.099484 |
 
-The gate areas of the table below are read from build/extracted/bgr_amp.spice, written by `signoff extract signoff/bgr_sky130.toml bgr_amp --out build/sky130/extract_bgr_amp` (2026-12-21, commit 9929c9b), and the kit's coefficients from its own file under PDK_ROOT.
+The gate areas of the table below are read from build/extracted/bgr_amp.spice, written by `signoff extract signoff/bgr_sky130.toml bgr_amp --out build/sky130/extract_bgr_amp` (2026-12-21, commit fbc88cf), and the kit's coefficients from its own file under PDK_ROOT.
 
 | term | legs | area a leg, um2 | gm / I, 1/V | sigma of the term, mV | at the input, mV |
 |---|---|---|---|---|---|
