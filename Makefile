@@ -17,8 +17,8 @@ MATPLOTLIB := matplotlib==3.11.2
 CACE       := cace==2.13.0
 
 # band-gap cells and benches built so far
-BGR_CELLS   := bgr_qarray bgr_amp bgr bgr_loop
-BGR_LAYOUTS := bgr_qarray bgr_amp
+BGR_CELLS   := bgr_qarray bgr_amp bgr_mirror bgr_bias bgr bgr_loop
+BGR_LAYOUTS := bgr_qarray bgr_amp bgr_mirror bgr_bias
 BGR_BENCHES := supply tempco mc loop op psrr line line_step startup startup_fast startup_slow
 BGR_SYMBOLS := bgr bgr_loop
 

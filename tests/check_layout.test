@@ -54,15 +54,18 @@ test check_layout-cases-made {the case script writes the case GDS} -body {
 } -result 0
 
 # The built block and the planted fault, each in its own copy of the repository.
-test check_layout-bgr-passes {make check-layout passes on a clean build of bgr_qarray and bgr_amp} -body {
+test check_layout-bgr-passes {make check-layout passes on a clean build of the band-gap's cells} -body {
     set copy [repo_copy clean]
     set built [run make -C $copy --no-print-directory build]
     if {[lindex $built 0] != 0} { return "make build: [lindex $built 1]" }
     set checked [run make -C $copy --no-print-directory check-layout]
     list [outcome $checked "bgr_qarray/waskel_bjt_array_q bjt_array: ring closed, contacts on 4 sides: PASS"] \
         [outcome $checked "bgr_amp/waskel_pair_amp pair: ring closed, contacts on 4 sides, dummies at both ends of 2 rows: PASS"] \
-        [outcome $checked "check-layout: PASS (2 cells)"]
-} -result {{rc 0: found} {rc 0: found} {rc 0: found}}
+        [outcome $checked "bgr_amp/waskel_mirror_amp_load mirror: ring closed, contacts on 4 sides, dummies at both ends of 5 rows: PASS"] \
+        [outcome $checked "bgr_mirror/waskel_mirror_core mirror: ring closed, contacts on 4 sides, dummies at both ends of 7 rows: PASS"] \
+        [outcome $checked "bgr_bias/waskel_mirror_bias_p mirror: ring closed, contacts on 4 sides, dummies at both ends of 3 rows: PASS"] \
+        [outcome $checked "check-layout: PASS (8 cells)"]
+} -result {{rc 0: found} {rc 0: found} {rc 0: found} {rc 0: found} {rc 0: found} {rc 0: found}}
 
 test check_layout-fault-ring-missing {guard_ring_missing.patch makes make check-layout fail on the ring} -body {
     set copy [repo_copy patched]
@@ -73,8 +76,9 @@ test check_layout-fault-ring-missing {guard_ring_missing.patch makes make check-
     set checked [run make -C $copy --no-print-directory check-layout]
     list [outcome $checked "bgr_qarray/waskel_bjt_array_q bjt_array: ring not closed"] \
         [outcome $checked "bgr_amp/waskel_pair_amp pair: ring not closed"] \
-        [outcome $checked "check-layout: FAIL (2 of 2 cells)"]
-} -result {{rc 2: found} {rc 2: found} {rc 2: found}}
+        [outcome $checked "bgr_mirror/waskel_mirror_core mirror: ring not closed"] \
+        [outcome $checked "check-layout: FAIL (8 of 8 cells)"]
+} -result {{rc 2: found} {rc 2: found} {rc 2: found} {rc 2: found}}
 
 test check_layout-fault-pair-dummy-missing {pair_dummy_missing.patch makes make check-layout fail on the pair's top row} -body {
     set copy [repo_copy dummy]
@@ -85,8 +89,21 @@ test check_layout-fault-pair-dummy-missing {pair_dummy_missing.patch makes make 
     set checked [run make -C $copy --no-print-directory check-layout]
     list [outcome $checked "bgr_qarray/waskel_bjt_array_q bjt_array: ring closed, contacts on 4 sides: PASS"] \
         [outcome $checked "bgr_amp/waskel_pair_amp pair: row 2 has no dummy at its right end"] \
-        [outcome $checked "check-layout: FAIL (1 of 2 cells)"]
+        [outcome $checked "check-layout: FAIL (1 of 8 cells)"]
 } -result {{rc 2: found} {rc 2: found} {rc 2: found}}
+
+test check_layout-fault-mirror-dummy-missing {mirror_dummy_missing.patch makes make check-layout fail on every mirror's last matched row} -body {
+    set copy [repo_copy mirror_dummy]
+    set patched [run patch -p1 -d $copy -i [file join $root tests faults mirror_dummy_missing.patch]]
+    if {[lindex $patched 0] != 0} { return "patch: [lindex $patched 1]" }
+    set built [run make -C $copy --no-print-directory build]
+    if {[lindex $built 0] != 0} { return "make build: [lindex $built 1]" }
+    set checked [run make -C $copy --no-print-directory check-layout]
+    list [outcome $checked "bgr_amp/waskel_pair_amp pair: ring closed, contacts on 4 sides, dummies at both ends of 2 rows: PASS"] \
+        [outcome $checked "bgr_mirror/waskel_mirror_core mirror: row 4 has no dummy at its right end"] \
+        [outcome $checked "bgr_bias/waskel_mirror_bias_n mirror: row 1 has no dummy at its right end"] \
+        [outcome $checked "check-layout: FAIL (6 of 8 cells)"]
+} -result {{rc 2: found} {rc 2: found} {rc 2: found} {rc 2: found}}
 
 # Fixture blocks: CASE.gds with top cell CASE.
 test check_layout-good {a closed ring with licon on four sides passes} -body {
@@ -135,8 +152,8 @@ test check_layout-unknown-kind {an unknown kind fails} -body {
     outcome [check_layout [kinds unknown "good nokind_array"] $gds] "unknown kind 'nokind_array'"
 } -result {rc 1: found}
 
-test check_layout-unchecked-kind {a kind not yet checked (mirror) is refused} -body {
-    outcome [check_layout [kinds mirror "good mirror"] $gds] "kind 'mirror' is not yet checked"
+test check_layout-unchecked-kind {a kind not yet checked (res_string) is refused} -body {
+    outcome [check_layout [kinds res_string "good res_string"] $gds] "kind 'res_string' is not yet checked"
 } -result {rc 1: found}
 
 #--- Pair cells ---------------------------------------------------------------
@@ -197,6 +214,30 @@ test check_layout-pair_both_ends_untied {a pair row untied at both ends fails on
 test check_layout-pair-mixed {a passing pair and a failing one in one kinds file fail together} -body {
     outcome [check_layout [kinds pair_mixed "pair_one_row pair\npair_no_left pair"] $gds] \
         "check-layout: FAIL (1 of 2 cells)"
+} -result {rc 1: found}
+
+#--- Mirror cells -------------------------------------------------------------
+
+# Rows of six devices run from 0.475 to 7.475 um, the row of four beside them from 1.875 to 6.075 um,
+# and the rows sit at y = 0.3, 2.3 and 4.3 um.
+test check_layout-mirror_three_rows {a mirror of three rows of two lengths passes} -body {
+    outcome [check_layout [kinds mirror_three_rows "mirror_three_rows mirror"] $gds] \
+        "mirror_three_rows/waskel_mirror_f mirror: ring closed, contacts on 4 sides, dummies at both ends of 3 rows: PASS"
+} -result {rc 0: found}
+
+foreach {case what message} {
+    mirror_row3_no_right  "row 3 without its right dummy"
+        "row 3 has no dummy at its right end: the gate at (6.075,4.300 um) is not tied to the ring"
+    mirror_row2_no_left   "the short middle row's left end untied"
+        "row 2 has no dummy at its left end: the gate at (1.875,2.300 um) is not tied to the ring"
+} {
+    test check_layout-$case "a mirror with $what fails" -body {
+        outcome [check_layout [kinds $case "$case mirror"] $gds] "$case/waskel_mirror_f mirror: $message: FAIL"
+    } -result {rc 1: found}
+}
+
+test check_layout-mirror-as-pair {a mirror cell listed as kind pair is not found: the kinds are told apart by name} -body {
+    outcome [check_layout [kinds mirror_as_pair "mirror_three_rows pair"] $gds] "block holds no cell of kind pair"
 } -result {rc 1: found}
 
 test check_layout-garbled-gds {a GDS file that cannot be read fails} -body {

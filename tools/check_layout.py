@@ -12,7 +12,7 @@ import klayout.db as db
 
 # Kinds of primitive; a kind's cells are named waskel_KIND_*. Only the checked ones may be listed yet.
 KINDS = ("bjt_array", "pair", "mirror", "res_string")
-CHECKED_KINDS = ("bjt_array", "pair")
+CHECKED_KINDS = ("bjt_array", "pair", "mirror")
 
 # kinds with end dummies
 DUMMY_KINDS = ("pair", "mirror")

@@ -116,11 +116,12 @@ proc waskel::assign_tracks {exits spans space} {
 
 # Draw cell CELL: ROWS of TYPE devices (bottom row first; each device {name w l gate source drain}),
 # routed on metal1 and metal2, in a guard ring of GUARD tied to net BODY. PINS are the nets brought out
-# on metal2 to the left of the ring. Returns a dict of what it drew.
+# on metal2 to the left of the ring. CENTRE, when given, holds a count a row: the first that many
+# devices of each row are centred on those of the widest such part. Returns a dict of what it drew.
 proc waskel::device_rows {rules args} {
     set o [waskel::options waskel::device_rows \
-        {-cell required -type required -rows required -body required -guard required -pins required} $args]
-    foreach key {cell type rows body guard pins} { set $key [dict get $o -$key] }
+        {-cell required -type required -rows required -body required -guard required -pins required -centre {}} $args]
+    foreach key {cell type rows body guard pins centre} { set $key [dict get $o -$key] }
     set what "waskel::device_rows $cell"
     if {![dict exists $rules device.$type.gencell]} {
         error "$what: the rule table has no device generator for type '$type' (key device.$type.gencell)"
@@ -135,6 +136,16 @@ proc waskel::device_rows {rules args} {
     }
     if {![llength $rows]} { error "$what: no rows" }
     if {$body ni $pins} { error "$what: the body net $body must be a pin" }
+    if {[llength $centre] && [llength $centre] != [llength $rows]} {
+        error "$what: -centre needs one count a row, [llength $rows] in all, not '$centre'"
+    }
+    if {[llength $centre]} {
+        foreach n $centre row $rows {
+            if {![string is integer -strict $n] || $n < 1 || $n > [llength $row]} {
+                error "$what: -centre count '$n' is not a count of devices of its row"
+            }
+        }
+    }
 
     # devices and their nets
     set devices [dict create]
@@ -213,12 +224,27 @@ proc waskel::device_rows {rules args} {
     }
     set exits [lsort -unique [concat $columns $pins]]
 
-    # x: columns from 0, then every row from the same left edge
+    # x: columns from 0, each row from the same left edge plus its indent
     set start [expr {[llength $columns] * $column + $column}]
+    set indents [lrepeat [llength $rows] 0.0]
+    if {[llength $centre]} {
+        set widths {}
+        foreach row $rows n $centre {
+            set width [expr {($n - 1) * $dspace}]
+            foreach device [lrange $row 0 [expr {$n - 1}]] {
+                lassign [dict get $geometry [lindex $device 0] diff] dx0 - dx1 -
+                set width [expr {$width + $dx1 - $dx0}]
+            }
+            lappend widths $width
+        }
+        set widest [tcl::mathfunc::max {*}$widths]
+        set unit [magic::i2u 1]
+        set indents [lmap width $widths { expr {round(($widest - $width) / 2.0 / $unit) * $unit} }]
+    }
     set place [dict create]
     set right 0
-    foreach row $rows {
-        set x $start
+    foreach row $rows indent $indents {
+        set x [expr {$start + $indent}]
         foreach device $row {
             set name [lindex $device 0]
             set g [dict get $geometry $name]

@@ -5,37 +5,15 @@ V {}
 S {}
 E {}
 T {bgr_core: Banba band-gap core, amplifier output AOUT and mirror gates PG apart} 0 -220 0 0 0.5 0.5 {}
-T {core mirror} -60 -130 0 0 0.35 0.35 {}
-C {waskel/pmos4.sym} 0 0 0 0 {name=P1[1:3] W=mirror_w_um L=mirror_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=P1_[1:3]}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PG,PG,PG}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD,P1_[1:2]}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD,VDD,VDD}
-C {waskel/pmos4.sym} 0 160 0 0 {name=P1_4 W=mirror_cascode_w_um L=mirror_cascode_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 20 190 0 1 {name=l5 sig_type=std_logic lab=VA}
-C {devices/lab_pin.sym} -20 160 0 0 {name=l6 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l7 sig_type=std_logic lab=P1_[3]}
-C {devices/lab_pin.sym} 20 160 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {waskel/pmos4.sym} 0 320 0 0 {name=P2[1:3] W=mirror_w_um L=mirror_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 20 350 0 1 {name=l9 sig_type=std_logic lab=P2_[1:3]}
-C {devices/lab_pin.sym} -20 320 0 0 {name=l10 sig_type=std_logic lab=PG,PG,PG}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l11 sig_type=std_logic lab=VDD,P2_[1:2]}
-C {devices/lab_pin.sym} 20 320 0 1 {name=l12 sig_type=std_logic lab=VDD,VDD,VDD}
-C {waskel/pmos4.sym} 0 480 0 0 {name=P2_4 W=mirror_cascode_w_um L=mirror_cascode_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 20 510 0 1 {name=l13 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} -20 480 0 0 {name=l14 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l15 sig_type=std_logic lab=P2_[3]}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {waskel/pmos4.sym} 0 640 0 0 {name=P3[1:3] W=mirror_w_um L=mirror_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 20 670 0 1 {name=l17 sig_type=std_logic lab=P3_[1:3]}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l18 sig_type=std_logic lab=PG,PG,PG}
-C {devices/lab_pin.sym} 20 610 0 1 {name=l19 sig_type=std_logic lab=VDD,P3_[1:2]}
-C {devices/lab_pin.sym} 20 640 0 1 {name=l20 sig_type=std_logic lab=VDD,VDD,VDD}
-C {waskel/pmos4.sym} 0 800 0 0 {name=P3_4 W=mirror_cascode_w_um L=mirror_cascode_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l21 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l23 sig_type=std_logic lab=P3_[3]}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l24 sig_type=std_logic lab=VDD}
+T {mirror, start-up sense copy and kick} -60 -130 0 0 0.35 0.35 {}
+C {bgr/bgr_mirror.sym} 0 160 0 0 {name=xmirror}
+C {devices/lab_pin.sym} 0 20 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -100 160 0 0 {name=l2 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 100 80 0 1 {name=l3 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 100 120 0 1 {name=l4 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 100 160 0 1 {name=l5 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 100 200 0 1 {name=l6 sig_type=std_logic lab=SUT}
+C {devices/lab_pin.sym} 100 240 0 1 {name=l7 sig_type=std_logic lab=SUK}
 T {diodes} 300 -130 0 0 0.35 0.35 {}
 C {bgr/bgr_qarray.sym} 360 0 0 0 {name=xQ}
 C {devices/lab_pin.sym} 330 -60 0 0 {name=l25 sig_type=std_logic lab=VA}
@@ -82,38 +60,16 @@ C {devices/lab_pin.sym} 1180 80 0 1 {name=l55 sig_type=std_logic lab=OTAS}
 C {devices/lab_pin.sym} 1180 120 0 1 {name=l56 sig_type=std_logic lab=OTAA}
 C {devices/lab_pin.sym} 1180 160 0 1 {name=l57 sig_type=std_logic lab=OTAD}
 T {beta-multiplier and PTAT output} 1380 -130 0 0 0.35 0.35 {}
-C {waskel/pmos4.sym} 1440 0 0 0 {name=PM1 W=bias_w_um L=bias_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 30 0 1 {name=l109 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l110 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1460 -30 0 1 {name=l111 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1460 0 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {waskel/pmos4.sym} 1440 160 0 0 {name=PM2 W=bias_w_um L=bias_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 190 0 1 {name=l113 sig_type=std_logic lab=MG}
-C {devices/lab_pin.sym} 1420 160 0 0 {name=l114 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1460 130 0 1 {name=l115 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1460 160 0 1 {name=l116 sig_type=std_logic lab=VDD}
-C {waskel/nmos4.sym} 1440 320 0 0 {name=NM1 W=multiplier_w_um L=multiplier_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 290 0 1 {name=l117 sig_type=std_logic lab=MG}
-C {devices/lab_pin.sym} 1420 320 0 0 {name=l118 sig_type=std_logic lab=MG}
-C {devices/lab_pin.sym} 1460 350 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1460 320 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {waskel/nmos4.sym} 1440 480 0 0 {name=NM2 W=multiplier_w_um L=multiplier_l_um m=multiplier_k spiceprefix=X}
-C {devices/lab_pin.sym} 1460 450 0 1 {name=l121 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1420 480 0 0 {name=l122 sig_type=std_logic lab=MG}
-C {devices/lab_pin.sym} 1460 510 0 1 {name=l123 sig_type=std_logic lab=MS}
-C {devices/lab_pin.sym} 1460 480 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {waskel/pmos4.sym} 1440 640 0 0 {name=PI W=bias_w_um L=bias_l_um m=iptat_m spiceprefix=X}
-C {devices/lab_pin.sym} 1460 670 0 1 {name=l125 sig_type=std_logic lab=IPTAT}
-C {devices/lab_pin.sym} 1420 640 0 0 {name=l126 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1460 610 0 1 {name=l127 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1460 640 0 1 {name=l128 sig_type=std_logic lab=VDD}
+C {bgr/bgr_bias.sym} 1440 160 0 0 {name=xbias}
+C {devices/lab_pin.sym} 1440 60 0 0 {name=l109 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1440 260 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1340 120 0 0 {name=l111 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1340 160 0 0 {name=l112 sig_type=std_logic lab=MG}
+C {devices/lab_pin.sym} 1340 200 0 0 {name=l113 sig_type=std_logic lab=MS}
+C {devices/lab_pin.sym} 1540 140 0 1 {name=l114 sig_type=std_logic lab=IPTAT}
+C {devices/lab_pin.sym} 1540 180 0 1 {name=l115 sig_type=std_logic lab=SUW}
 T {start-up} 1740 -130 0 0 0.35 0.35 {}
 T {MS pulls PG toward ST, the middle of R3, so the kick stops near the working point} 1740 1860 0 0 0.2 0.2 {}
-C {waskel/pmos4.sym} 1800 0 0 0 {name=PT[1:8] W=sense_tail_w_um L=sense_tail_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l129 sig_type=std_logic lab=PT_[1:7],SUT}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l130 sig_type=std_logic lab=PG,PG,PG,PG,PG,PG,PG,PG}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l131 sig_type=std_logic lab=VDD,PT_[1:7]}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l132 sig_type=std_logic lab=VDD,VDD,VDD,VDD,VDD,VDD,VDD,VDD}
 C {waskel/pmos4.sym} 1800 160 0 0 {name=PC1 W=sense_w_um L=sense_l_um m=sense_vref_m spiceprefix=X}
 C {devices/lab_pin.sym} 1820 190 0 1 {name=l133 sig_type=std_logic lab=SUH}
 C {devices/lab_pin.sym} 1780 160 0 0 {name=l134 sig_type=std_logic lab=VREF}
@@ -139,11 +95,6 @@ C {devices/lab_pin.sym} 1820 770 0 1 {name=l149 sig_type=std_logic lab=SUW}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l150 sig_type=std_logic lab=SUH}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 800 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {waskel/pmos4.sym} 1800 960 0 0 {name=PR W=sense_tail_w_um L=sense_tail_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 990 0 1 {name=l153 sig_type=std_logic lab=SUW}
-C {devices/lab_pin.sym} 1780 960 0 0 {name=l154 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1820 930 0 1 {name=l155 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 960 0 1 {name=l156 sig_type=std_logic lab=VDD}
 C {waskel/pmos4.sym} 1800 1120 0 0 {name=PZ W=logic_w_um L=logic_l_um m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1150 0 1 {name=l157 sig_type=std_logic lab=SUZ}
 C {devices/lab_pin.sym} 1780 1120 0 0 {name=l158 sig_type=std_logic lab=SUW}
@@ -159,11 +110,6 @@ C {devices/lab_pin.sym} 1820 1410 0 1 {name=l165 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1780 1440 0 0 {name=l166 sig_type=std_logic lab=SUZ}
 C {devices/lab_pin.sym} 1820 1470 0 1 {name=l167 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 1820 1440 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {waskel/pmos4.sym} 1800 1600 0 0 {name=PK W=sense_tail_w_um L=sense_tail_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1630 0 1 {name=l169 sig_type=std_logic lab=SUK}
-C {devices/lab_pin.sym} 1780 1600 0 0 {name=l170 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1820 1570 0 1 {name=l171 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 1600 0 1 {name=l172 sig_type=std_logic lab=VDD}
 C {waskel/nmos4.sym} 1800 1760 0 0 {name=NK W=logic_w_um L=logic_l_um m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1730 0 1 {name=l173 sig_type=std_logic lab=SUK}
 C {devices/lab_pin.sym} 1780 1760 0 0 {name=l174 sig_type=std_logic lab=SUZ}
