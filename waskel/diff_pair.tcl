@@ -20,21 +20,9 @@ proc waskel::diff_pair {rules args} {
     set what "waskel::diff_pair $name"
 
     # refusals
-    if {$type ni {pmos nmos} || ![dict exists $rules device.$type.gencell]} {
-        error "$what: cannot draw type '$type'; the rule table has generators for pmos and nmos"
-    }
-    if {$guard eq "none"} {
-        error "$what: -guard none is refused; a pair always has its guard ring"
-    }
-    set well [expr {$type eq "pmos" ? "nwell" : "psub"}]
-    if {$guard ne $well} {
-        error "$what: a $type pair sits in a $well ring, not '$guard'"
-    }
+    waskel::matched_refusals $what $rules pair $type $guard $dummies
     if {![string is integer -strict $fingers] || $fingers < 2 || $fingers % 2} {
         error "$what: $fingers fingers a side have no common-centroid pattern; ABBA needs an even count of 2 or more"
-    }
-    if {![string is integer -strict $dummies] || $dummies < 1} {
-        error "$what: -dummies $dummies is refused; every row ends in at least one dummy at each end"
     }
     if {[llength $w] != 2} {
         error "$what: -w needs one width a side {A B}, not '$w'"

@@ -189,19 +189,7 @@ proc waskel::mirror {rules args} {
     set what "waskel::mirror $name"
 
     # refusals
-    if {$type ni {pmos nmos} || ![dict exists $rules device.$type.gencell]} {
-        error "$what: cannot draw type '$type'; the rule table has generators for pmos and nmos"
-    }
-    if {$guard eq "none"} {
-        error "$what: -guard none is refused; a mirror always has its guard ring"
-    }
-    set well [expr {$type eq "pmos" ? "nwell" : "psub"}]
-    if {$guard ne $well} {
-        error "$what: a $type mirror sits in a $well ring, not '$guard'"
-    }
-    if {![string is integer -strict $dummies] || $dummies < 1} {
-        error "$what: -dummies $dummies is refused; every row ends in at least one dummy at each end"
-    }
+    waskel::matched_refusals $what $rules mirror $type $guard $dummies
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "$what: -fingers '$fingers' is not a whole number of 1 or more"
     }

@@ -112,6 +112,26 @@ proc waskel::assign_tracks {exits spans space} {
     return $index
 }
 
+#--- Matched groups ----------------------------------------------------------
+
+# Refusals shared by the matched primitives: a TYPE the table cannot draw, no ring or a ring of the
+# wrong well, and fewer than one dummy at each row end. NOUN names the primitive in the messages.
+proc waskel::matched_refusals {what rules noun type guard dummies} {
+    if {$type ni {pmos nmos} || ![dict exists $rules device.$type.gencell]} {
+        error "$what: cannot draw type '$type'; the rule table has generators for pmos and nmos"
+    }
+    if {$guard eq "none"} {
+        error "$what: -guard none is refused; a $noun always has its guard ring"
+    }
+    set well [expr {$type eq "pmos" ? "nwell" : "psub"}]
+    if {$guard ne $well} {
+        error "$what: a $type $noun sits in a $well ring, not '$guard'"
+    }
+    if {![string is integer -strict $dummies] || $dummies < 1} {
+        error "$what: -dummies $dummies is refused; every row ends in at least one dummy at each end"
+    }
+}
+
 #--- Rows --------------------------------------------------------------------
 
 # Draw cell CELL: ROWS of TYPE devices (bottom row first; each device {name w l gate source drain}),

@@ -2,14 +2,7 @@
 # layout_qarray.tcl  Layout of the band-gap's 3x3 bipolar array cell
 #-----------------------------------------------------------------------------
 
-set root   [file normalize [file join [file dirname [info script]] .. ..]]
-set outdir [file normalize [lindex $argv end]]
-lappend auto_path [file join $root waskel]
-package require waskel
-set rules [waskel::rules load [file join $root kits sky130 rules.tcl]]
-
-file mkdir [file join $outdir mag] [file join $outdir gds]
-cd [file join $outdir mag]
+source [file join [file dirname [info script]] layout_lib.tcl]
 
 set q [waskel::bjt_array $rules -name q -unit pnp -ratio 8 -guard psub]
 
