@@ -5,12 +5,10 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools kit_match.tcl]
+source [file join $root tools hand_read.tcl]
 source [file join $root waskel rules.tcl]
 
 proc fail {message} { puts stderr "amp_offset.tcl: $message"; exit 1 }
-
-# A plain number: nan and inf, which Tcl also reads as doubles, are refused.
-set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
 
 # measured within this share of the hand value
 set tolerance 0.30
@@ -34,94 +32,18 @@ if {$pdk_root eq ""} {
     set pdk_root $env(PDK_ROOT)
 }
 
-proc read_text {path what} {
-    if {![file isfile $path] || ![file readable $path]} { fail "no $what file $path" }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
 #--- Kit and sizing record -----------------------------------------------------
 
 if {[catch {kit_match::coefficients $kit $pdk_root} match]} { fail $match }
 set cells [kit_match::cells $kit]
 
-# A positive number of the sizing record, which is read as data.
-proc record_value {path name} {
-    global number
-    if {[catch {waskel::rules::read_table $path "sizing record"} table]} { fail $table }
-    if {![dict exists $table $name]} { fail "sizing record $path has no $name" }
-    set value [dict get $table $name]
-    if {![regexp "^$number\$" $value] || $value <= 0} { fail "sizing record $path: $name is not a positive number: '$value'" }
-    return $value
+# lengths of the loads and pull-ups, read as data
+foreach name {load_l_um pullup_l_um} {
+    if {[catch {hand_read::record_value $sizing $name} value]} { fail $value }
+    set $name $value
 }
-set load_l_um   [record_value $sizing load_l_um]
-set pullup_l_um [record_value $sizing pullup_l_um]
 
 #--- Netlist -----------------------------------------------------------------
-
-# Fets of subcircuit bgr_amp as {type drain gate source w_um l_um m}, nets in lower case,
-# because Magic writes the inner nets in lower case and the ports as labelled.
-proc read_fets {path cells} {
-    global number
-    set lines {}
-    foreach line [split [read_text $path netlist] \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    set types [dict create [string tolower [dict get $cells pfet]] pfet [string tolower [dict get $cells nfet]] nfet]
-    set inside 0
-    set closed 0
-    set fets {}
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        set words [split [regsub -all {\s+} [string tolower $line] " "] " "]
-        if {!$inside} {
-            if {[lrange $words 0 1] eq {.subckt bgr_amp}} { set inside 1 }
-            continue
-        }
-        if {[lindex $words 0] eq ".ends"} { set closed 1; break }
-
-        # parasitic capacitors and resistors, and other devices than the kit's fets
-        set kind [string index $line 0]
-        if {$kind in {c C r R d D}} continue
-        if {$kind ni {x X}} { fail "cannot read line in $path: $line" }
-        set nodes {}
-        set parameters [dict create]
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([a-z_]+)=(.*)$} $word -> key value]} {
-                dict set parameters $key $value
-            } elseif {[dict size $parameters]} {
-                fail "cannot read line in $path: $line"
-            } else {
-                lappend nodes $word
-            }
-        }
-        set model [lindex $nodes end]
-        if {![dict exists $types $model]} continue
-        if {[llength $nodes] != 5} { fail "a fet needs four terminals in $path: $line" }
-        lassign $nodes drain gate source
-        foreach key {w l} {
-            if {![dict exists $parameters $key]} { fail "no $key= in $path: $line" }
-        }
-        set m 1
-        foreach key {m mult} {
-            if {[dict exists $parameters $key]} { set m [dict get $parameters $key] }
-        }
-        foreach value [list [dict get $parameters w] [dict get $parameters l] $m] {
-            if {![regexp "^$number\$" $value] || $value <= 0} { fail "cannot read size '$value' in $path: $line" }
-        }
-        lappend fets [list [dict get $types $model] $drain $gate $source [dict get $parameters w] [dict get $parameters l] $m]
-    }
-    if {!$inside} { fail "no subcircuit bgr_amp in $path" }
-    if {!$closed} { fail "subcircuit bgr_amp has no .ends in $path" }
-    return $fets
-}
 
 # Root of a fet's leg in a list of parents.
 proc leg_root {parents i} {
@@ -175,7 +97,7 @@ proc legs {fets type gate length} {
     return $result
 }
 
-set fets [read_fets $netlist $cells]
+if {[catch {hand_read::fets $netlist bgr_amp $cells} fets]} { fail $fets }
 
 # The pair is every pfet on TA and TB. The loads and pull-ups are the devices of the
 # load and pull-up length, so the short cascodes on the same gates are left out.
@@ -203,28 +125,8 @@ foreach {term spec} $groups {
 
 #--- Operating point -----------------------------------------------------------
 
-# Figures of one corner from the output of signoff sim, as "BENCH CORNER: name=value, ...".
-proc figures {path corner names} {
-    global number
-    set found {}
-    foreach line [split [read_text $path "signoff sim output"] \n] {
-        if {[regexp "^\\S+ [string map {. \\.} $corner]: (.*)\$" $line -> rest]} { lappend found $rest }
-    }
-    if {[llength $found] != 1} { fail "[llength $found] lines of corner $corner in $path, not one" }
-    set values [dict create]
-    foreach pair [split [lindex $found 0] ,] {
-        if {![regexp "^\\s*(\\w+)=($number)\\s*\$" $pair -> name value]} { fail "cannot read '$pair' in $path" }
-        dict set values $name $value
-    }
-    set result {}
-    foreach name $names {
-        if {![dict exists $values $name]} { fail "no $name at corner $corner in $path" }
-        if {[dict get $values $name] <= 0} { fail "$name is not positive in $path" }
-        lappend result [dict get $values $name]
-    }
-    return $result
-}
-lassign [figures $op_file $corner {pair_gm_per_a load_gm_per_a pullup_gm_per_a}] pair_gm load_gm pullup_gm
+if {[catch {hand_read::figures $op_file $corner {pair_gm_per_a load_gm_per_a pullup_gm_per_a}} gm_figures]} { fail $gm_figures }
+lassign $gm_figures pair_gm load_gm pullup_gm
 set ratios [dict create pair 1.0 load [expr {double($load_gm) / $pair_gm}] pullup [expr {double($pullup_gm) / $pair_gm}]]
 set gm_per_a [dict create pair $pair_gm load $load_gm pullup $pullup_gm]
 
@@ -260,15 +162,7 @@ puts "hand_offset_mv = [format %.4g $hand_mv]"
 
 if {$measured eq ""} { exit 0 }
 
-set found {}
-foreach line [split [read_text $measured "signoff sim output"] \n] {
-    if {[regexp "^amp_offset [string map {. \\.} $corner] mismatch: (.*)\$" $line -> rest]} { lappend found $rest }
-}
-if {[llength $found] != 1} { fail "[llength $found] mismatch lines of amp_offset at $corner in $measured, not one" }
-if {![regexp "(?:^|,)\\s*offset_mv=$number\\.\\.$number\\(sigma ($number)\\)\\s*(?:,|\$)" [lindex $found 0] -> measured_mv]} {
-    fail "cannot read the sigma of offset_mv in $measured"
-}
-if {$measured_mv <= 0} { fail "the sigma of offset_mv is not positive in $measured" }
+if {[catch {hand_read::sigma $measured amp_offset $corner offset_mv} measured_mv]} { fail $measured_mv }
 
 set deviation [expr {$measured_mv / $hand_mv - 1}]
 set side      [expr {$deviation < 0 ? "below" : "above"}]

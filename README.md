@@ -23,7 +23,8 @@ or the schematic, not a sign-off), `make characterise-amp` (its amplifier part a
 the 40 mismatch seeds, gain and output swing of the extracted `bgr_amp`, and the hand offset, 1 min 2 s with `taskset -c 2-7 make characterise-amp`, 2026-12-21, commit fbc88cf),
 `make characterise-mirror` (its mirror part alone: `doc/reports/bgr_mirror.md`, the P2:P1, P3:P1 and NM2:NM1 current ratios
 over the 40 mismatch seeds of the extracted `bgr_mirror` and `bgr_bias` and of the schematic, their hand sigmas, the
-sizing record's mirror term and the two cells' areas).
+sizing record's mirror term and the two cells' areas, 32 s with `taskset -c 4-7 make -o build characterise-mirror` on a built
+tree, 2026-12-21, commit 7276749 with local changes).
 
 ## Tools
 
