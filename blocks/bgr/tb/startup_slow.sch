@@ -52,9 +52,9 @@ value="* The run starts from the operating point with VDD at 0 V. It sets no nod
 * again while VDD is a few millivolts, at 125 C above all, and one run took 200 s. The 1%
 * band on VREF is 6 mV, 60 times vntol.
 .option vntol=1e-4 abstol=1e-11
-* Tighten reltol to 1e-4 on this ramp. The kick holds PG low for some 100 us while VDD
-* passes 1.1 to 1.2 V, and with 1e-3 runs at tt_m40 and ss_m40 ended on the resistor
-* model's spurious solutions there. The short ramps leave that phase within microseconds.
+* Tighten reltol to 1e-4, as on the short ramps. The kick holds PG low for some 100 us
+* while VDD passes 1.1 to 1.2 V, and with 1e-3 runs at tt_m40 and ss_m40 ended on the
+* resistor model's spurious solutions there.
 .option reltol=1e-4
 * settling of VREF into 1% of its value at the end of the run
 .control
