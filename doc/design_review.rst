@@ -123,8 +123,8 @@ exists and passes.
        kind that its ``layout.kinds`` names.
      - Planted ring-removed and dummy-removed patches fail ``make check-layout``.
        An empty block fails it.
-     - Shown for the bipolar array and the pair (sections 2.2 and 2.12). The
-       mirror and the resistor string are not built.
+     - Shown for the bipolar array, the pair and the mirror (sections 2.2, 2.12
+       and 2.13). The resistor string is not built.
    * - DR11
      - high
      - A 5.477 um MiM square is 63.3 fF under the kit's model C = 2 fF/um2 x (w +
@@ -226,7 +226,10 @@ exists and passes.
        and stack. PR sits beside the row.
      - The LVS of bgr_amp and bgr_bias. The mirror's cases for two gate lines and
        for a leg with its own source.
-     - Open: the mirror primitive is not built.
+     - Shown (section 2.13). ``waskel::mirror`` takes its legs one by one.
+       bgr_amp's loads and pull-ups, bgr_mirror and bgr_bias are drawn with it
+       and pass LVS, and its Magic cases hold two gate lines and a leg whose
+       source is its own net.
 
 2 Evidence
 ==========
@@ -492,3 +495,47 @@ areas and gm / I from the schematic. The open-loop DC gain is 78.3 to 78.9 dB at
 tt_27, ff_125, ss_m40 and sf_m40, and the slope of the open-loop sweep gives 79.3 to
 80.3 dB at its peak, a second method within 1.5 dB. At ff_125 the output reaches
 1.278 V, 0.522 V under VDD, where the incremental gain has fallen to half.
+
+2.13 Mirror primitive and the mirror and bias cells (LR3, DR10)
+---------------------------------------------------------------
+
+``waskel::mirror`` takes its legs one by one, each with its gate, source, unit size,
+series stack, parallel units, drain and an optional top device over the stack. It
+draws one row a stack position and one row of top fingers as wide as the unit, each
+centred on the widest. A row reads the same both ways where the counts allow. Where
+they do not, the rows turn the dealt order by one slot a row or reverse it every
+other row, so that every leg's gate-area centroid sits at the group's centre. Legs
+that need no match, such as the start-up sense copy PT, sit in short rows of their
+own above the group. Every row ends in a dummy tied to the body at each side, and
+the group sits in a guard ring. ``tests/mirror.magic.test`` (65 cases in Magic
+batch) holds the pattern and the centroid of 1:1:1 stacks, 1:8, two gate lines and
+1:1:2 in two fingers over two rows. The centroids there are read from Magic's own
+instance boxes. The suite also holds Magic's flat netlist of each leg, the pins, the
+end dummies for unequal sizes in both orders, and each refusal one grid step past
+its limit. A search over every count set of up to four legs in up to four rows
+checks that every pattern returned is centred.
+
+The amplifier's tail, NMOS loads (NA and NC on OTAA, NB and NO on OTAB) and PMOS
+pull-ups are now drawn with the primitive. ``bgr_mirror`` (P1, P2 and P3 as three
+8/20 um units under a 32/4 um cascode in four 8/4 um fingers, with PT and PK
+beside) and ``bgr_bias`` (NM1 in the middle of NM2's eight units, and PM1, PM2 and
+PI in two fingers a unit over two rows, with PR beside) are subcircuits of
+``bgr_core`` and read every size from the sizing record. The flattened band-gap
+has the same 356 device lines, and ``signoff sim signoff/bgr_sky130.toml supply
+--schematic --corner tt_27`` prints the same idd and VREF before and after the split.
+``signoff run signoff/bgr_sky130.toml`` (2026-12-21, commit 7276749) passes drc, lvs
+and pex on bgr_qarray, bgr_amp, bgr_mirror and bgr_bias. The areas are 19,428,
+9,657 and 2,580 um2 for bgr_amp, bgr_mirror and bgr_bias, all over the plan's
+shares, and the pending row for the area says so. In the same run the planted
+patch mirror_dummy_missing, which drops the right dummies of the last matched row of
+every mirror, made ``make check-layout`` print "no dummy at its right end" for six
+of the eight cells, and guard_ring_missing and pair_dummy_missing were caught as
+before.
+
+The same run showed two effects of the split on the schematic's simulations. The
+new order of the netlist's lines sent the 10 us start-up ramp at sf_m40, and seed 13
+at tt_m40, to the resistor model's spurious solutions (VREF 2.66 V and -13.6 kV).
+The short ramps now take reltol 1e-4, as the 1 ms ramp did. Both runs then settle
+in 99 us, in ngspice on the same run decks with signoff's settings (2026-12-21). The fault amplifier_pair_0p6 lost a sample to an overflow inside
+the resistor model during gmin stepping, so signoff voids its sample set. It was a
+listed miss already (section 2.11), and the pending list names the void run.
