@@ -16,75 +16,75 @@ Bench blocks/bgr/tb/amp_op.spice sets the gain bench's working point and prints 
 
 ## 2 Offset
 
-The figures below are from `signoff sim signoff/bgr_sky130.toml amp_offset --corner tt_27 --samples 40 --out build/sky130/sim_amp_offset` (2026-12-21, commit fbc88cf), after extraction, one row a mismatch seed.
+The figures below are from `signoff sim signoff/bgr_sky130.toml amp_offset --corner tt_27 --samples 40 --out build/sky130/sim_amp_offset` (2026-12-21, commit 3d2245a), after extraction, one row a mismatch seed.
 
 | corner | offset_mv | idd_ua | tail_vsd_v | otaa_v | otad_v |
 |---|---|---|---|---|---|
-| tt_27_sample_1 | -0.013005 | 0.39618 | 0.38197 | 0.72957 | 0.54782 |
-| tt_27_sample_2 | 0.29286 | 0.3906 | 0.38249 | 0.72869 | 0.54996 |
-| tt_27_sample_3 | -0.42743 | 0.38712 | 0.38311 | 0.72774 | 0.55073 |
-| tt_27_sample_4 | 0.70038 | 0.39139 | 0.382 | 0.72796 | 0.54925 |
-| tt_27_sample_5 | -0.1334 | 0.38951 | 0.3825 | 0.72783 | 0.55107 |
-| tt_27_sample_6 | 0.14007 | 0.41466 | 0.3797 | 0.73463 | 0.54147 |
-| tt_27_sample_7 | -0.26656 | 0.40924 | 0.38044 | 0.73319 | 0.54237 |
-| tt_27_sample_8 | 0.26591 | 0.39256 | 0.38217 | 0.72885 | 0.5491 |
-| tt_27_sample_9 | 0.79463 | 0.39974 | 0.38099 | 0.73059 | 0.54629 |
-| tt_27_sample_10 | 0.38843 | 0.40886 | 0.38026 | 0.73336 | 0.54381 |
-| tt_27_sample_11 | 0.98967 | 0.39651 | 0.38135 | 0.72893 | 0.54802 |
-| tt_27_sample_12 | -0.583 | 0.39316 | 0.38206 | 0.72911 | 0.54922 |
-| tt_27_sample_13 | 0.30506 | 0.40609 | 0.38047 | 0.73245 | 0.54375 |
-| tt_27_sample_14 | 0.25352 | 0.39985 | 0.38148 | 0.73086 | 0.54627 |
-| tt_27_sample_15 | 0.45586 | 0.39945 | 0.38127 | 0.73043 | 0.54668 |
-| tt_27_sample_16 | 0.020138 | 0.37626 | 0.38437 | 0.72433 | 0.55455 |
-| tt_27_sample_17 | -0.54197 | 0.38962 | 0.38268 | 0.72839 | 0.55065 |
-| tt_27_sample_18 | 0.16801 | 0.37465 | 0.38417 | 0.72403 | 0.55582 |
-| tt_27_sample_19 | 0.019684 | 0.39892 | 0.38128 | 0.73011 | 0.54701 |
-| tt_27_sample_20 | -0.5448 | 0.3935 | 0.38223 | 0.72897 | 0.54863 |
-| tt_27_sample_21 | 0.35381 | 0.40084 | 0.38127 | 0.73098 | 0.54637 |
-| tt_27_sample_22 | 0.0036947 | 0.3906 | 0.38258 | 0.72835 | 0.5503 |
-| tt_27_sample_23 | -0.40923 | 0.39974 | 0.3815 | 0.73088 | 0.54539 |
-| tt_27_sample_24 | 0.5258 | 0.41431 | 0.37937 | 0.7342 | 0.5414 |
-| tt_27_sample_25 | -0.41105 | 0.39248 | 0.38223 | 0.72893 | 0.54912 |
-| tt_27_sample_26 | 0.87415 | 0.40003 | 0.38094 | 0.73023 | 0.54639 |
-| tt_27_sample_27 | 0.54709 | 0.40864 | 0.3802 | 0.73274 | 0.54413 |
-| tt_27_sample_28 | -0.38023 | 0.40904 | 0.38043 | 0.73331 | 0.54357 |
-| tt_27_sample_29 | -0.43518 | 0.40471 | 0.38105 | 0.73215 | 0.54425 |
-| tt_27_sample_30 | -0.28162 | 0.3942 | 0.38226 | 0.72933 | 0.54865 |
-| tt_27_sample_31 | 0.91921 | 0.4053 | 0.3803 | 0.73199 | 0.54434 |
-| tt_27_sample_32 | -0.78817 | 0.39998 | 0.38179 | 0.73088 | 0.5458 |
-| tt_27_sample_33 | 0.46434 | 0.38667 | 0.38287 | 0.72693 | 0.55112 |
-| tt_27_sample_34 | 0.11832 | 0.39062 | 0.3823 | 0.72797 | 0.54931 |
-| tt_27_sample_35 | -0.52485 | 0.40227 | 0.38127 | 0.73161 | 0.54655 |
-| tt_27_sample_36 | 1.1277 | 0.41484 | 0.37898 | 0.73313 | 0.54216 |
-| tt_27_sample_37 | -0.86174 | 0.40231 | 0.38137 | 0.73189 | 0.54554 |
-| tt_27_sample_38 | -0.34313 | 0.39241 | 0.38246 | 0.72885 | 0.54948 |
-| tt_27_sample_39 | -0.37533 | 0.40149 | 0.38132 | 0.73128 | 0.54632 |
-| tt_27_sample_40 | -1.3457 | 0.40584 | 0.38148 | 0.73315 | 0.54396 |
+| tt_27_sample_1 | 0.089471 | 0.38646 | 0.38291 | 0.72757 | 0.55438 |
+| tt_27_sample_2 | 0.88202 | 0.40179 | 0.3808 | 0.73051 | 0.5492 |
+| tt_27_sample_3 | -0.20388 | 0.39736 | 0.38176 | 0.73062 | 0.55022 |
+| tt_27_sample_4 | -0.10036 | 0.40244 | 0.38097 | 0.73185 | 0.5492 |
+| tt_27_sample_5 | 0.23779 | 0.40094 | 0.38112 | 0.73175 | 0.54916 |
+| tt_27_sample_6 | -0.94503 | 0.38842 | 0.38289 | 0.7282 | 0.55404 |
+| tt_27_sample_7 | -0.34544 | 0.40039 | 0.38164 | 0.73121 | 0.54978 |
+| tt_27_sample_8 | -0.48418 | 0.40412 | 0.38123 | 0.73215 | 0.5484 |
+| tt_27_sample_9 | 0.5541 | 0.38534 | 0.38293 | 0.72611 | 0.55524 |
+| tt_27_sample_10 | -0.18841 | 0.38979 | 0.38262 | 0.72852 | 0.55278 |
+| tt_27_sample_11 | 1.5672 | 0.39248 | 0.38161 | 0.72828 | 0.55268 |
+| tt_27_sample_12 | -0.76161 | 0.39791 | 0.38174 | 0.73122 | 0.54981 |
+| tt_27_sample_13 | -1.62 | 0.39205 | 0.38296 | 0.73005 | 0.55193 |
+| tt_27_sample_14 | -0.37161 | 0.40347 | 0.38128 | 0.73212 | 0.54875 |
+| tt_27_sample_15 | 0.86859 | 0.39989 | 0.38148 | 0.73081 | 0.54962 |
+| tt_27_sample_16 | 0.62444 | 0.38987 | 0.38241 | 0.72765 | 0.55332 |
+| tt_27_sample_17 | 0.087366 | 0.42121 | 0.37889 | 0.73627 | 0.54244 |
+| tt_27_sample_18 | 0.45876 | 0.40677 | 0.38035 | 0.73257 | 0.54779 |
+| tt_27_sample_19 | 0.23057 | 0.38703 | 0.38306 | 0.72746 | 0.55463 |
+| tt_27_sample_20 | 0.43791 | 0.40599 | 0.3808 | 0.73191 | 0.54733 |
+| tt_27_sample_21 | 0.17933 | 0.41049 | 0.37999 | 0.73363 | 0.54614 |
+| tt_27_sample_22 | 0.55324 | 0.40143 | 0.38093 | 0.73109 | 0.55024 |
+| tt_27_sample_23 | -0.6373 | 0.39286 | 0.38243 | 0.72945 | 0.55246 |
+| tt_27_sample_24 | 1.2634 | 0.40739 | 0.38017 | 0.73285 | 0.54706 |
+| tt_27_sample_25 | 0.10493 | 0.40782 | 0.3806 | 0.73321 | 0.54641 |
+| tt_27_sample_26 | 0.35735 | 0.39313 | 0.38202 | 0.72918 | 0.55196 |
+| tt_27_sample_27 | 0.66208 | 0.40017 | 0.38118 | 0.73126 | 0.54896 |
+| tt_27_sample_28 | 0.50528 | 0.40835 | 0.38003 | 0.7328 | 0.54669 |
+| tt_27_sample_29 | -0.10647 | 0.40229 | 0.38105 | 0.73097 | 0.54885 |
+| tt_27_sample_30 | 0.17401 | 0.40046 | 0.38121 | 0.73143 | 0.54922 |
+| tt_27_sample_31 | -1.2284 | 0.40051 | 0.382 | 0.73185 | 0.54971 |
+| tt_27_sample_32 | -0.8864 | 0.38896 | 0.38299 | 0.72907 | 0.55408 |
+| tt_27_sample_33 | 0.80222 | 0.38732 | 0.3826 | 0.72688 | 0.55526 |
+| tt_27_sample_34 | -0.41505 | 0.39446 | 0.38198 | 0.73004 | 0.55124 |
+| tt_27_sample_35 | -0.4385 | 0.39393 | 0.38217 | 0.72982 | 0.55162 |
+| tt_27_sample_36 | -0.12668 | 0.38314 | 0.38316 | 0.72692 | 0.55628 |
+| tt_27_sample_37 | -0.66876 | 0.41928 | 0.37942 | 0.73601 | 0.543 |
+| tt_27_sample_38 | -0.83651 | 0.4018 | 0.3814 | 0.73219 | 0.54869 |
+| tt_27_sample_39 | -0.34795 | 0.414 | 0.37999 | 0.73532 | 0.54456 |
+| tt_27_sample_40 | -0.59991 | 0.39598 | 0.38209 | 0.73012 | 0.55124 |
 
-The sigma of offset_mv over the 40 seeds is 0.561 mV.
+The sigma of offset_mv over the 40 seeds is 0.68 mV.
 
 ## 3 Gain and output swing
 
-The figures below are from `signoff sim signoff/bgr_sky130.toml amp_gain --corner tt_27,ff_125,ss_m40,sf_m40 --out build/sky130/sim_amp_gain` (2026-12-21, commit fbc88cf), after extraction.
+The figures below are from `signoff sim signoff/bgr_sky130.toml amp_gain --corner tt_27,ff_125,ss_m40,sf_m40 --out build/sky130/sim_amp_gain` (2026-12-21, commit 3d2245a), after extraction.
 
 | corner | dc_gain_db | flatness_db | peak_gain_db | mid_input_v | aout_low_v | aout_high_v | aout_headroom_v |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 78.507 | 2.2982e-09 | 79.689 | 4.2014e-05 | 0.35595 | 1.3616 | 0.43845 |
-| ff_125 | 78.372 | 2.1287e-09 | 79.285 | 3.745e-05 | 0.45062 | 1.278 | 0.52203 |
-| ss_m40 | 78.939 | 2.5148e-09 | 80.294 | 4.456e-05 | 0.29382 | 1.4211 | 0.37885 |
-| sf_m40 | 78.301 | 2.266e-09 | 79.759 | 4.8695e-05 | 0.29279 | 1.4249 | 0.37506 |
+| tt_27 | 76.527 | 2.1041e-09 | 78.14 | 4.5473e-05 | 0.35565 | 1.3889 | 0.41108 |
+| ff_125 | 77.243 | 2.1361e-09 | 78.407 | 3.7662e-05 | 0.44939 | 1.2963 | 0.5037 |
+| ss_m40 | 76.343 | 2.135e-09 | 78.419 | 5.2023e-05 | 0.29702 | 1.4546 | 0.34545 |
+| sf_m40 | 76.547 | 2.1675e-09 | 78.585 | 5.4603e-05 | 0.29522 | 1.4543 | 0.34571 |
 
 ## 4 Hand offset
 
 The hand value follows the sizing script: sqrt(pair^2 + load^2 (gm_load / gm_pair)^2 + pull-up^2 (gm_pullup / gm_pair)^2).
 Each term adds kit coefficient x width factor / sqrt(area) over its legs in quadrature, so two equal legs give sqrt(2) times one leg.
-The gm / I figures below are from `signoff sim signoff/bgr_sky130.toml amp_op --schematic --corner tt_27 --out build/sky130/sim_amp_op` (2026-12-21, commit fbc88cf), on the schematic.
+The gm / I figures below are from `signoff sim signoff/bgr_sky130.toml amp_op --schematic --corner tt_27 --out build/sky130/sim_amp_op` (2026-12-21, commit 3d2245a), on the schematic.
 
 | corner | pair_gm_per_a | load_gm_per_a | pullup_gm_per_a | pair_ua | load_ua | pullup_ua |
 |---|---|---|---|---|---|---|
 | tt_27 | 17.62 | 9.7559 | 7.2908 | 0.099511 | 0.099511 | 0.099484 |
 
-The gate areas of the table below are read from build/extracted/bgr_amp.spice, written by `signoff extract signoff/bgr_sky130.toml bgr_amp --out build/sky130/extract_bgr_amp` (2026-12-21, commit fbc88cf), and the kit's coefficients from its own file under PDK_ROOT.
+The gate areas of the table below are read from build/extracted/bgr_amp.spice, written by `signoff extract signoff/bgr_sky130.toml bgr_amp --out build/sky130/extract_bgr_amp` (2026-12-21, commit 3d2245a), and the kit's coefficients from its own file under PDK_ROOT.
 
 | term | legs | area a leg, um2 | gm / I, 1/V | sigma of the term, mV | at the input, mV |
 |---|---|---|---|---|---|
@@ -93,4 +93,4 @@ The gate areas of the table below are read from build/extracted/bgr_amp.spice, w
 | pullup | 2 | 80, 80 | 7.291 | 0.9907 | 0.4099 |
 | total | | | | | 0.583 |
 
-PASS: the measured sigma 0.561 mV is 3.8% below the hand value 0.583 mV, within the 30% allowed
+PASS: the measured sigma 0.68 mV is 16.6% above the hand value 0.583 mV, within the 30% allowed
