@@ -8,7 +8,7 @@ Each of its legs P1, P2 and P3 is three 8/20 um pfets in series under one 32/4 u
 The start-up sense copy PT (eight 0.42/20 um pfets in series, drain SUT) and the kick PK (0.42/20 um, drain SUK) share the gate line.
 The cell bgr_bias holds the beta-multiplier: the pfets PM1 (diode on PB) and PM2 (PB to MG), the nfets NM1 (4/4 um, diode on MG, source on VSS) and NM2 (eight 4/4 um units, gate on MG, source on MS, drain on PB), the PTAT output PI and the start-up pull-up PR.
 
-The cell areas below are signoff's figures CELL.area_um2 from `signoff run signoff/bgr_sky130.toml --only lvs --out build/sky130/lvs_mirror_bias` (2026-12-21, commit 7276749, with local changes), and the gate areas are summed over every fet, dummies included, of the netlists written by `signoff extract signoff/bgr_sky130.toml bgr_mirror bgr_bias --out build/sky130/extract_mirror_bias` (2026-12-21, commit 7276749, with local changes).
+The cell areas below are signoff's figures CELL.area_um2 from `signoff run signoff/bgr_sky130.toml --only lvs --out build/sky130/lvs_mirror_bias` (2026-12-21, commit bb0caec), and the gate areas are summed over every fet, dummies included, of the netlists written by `signoff extract signoff/bgr_sky130.toml bgr_mirror bgr_bias --out build/sky130/extract_mirror_bias` (2026-12-21, commit bb0caec).
 
 | cell | cell area, um2 | gate area of its fets, um2 | LVS |
 |---|---|---|---|
@@ -26,13 +26,13 @@ Each bench steps the gate line (PG or MG) by 1 mV down and up from the working p
 
 ## 3 Working point
 
-The mirror's figures below are from `signoff sim signoff/bgr_sky130.toml mirror_ratio --corner tt_27 --out build/sky130/sim_mirror_ratio_op` (2026-12-21, commit 7276749, with local changes), after extraction.
+The mirror's figures below are from `signoff sim signoff/bgr_sky130.toml mirror_ratio --corner tt_27 --out build/sky130/sim_mirror_ratio_op` (2026-12-21, commit bb0caec), after extraction.
 
 | corner | p1_ua | p2_ua | p3_ua | p2_p1_ratio | p3_p1_ratio | p1_gm_per_a | p2_gm_per_a | p3_gm_per_a |
 |---|---|---|---|---|---|---|---|---|
 | tt_27 | 0.29 | 0.29 | 0.29 | 1 | 1 | 7.249 | 7.249 | 7.2488 |
 
-The bias cell's figures below are from `signoff sim signoff/bgr_sky130.toml bias_ratio --corner tt_27 --out build/sky130/sim_bias_ratio_op` (2026-12-21, commit 7276749, with local changes), after extraction.
+The bias cell's figures below are from `signoff sim signoff/bgr_sky130.toml bias_ratio --corner tt_27 --out build/sky130/sim_bias_ratio_op` (2026-12-21, commit bb0caec), after extraction.
 
 | corner | nm1_ua | nm2_ua | nm2_nm1_ratio | nm1_gm_per_a | nm2_gm_per_a |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The bias cell's figures below are from `signoff sim signoff/bgr_sky130.toml bias
 
 ## 4 Ratios over the mismatch seeds
 
-The figures below are from `signoff sim signoff/bgr_sky130.toml mirror_ratio --corner tt_27 --samples 40 --out build/sky130/sim_mirror_ratio` (2026-12-21, commit 7276749, with local changes), after extraction, one row a fixed mismatch seed.
+The figures below are from `signoff sim signoff/bgr_sky130.toml mirror_ratio --corner tt_27 --samples 40 --out build/sky130/sim_mirror_ratio` (2026-12-21, commit bb0caec), after extraction, one row a fixed mismatch seed.
 
 | corner | p1_ua | p2_ua | p3_ua | p2_p1_ratio | p3_p1_ratio |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The figures below are from `signoff sim signoff/bgr_sky130.toml mirror_ratio --c
 | tt_27_sample_39 | 0.28953 | 0.28933 | 0.28867 | 0.99933 | 0.99703 |
 | tt_27_sample_40 | 0.29099 | 0.28995 | 0.28892 | 0.99644 | 0.9929 |
 
-The figures below are from `signoff sim signoff/bgr_sky130.toml bias_ratio --corner tt_27 --samples 40 --out build/sky130/sim_bias_ratio` (2026-12-21, commit 7276749, with local changes), after extraction, one row a fixed mismatch seed.
+The figures below are from `signoff sim signoff/bgr_sky130.toml bias_ratio --corner tt_27 --samples 40 --out build/sky130/sim_bias_ratio` (2026-12-21, commit bb0caec), after extraction, one row a fixed mismatch seed.
 
 | corner | nm1_ua | nm2_ua | nm2_nm1_ratio |
 |---|---|---|---|
@@ -141,7 +141,7 @@ The width factor is tools/kit_match.tcl's 0.972 + 0.196 / w on the pfet and 0.96
 The kit's pfet model applies no width factor to its mismatch term and its nfet model adds length and area factors, which at these sizes move the hand value by far less than the 30% allowed.
 The measured sigma is the sigma of the ratio over the 40 seeds of section 4, over the nominal ratio of section 3.
 
-The legs below are read from build/extracted/bgr_mirror.spice and build/extracted/bgr_bias.spice, written by `signoff extract signoff/bgr_sky130.toml bgr_mirror bgr_bias --out build/sky130/extract_mirror_bias` (2026-12-21, commit 7276749, with local changes), with gm / I from section 3 and the kit's coefficients from its own file under PDK_ROOT.
+The legs below are read from build/extracted/bgr_mirror.spice and build/extracted/bgr_bias.spice, written by `signoff extract signoff/bgr_sky130.toml bgr_mirror bgr_bias --out build/sky130/extract_mirror_bias` (2026-12-21, commit bb0caec), with gm / I from section 3 and the kit's coefficients from its own file under PDK_ROOT.
 
 | leg | port | rail | devices | steps in series | gate area, um2 | threshold sigma, mV | gm / I, 1/V |
 |---|---|---|---|---|---|---|---|
@@ -165,7 +165,7 @@ bgr_bias after extraction: PASS, the furthest ratio from its hand value is nm2_n
 
 ### 5.2 On the schematic
 
-The measured sigmas below are from `signoff sim signoff/bgr_sky130.toml mirror_ratio --schematic --corner tt_27 --samples 40 --out build/sky130/sim_mirror_ratio_schematic` and `signoff sim signoff/bgr_sky130.toml bias_ratio --schematic --corner tt_27 --samples 40 --out build/sky130/sim_bias_ratio_schematic`, with gm / I from `signoff sim signoff/bgr_sky130.toml mirror_ratio --schematic --corner tt_27 --out build/sky130/sim_mirror_ratio_schematic_op` and `signoff sim signoff/bgr_sky130.toml bias_ratio --schematic --corner tt_27 --out build/sky130/sim_bias_ratio_schematic_op` (2026-12-21, commit 7276749, with local changes), and the hand sigmas from the schematic's netlists build/sky130/netlist/bgr_mirror.spice and build/sky130/netlist/bgr_bias.spice.
+The measured sigmas below are from `signoff sim signoff/bgr_sky130.toml mirror_ratio --schematic --corner tt_27 --samples 40 --out build/sky130/sim_mirror_ratio_schematic` and `signoff sim signoff/bgr_sky130.toml bias_ratio --schematic --corner tt_27 --samples 40 --out build/sky130/sim_bias_ratio_schematic`, with gm / I from `signoff sim signoff/bgr_sky130.toml mirror_ratio --schematic --corner tt_27 --out build/sky130/sim_mirror_ratio_schematic_op` and `signoff sim signoff/bgr_sky130.toml bias_ratio --schematic --corner tt_27 --out build/sky130/sim_bias_ratio_schematic_op` (2026-12-21, commit bb0caec), and the hand sigmas from the schematic's netlists build/sky130/netlist/bgr_mirror.spice and build/sky130/netlist/bgr_bias.spice.
 
 | ratio | legs | nominal | hand sigma, % | measured sigma, % | measured against hand |
 |---|---|---|---|---|---|
