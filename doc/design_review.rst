@@ -532,7 +532,24 @@ every mirror, made ``make check-layout`` print "no dummy at its right end" for s
 of the eight cells, and guard_ring_missing and pair_dummy_missing were caught as
 before.
 
-The same run showed two effects of the split on the schematic's simulations. The
+``make characterise-amp`` (2026-12-21, commit 3d2245a) ran the amplifier's benches
+again on the redrawn ``bgr_amp``. The offset sigma over the 40 seeds is 0.68 mV, 16.6%
+over the hand value of 0.583 mV. The schematic gave 0.677 mV, so the earlier 0.561 mV
+lay at the low end of the spread over 40 seeds. The DC gain fell from 78.3 to 78.9 dB
+to 76.3 to 77.2 dB, because the cascodes are now drawn as four 2/4 um fingers, and the
+kit's models are binned by width. The pending row on finger models holds this until
+the schematic names the fingers it is drawn with.
+
+``make characterise-mirror`` (2026-12-21, commit bb0caec) gives the ratio sigmas of
+the extracted cells over 40 seeds at tt_27 (``doc/reports/bgr_mirror.md``). P2:P1 and
+P3:P1 read 0.321%, 19.5% over the Pelgrom hand value of 0.269% from the kit's
+coefficients and the extracted gate areas, and NM2:NM1 reads 2.18% against 2.17%. At
+-40 C the measured ratios give a mirror term of 0.674% of VREF, against 0.573% in the
+sizing record and 0.8% in the budget. On the schematic NM2:NM1 reads 3.12%, because
+the kit's models give the eight units of NM2's one line (m=8) a single draw. The
+pending list holds that.
+
+The sign-off run at commit 7276749 showed two effects of the split on the schematic's simulations. The
 new order of the netlist's lines sent the 10 us start-up ramp at sf_m40, and seed 13
 at tt_m40, to the resistor model's spurious solutions (VREF 2.66 V and -13.6 kV).
 The short ramps now take reltol 1e-4, as the 1 ms ramp did. Both runs then settle
