@@ -20,11 +20,11 @@ Other targets: `make check-layout` (the project's own KLayout check of guard rin
 (copies freshly built netlists over the committed ones), `make venv` (the pinned Python packages of the project's
 own checks and plots, in `build/venv`), `make cace` (CACE 2.13.0 in the same venv), `make characterise` (tables in `doc/reports` from `signoff sim` on the extracted cells
 or the schematic, not a sign-off), `make characterise-amp` (its amplifier part alone: `doc/reports/bgr_amp.md`, offset over
-the 40 mismatch seeds, gain and output swing of the extracted `bgr_amp`, and the hand offset, 1 min 2 s with `taskset -c 2-7 make characterise-amp`, 2026-12-21, commit fbc88cf),
+the 40 mismatch seeds, gain and output swing of the extracted `bgr_amp`, and the hand offset, 57 s with `taskset -c 4-7 make characterise-amp`, 2026-12-21, commit 3d2245a),
 `make characterise-mirror` (its mirror part alone: `doc/reports/bgr_mirror.md`, the P2:P1, P3:P1 and NM2:NM1 current ratios
 over the 40 mismatch seeds of the extracted `bgr_mirror` and `bgr_bias` and of the schematic, their hand sigmas, the
-sizing record's mirror term and the two cells' areas, 32 s with `taskset -c 4-7 make -o build characterise-mirror` on a built
-tree, 2026-12-21, commit 7276749 with local changes).
+sizing record's mirror term and the two cells' areas, 34 s with `taskset -c 4-7 make characterise-mirror`, 2026-12-21,
+commit bb0caec).
 
 ## Tools
 
