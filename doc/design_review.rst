@@ -228,8 +228,11 @@ exists and passes.
        for a leg with its own source.
      - Shown (section 2.13). ``waskel::mirror`` takes its legs one by one.
        bgr_amp's loads and pull-ups, bgr_mirror and bgr_bias are drawn with it
-       and pass LVS, and its Magic cases hold two gate lines and a leg whose
-       source is its own net.
+       and pass LVS (``signoff run``, 2026-12-21, commit 7276749), and its Magic
+       cases hold two gate lines and a leg whose source is its own net.
+       ``doc/reports/bgr_mirror.md`` (``make characterise-mirror``, 2026-12-21,
+       commit bb0caec) gives both cells' areas and the P2:P1, P3:P1 and NM2:NM1
+       sigmas against their hand values.
 
 2 Evidence
 ==========
