@@ -74,17 +74,13 @@ proc waskel::diff_pair {rules args} {
     set drawn [waskel::device_rows $rules -cell waskel_pair_$name -type $type -rows $rows -body B \
         -guard $guard -pins {A_G A_D B_G B_D S B}]
 
-    # centroid of each side's channels
+    # centroid of each side's gate area
     foreach side {A B} {
-        set xs {}
-        set ys {}
+        set points {}
         dict for {device place} [dict get $drawn devices] {
-            if {![string match $side* $device]} continue
-            lappend xs [expr {[dict get $place x] + [dict get $place l] / 2.0}]
-            lappend ys [expr {[dict get $place y] + [dict get $place w] / 2.0}]
+            if {[string match $side* $device]} { lappend points [waskel::channel_centre $place] }
         }
-        dict set drawn centroid $side [list [format %.3f [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]] \
-            [format %.3f [expr {[tcl::mathop::+ {*}$ys] / [llength $ys]}]]]
+        dict set drawn centroid $side [waskel::mean_point $points]
     }
     dict set drawn pattern [waskel::pair_pattern $fingers]
     return $drawn

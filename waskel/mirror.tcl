@@ -352,33 +352,3 @@ proc waskel::mirror {rules args} {
     dict set drawn methods $methods
     return $drawn
 }
-
-#--- Helpers -----------------------------------------------------------------
-
-# LIST without repeats, first places kept.
-proc waskel::unique {list} {
-    set seen {}
-    foreach item $list { if {$item ni $seen} { lappend seen $item } }
-    return $seen
-}
-
-# Centre of a placed device's channel and its gate area: {x y area}, um and um2.
-proc waskel::channel_centre {place} {
-    set w [dict get $place w]
-    set l [dict get $place l]
-    list [expr {[dict get $place x] + $l / 2.0}] [expr {[dict get $place y] + $w / 2.0}] [expr {$w * $l}]
-}
-
-# Mean of POINTS {x y area} weighted by area, {x y} rounded to 0.001 um.
-proc waskel::mean_point {points} {
-    set sx 0.0
-    set sy 0.0
-    set sa 0.0
-    foreach p $points {
-        lassign $p x y a
-        set sx [expr {$sx + $a * $x}]
-        set sy [expr {$sy + $a * $y}]
-        set sa [expr {$sa + $a}]
-    }
-    list [format %.3f [expr {$sx / $sa}]] [format %.3f [expr {$sy / $sa}]]
-}
