@@ -525,7 +525,9 @@ beside) and ``bgr_bias`` (NM1 in the middle of NM2's eight units, and PM1, PM2 a
 PI in two fingers a unit over two rows, with PR beside) are subcircuits of
 ``bgr_core`` and read every size from the sizing record. The flattened band-gap
 has the same 356 device lines, and ``signoff sim signoff/bgr_sky130.toml supply
---schematic --corner tt_27`` prints the same idd and VREF before and after the split.
+--schematic --corner tt_27`` prints the same idd (1.432618 uA) and VREF (0.604981 V)
+on commit 825b810 and on the split schematic (2026-12-21, the tree of commit
+7276749).
 ``signoff run signoff/bgr_sky130.toml`` (2026-12-21, commit 7276749) passes drc, lvs
 and pex on bgr_qarray, bgr_amp, bgr_mirror and bgr_bias. The areas are 19,428,
 9,657 and 2,580 um2 for bgr_amp, bgr_mirror and bgr_bias, all over the plan's

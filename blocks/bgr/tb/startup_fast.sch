@@ -52,9 +52,8 @@ value="* The run starts from the operating point with VDD at 0 V. It sets no nod
 * again while VDD is a few millivolts, at 125 C above all, and one run took 200 s. The 1%
 * band on VREF is 6 mV, 60 times vntol.
 .option vntol=1e-4 abstol=1e-11
-* Tighten reltol to 1e-4. With 1e-3 the 10 us ramp ended on the resistor model's
-* spurious solutions at sf_m40 (VREF 2.66 V) and on seed 13 at tt_m40 (VREF -13.6 kV)
-* once the netlist's lines came in another order.
+* Tighten reltol to 1e-4, as on the 10 us ramp, where 1e-3 ended runs on the resistor
+* model's spurious solutions once the netlist's lines came in another order.
 .option reltol=1e-4
 * settling of VREF into 1% of its value at the end of the run
 .control
