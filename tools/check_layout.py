@@ -10,24 +10,29 @@ import klayout.db as db
 
 #--- Kinds and layers --------------------------------------------------------
 
-# Kinds of primitive; a kind's cells are named waskel_KIND_*. Only the checked ones may be listed yet.
+# Kinds of primitive; a kind's cells are named waskel_KIND_*, except where PREFIXES says otherwise.
 KINDS = ("bjt_array", "pair", "mirror", "res_string")
-CHECKED_KINDS = ("bjt_array", "pair", "mirror")
+PREFIXES = {"res_string": "waskel_res_"}
 
 # kinds with end dummies
-DUMMY_KINDS = ("pair", "mirror")
+DUMMY_KINDS = ("pair", "mirror", "res_string")
 
-DIFF  = (65, 20)
-TAP   = (65, 44)
-POLY  = (66, 20)
-LICON = (66, 44)
-LI    = (67, 20)
-MCON  = (67, 44)
-MET1  = (68, 20)
-VIA   = (68, 44)
-MET2  = (69, 20)
-VIA2  = (69, 44)
-MET3  = (70, 20)
+# kinds whose devices are poly resistor strips, not diffusion
+STRIP_KINDS = ("res_string",)
+
+DIFF    = (65, 20)
+TAP     = (65, 44)
+POLY    = (66, 20)
+POLYRES = (66, 13)
+URPM    = (79, 20)
+LICON   = (66, 44)
+LI      = (67, 20)
+MCON    = (67, 44)
+MET1    = (68, 20)
+VIA     = (68, 44)
+MET2    = (69, 20)
+VIA2    = (69, 44)
+MET3    = (70, 20)
 
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -36,7 +41,7 @@ NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
 def cell_prefix(kind):
-    return "waskel_" + kind + "_"
+    return PREFIXES.get(kind, "waskel_" + kind + "_")
 
 
 def read_kinds(path):
@@ -96,12 +101,18 @@ def side_strips(outer, hole):
 #--- Checks ------------------------------------------------------------------
 
 
-def find_ring(cell):
-    """(ring, '') if CELL's devices sit in a closed tap ring with licon on its four sides, else (None, reason)."""
+def find_ring(cell, strips=False):
+    """(ring, '') if CELL's devices sit in a closed tap ring with licon on its four sides, else (None, reason).
+    The devices are the instances' diffusion and tap, or their poly where STRIPS is set."""
     dbu = cell.layout().dbu
-    devices = region(cell, DIFF, min_depth=1) + region(cell, TAP, min_depth=1)
-    if devices.is_empty():
-        return None, "no devices: the cell's instances draw no diffusion 65/20 or tap 65/44"
+    if strips:
+        devices = region(cell, POLY, min_depth=1)
+        if devices.is_empty():
+            return None, "no devices: the cell's instances draw no poly 66/20"
+    else:
+        devices = region(cell, DIFF, min_depth=1) + region(cell, TAP, min_depth=1)
+        if devices.is_empty():
+            return None, "no devices: the cell's instances draw no diffusion 65/20 or tap 65/44"
     device_box = devices.bbox()
     # The ring is the cell's own tap; tap in the instances belongs to the devices.
     ring_tap = region(cell, TAP, max_depth=0).merged()
@@ -134,7 +145,7 @@ def find_ring(cell):
 
 
 def gate_rows(gates):
-    """GATES in rows of overlapping y-extent, bottom row first, each row ordered by x."""
+    """GATES (or resistor strips) in rows of overlapping y-extent, bottom row first, each row ordered by x."""
     rows = []
     row_top = None
     for gate in sorted(gates, key=lambda g: (g.bbox().bottom, g.bbox().left)):
@@ -154,10 +165,11 @@ class Nets:
     def __init__(self, cell):
         diff = region(cell, DIFF)
         poly = region(cell, POLY)
-        # Wells are left out on purpose. The body joins every device through them.
+        # Wells are left out on purpose. The body joins every device through them. A resistor's body
+        # is left out too, so that its two heads are apart.
         self.layers = {
             "source_drain": diff - poly,
-            "poly":         poly,
+            "poly":         poly - region(cell, POLYRES),
             "tap":          region(cell, TAP),
             "licon":        region(cell, LICON),
             "li":           region(cell, LI),
@@ -194,6 +206,13 @@ class Nets:
         nets = [self.net("poly", gate)] + [self.net("source_drain", r) for r in regions]
         return all(n == ring_net for n in nets)
 
+    def is_strip_tied(self, strip, ring_net):
+        """True if both heads of resistor STRIP are on RING_NET."""
+        heads = [p.dup() for p in self.layers["poly"].interacting(db.Region(strip)).each()]
+        if len(heads) != 2:
+            return False
+        return all(self.net("poly", head) == ring_net for head in heads)
+
 
 def check_dummies(cell, ring):
     """(rows, '') if every row of gates ends in a dummy tied to RING on both sides, else (rows, reasons)."""
@@ -215,15 +234,39 @@ def check_dummies(cell, ring):
     return len(rows), "; ".join(reasons)
 
 
+def check_strip_dummies(cell, ring):
+    """(rows, '') if every row of high-ohmic poly strips ends on both sides in a strip whose two heads are
+    tied to RING, else (rows, reasons)."""
+    dbu = cell.layout().dbu
+    # Magic may write the resistor's marker and implant in the parent cell, where the strips interact.
+    bodies = region(cell, POLYRES) & region(cell, URPM)
+    strips = region(cell, POLY, min_depth=1).merged().interacting(bodies)
+    if strips.is_empty():
+        return 0, "no resistor strips: the cell's instances draw no poly 66/20 under poly resistor 66/13 and URPM 79/20"
+    nets = Nets(cell)
+    ring_net = nets.net("tap", ring)
+    if ring_net is None:
+        return 0, f"cannot probe the ring's net at {point_um(inner_point(ring), dbu)}"
+    rows = gate_rows([s.dup() for s in strips.each()])
+    reasons = []
+    for number, row in enumerate(rows, 1):
+        for end, strip in (("left", row[0]), ("right", row[-1])):
+            if not nets.is_strip_tied(strip, ring_net):
+                where = point_um(strip.bbox().center(), dbu)
+                reasons.append(f"row {number} has no dummy at its {end} end: the strip at {where} is not tied to the ring")
+    return len(rows), "; ".join(reasons)
+
+
 def check_cell(cell, kind):
     """(reason, what passed) for one primitive cell of KIND, reason '' on pass."""
-    ring, reason = find_ring(cell)
+    strips = kind in STRIP_KINDS
+    ring, reason = find_ring(cell, strips)
     if reason:
         return reason, ""
     passed = "ring closed, contacts on 4 sides"
     if kind not in DUMMY_KINDS:
         return "", passed
-    rows, reason = check_dummies(cell, ring)
+    rows, reason = (check_strip_dummies if strips else check_dummies)(cell, ring)
     if reason:
         return reason, ""
     return "", f"{passed}, dummies at both ends of {rows} row{'' if rows == 1 else 's'}"
@@ -233,8 +276,6 @@ def check_block(gds_folder, cell_name, kind):
     """Checks one kinds-file entry; returns a list of (name, reason, what passed), reason '' on pass."""
     if kind not in KINDS:
         return [(cell_name, f"unknown kind '{kind}' (known: {' '.join(KINDS)})", "")]
-    if kind not in CHECKED_KINDS:
-        return [(cell_name, f"kind '{kind}' is not yet checked (checked: {' '.join(CHECKED_KINDS)})", "")]
     gds = os.path.join(gds_folder, cell_name + ".gds")
     if not os.path.isfile(gds):
         return [(cell_name, f"no GDS {gds}", "")]

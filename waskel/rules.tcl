@@ -28,6 +28,9 @@ namespace eval waskel::rules {
         device.pmos.channel word  device.pmos.diff word  device.pmos.sdc word  device.pmos.gatec word
         device.nmos.gencell word  device.nmos.model word  device.nmos.wmin num  device.nmos.lmin num
         device.nmos.channel word  device.nmos.diff word  device.nmos.sdc word  device.nmos.gatec word
+        device.res.gencell word  device.res.model word  device.res.options options
+        device.res.wmin num  device.res.wmax num  device.res.lmin num  device.res.pitch num
+        device.res.well word  device.res.body word
     }
 }
 

@@ -93,3 +93,21 @@ set device.nmos.channel  nmos
 set device.nmos.diff     ndiff
 set device.nmos.sdc      ndiffc
 set device.nmos.gatec    polycont
+
+#--- High-ohmic poly resistor ------------------------------------------------
+
+# Magic's own generator draws each segment as one vertical strip with a contact head at each end.
+# The generator takes the length between the heads and centres the strip on its origin. The pitch
+# is the strip's width plus the generator's own spacing between resistors. The body type names the
+# generated cell's resistor layer, from which a primitive reads where the body and its metal1 pads
+# landed. The least length is 0.51 um, not the generator's 0.50 um, because the generator draws
+# the body 0.16 um shorter and Magic's DRC holds the body to 0.35 um in both directions.
+set device.res.gencell   sky130::sky130_fd_pr__res_xhigh_po_1p41
+set device.res.model     sky130_fd_pr__res_xhigh_po_1p41
+set device.res.options   {nx 1 m 1 guard 0 vias 1}
+set device.res.wmin      1.41
+set device.res.wmax      1.41
+set device.res.lmin      0.51
+set device.res.pitch     1.89
+set device.res.well      psub
+set device.res.body      xpres
