@@ -17,8 +17,8 @@ MATPLOTLIB := matplotlib==3.11.2
 CACE       := cace==2.13.0
 
 # band-gap cells and benches built so far
-BGR_CELLS   := bgr_qarray bgr_amp bgr_mirror bgr_bias bgr bgr_loop
-BGR_LAYOUTS := bgr_qarray bgr_amp bgr_mirror bgr_bias
+BGR_CELLS   := bgr_qarray bgr_amp bgr_mirror bgr_bias bgr_res bgr bgr_loop
+BGR_LAYOUTS := bgr_qarray bgr_amp bgr_mirror bgr_bias bgr_res
 BGR_BENCHES := supply tempco mc loop op psrr line line_step startup startup_fast startup_slow
 BGR_SYMBOLS := bgr bgr_loop
 
@@ -26,7 +26,7 @@ BGR_SYMBOLS := bgr bgr_loop
 CACE_SHEET  := blocks/bgr/cace/bgr_$(KIT).yaml
 LIMITS      := signoff/bgr_$(KIT).limits.toml
 
-.PHONY: all build netlists decks models cace-templates layouts views venv cace check-layout second-sim characterise characterise-amp datasheet signoff test clean
+.PHONY: all build netlists decks models cace-templates layouts views venv cace check-layout check-res second-sim characterise characterise-amp datasheet signoff test clean
 all: build
 
 #--- Build -------------------------------------------------------------------
@@ -84,6 +84,12 @@ cace: venv
 
 check-layout:
 	$(PYTHON) tools/check_layout.py blocks/bgr/layout.kinds $(BUILD)/gds
+
+# Ratios and taps of the extracted resistor string against the sizing record. tests/res_ratio.test
+# runs the same check.
+check-res: build
+	@signoff extract $(SIGNOFF) bgr_res > $(BUILD)/extract_bgr_res.txt 2>&1 || { cat $(BUILD)/extract_bgr_res.txt; exit 1; }
+	@tclsh tools/res_ratio.tcl -netlist build/extracted/bgr_res.spice -sizing blocks/bgr/netlist/bgr.$(KIT).sizing
 
 # Supply, tempco and IPTAT rows on the kit's resistor-TC models, which signoff does not load.
 # tests/second_sim.test runs the same check, one case a figure.

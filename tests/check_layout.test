@@ -64,8 +64,9 @@ test check_layout-bgr-passes {make check-layout passes on a clean build of the b
         [outcome $checked "bgr_amp/waskel_mirror_amp_load mirror: ring closed, contacts on 4 sides, dummies at both ends of 5 rows: PASS"] \
         [outcome $checked "bgr_mirror/waskel_mirror_core mirror: ring closed, contacts on 4 sides, dummies at both ends of 7 rows: PASS"] \
         [outcome $checked "bgr_bias/waskel_mirror_bias_p mirror: ring closed, contacts on 4 sides, dummies at both ends of 3 rows: PASS"] \
-        [outcome $checked "check-layout: PASS (8 cells)"]
-} -result {{rc 0: found} {rc 0: found} {rc 0: found} {rc 0: found} {rc 0: found} {rc 0: found}}
+        [outcome $checked "bgr_res/waskel_res_bgr res_string: ring closed, contacts on 4 sides, dummies at both ends of 3 rows: PASS"] \
+        [outcome $checked "check-layout: PASS (9 cells)"]
+} -result {{rc 0: found} {rc 0: found} {rc 0: found} {rc 0: found} {rc 0: found} {rc 0: found} {rc 0: found}}
 
 test check_layout-fault-ring-missing {guard_ring_missing.patch makes make check-layout fail on the ring} -body {
     set copy [repo_copy patched]
@@ -77,8 +78,9 @@ test check_layout-fault-ring-missing {guard_ring_missing.patch makes make check-
     list [outcome $checked "bgr_qarray/waskel_bjt_array_q bjt_array: ring not closed"] \
         [outcome $checked "bgr_amp/waskel_pair_amp pair: ring not closed"] \
         [outcome $checked "bgr_mirror/waskel_mirror_core mirror: ring not closed"] \
-        [outcome $checked "check-layout: FAIL (8 of 8 cells)"]
-} -result {{rc 2: found} {rc 2: found} {rc 2: found} {rc 2: found}}
+        [outcome $checked "bgr_res/waskel_res_bgr res_string: ring not closed"] \
+        [outcome $checked "check-layout: FAIL (9 of 9 cells)"]
+} -result {{rc 2: found} {rc 2: found} {rc 2: found} {rc 2: found} {rc 2: found}}
 
 test check_layout-fault-pair-dummy-missing {pair_dummy_missing.patch makes make check-layout fail on the pair's top row} -body {
     set copy [repo_copy dummy]
@@ -89,7 +91,7 @@ test check_layout-fault-pair-dummy-missing {pair_dummy_missing.patch makes make 
     set checked [run make -C $copy --no-print-directory check-layout]
     list [outcome $checked "bgr_qarray/waskel_bjt_array_q bjt_array: ring closed, contacts on 4 sides: PASS"] \
         [outcome $checked "bgr_amp/waskel_pair_amp pair: row 2 has no dummy at its right end"] \
-        [outcome $checked "check-layout: FAIL (1 of 8 cells)"]
+        [outcome $checked "check-layout: FAIL (1 of 9 cells)"]
 } -result {{rc 2: found} {rc 2: found} {rc 2: found}}
 
 test check_layout-fault-mirror-dummy-missing {mirror_dummy_missing.patch makes make check-layout fail on every mirror's last matched row} -body {
@@ -102,8 +104,20 @@ test check_layout-fault-mirror-dummy-missing {mirror_dummy_missing.patch makes m
     list [outcome $checked "bgr_amp/waskel_pair_amp pair: ring closed, contacts on 4 sides, dummies at both ends of 2 rows: PASS"] \
         [outcome $checked "bgr_mirror/waskel_mirror_core mirror: row 4 has no dummy at its right end"] \
         [outcome $checked "bgr_bias/waskel_mirror_bias_n mirror: row 1 has no dummy at its right end"] \
-        [outcome $checked "check-layout: FAIL (6 of 8 cells)"]
+        [outcome $checked "check-layout: FAIL (6 of 9 cells)"]
 } -result {{rc 2: found} {rc 2: found} {rc 2: found} {rc 2: found}}
+
+test check_layout-fault-res-dummy-missing {res_dummy_missing.patch makes make check-layout fail on the string's top row} -body {
+    set copy [repo_copy res_dummy]
+    set patched [run patch -p1 -d $copy -i [file join $root tests faults res_dummy_missing.patch]]
+    if {[lindex $patched 0] != 0} { return "patch: [lindex $patched 1]" }
+    set built [run make -C $copy --no-print-directory build]
+    if {[lindex $built 0] != 0} { return "make build: [lindex $built 1]" }
+    set checked [run make -C $copy --no-print-directory check-layout]
+    list [outcome $checked "bgr_mirror/waskel_mirror_core mirror: ring closed, contacts on 4 sides, dummies at both ends of 7 rows: PASS"] \
+        [outcome $checked "bgr_res/waskel_res_bgr res_string: row 3 has no dummy at its right end"] \
+        [outcome $checked "check-layout: FAIL (1 of 9 cells)"]
+} -result {{rc 2: found} {rc 2: found} {rc 2: found}}
 
 # Fixture blocks: CASE.gds with top cell CASE.
 test check_layout-good {a closed ring with licon on four sides passes} -body {
@@ -150,10 +164,6 @@ test check_layout-cell-only-line {a kinds line with a cell and no kind fails} -b
 
 test check_layout-unknown-kind {an unknown kind fails} -body {
     outcome [check_layout [kinds unknown "good nokind_array"] $gds] "unknown kind 'nokind_array'"
-} -result {rc 1: found}
-
-test check_layout-unchecked-kind {a kind not yet checked (res_string) is refused} -body {
-    outcome [check_layout [kinds res_string "good res_string"] $gds] "kind 'res_string' is not yet checked"
 } -result {rc 1: found}
 
 #--- Pair cells ---------------------------------------------------------------
@@ -238,6 +248,115 @@ foreach {case what message} {
 
 test check_layout-mirror-as-pair {a mirror cell listed as kind pair is not found: the kinds are told apart by name} -body {
     outcome [check_layout [kinds mirror_as_pair "mirror_three_rows pair"] $gds] "block holds no cell of kind pair"
+} -result {rc 1: found}
+
+#--- Resistor strings ---------------------------------------------------------
+
+# Strings drawn by waskel::res_string in Magic batch, each placed in a block res_CASE of its own and
+# written to res_CASE.gds: the band-gap's string, a small one of three rows, the small one without row
+# 1's left dummy, the small one with its ring's tap erased, and a string cell holding only a ring.
+# Each block is written by a Magic run of its own. A second `gds write` in one Magic 8.3.629 session
+# drops URPM 79/20 from the resistor cells it has written before.
+set res_cases {bgr small no_dummy no_ring ring_only}
+set res_script {
+    lappend auto_path @ROOT@/waskel
+    package require waskel
+    set rules [waskel::rules load @ROOT@/kits/sky130/rules.tcl]
+    file mkdir @GDS@
+    cd @GDS@
+    set case @CASE@
+    set small {{RA IN MID 4 5.00} {RB MID OUT 4 5.00} {RC IN OUT2 2 10.00}}
+    switch -- $case {
+        bgr {
+            waskel::res_string $rules -name bgr -width 1.41 -rows {206.01 1 29.43 2} -dummies 1 -guard psub -body VSS \
+                -resistors {{R1 VB VE2 10 29.43} {R3T VREF ST 24 29.43} {R3B ST VSS 24 29.43} {R2AT VA TA 5 206.01}
+                    {R2AB TA VSS 9 206.01} {R2BT VB TB 5 206.01} {R2BB TB VSS 9 206.01} {RM MS VSS 5 206.01}}
+        }
+        small {
+            waskel::res_string $rules -name small -width 1.41 -resistors $small -guard psub -body VSS
+        }
+        no_dummy {
+            waskel::res_string $rules -name no_dummy -width 1.41 -resistors $small -guard psub -body VSS
+            select cell D1L1
+            delete
+            save waskel_res_no_dummy
+        }
+        no_ring {
+            set drawn [waskel::res_string $rules -name no_ring -width 1.41 -resistors $small -guard psub -body VSS]
+            box values {*}[lmap v [dict get $drawn ring] {format %.3fum $v}]
+            erase psubdiff
+            erase psubdiffcont
+            save waskel_res_no_ring
+        }
+        ring_only {
+            waskel::new_cell waskel_res_ring_only
+            waskel::ring $rules -kind psub -box {0 0 10 10}
+            save waskel_res_ring_only
+        }
+    }
+    cellname create res_$case
+    load res_$case -silent
+    box values 0 0 0 0
+    getcell waskel_res_$case
+    save res_$case
+    gds write res_$case
+}
+
+test check_layout-res-cases-made {Magic batch draws the resistor string cases and writes their GDS} -body {
+    set failed {}
+    foreach name $res_cases {
+        set script [file join $tmp res_$name.tcl]
+        set fh [open $script w]
+        puts $fh [string map [list @ROOT@ $root @GDS@ $gds @CASE@ $name] $res_script]
+        close $fh
+        set made [run magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] $script]
+        if {[lindex $made 0] != 0 || ![file exists [file join $gds res_$name.gds]]} {
+            lappend failed "$name: rc [lindex $made 0]: [lrange [split [lindex $made 1] \n] end-5 end]"
+        }
+    }
+    set failed
+} -result {}
+
+foreach {case rows} {res_bgr 3 res_small 3} {
+    test check_layout-$case "the drawn string $case passes on $rows rows" -body {
+        outcome [check_layout [kinds $case "$case res_string"] $gds] \
+            "$case/waskel_$case res_string: ring closed, contacts on 4 sides, dummies at both ends of $rows rows: PASS"
+    } -result {rc 0: found}
+}
+
+foreach {case what message} {
+    res_no_dummy   "row 1's left dummy removed"
+        "res_no_dummy/waskel_res_no_dummy res_string: row 1 has no dummy at its left end: the strip at"
+    res_no_ring    "its ring's tap erased"
+        "res_no_ring/waskel_res_no_ring res_string: no ring: the cell draws no tap 65/44 of its own: FAIL"
+    res_ring_only  "a ring and no strips"
+        "res_ring_only/waskel_res_ring_only res_string: no devices: the cell's instances draw no poly 66/20: FAIL"
+} {
+    test check_layout-$case "a string with $what fails" -body {
+        outcome [check_layout [kinds $case "$case res_string"] $gds] $message
+    } -result {rc 1: found}
+}
+
+test check_layout-res-no-dummy-alone {the string without row 1's left dummy fails on that end alone} -body {
+    lassign [check_layout [kinds res_no_dummy_alone "res_no_dummy res_string"] $gds] rc out
+    set line [lindex [split $out \n] 0]
+    list $rc [regexp -all {no dummy at its} $line] [regexp {row 1 has no dummy at its left end} $line]
+} -result {1 1 1}
+
+test check_layout-res-as-mirror {a string listed as kind mirror is not found: waskel_res_* is kind res_string} -body {
+    outcome [check_layout [kinds res_as_mirror "res_small mirror"] $gds] "block holds no cell of kind mirror"
+} -result {rc 1: found}
+
+test check_layout-res-kind-missing {a block with no waskel_res_* cell fails as kind res_string} -body {
+    outcome [check_layout [kinds res_missing "good res_string"] $gds] "block holds no cell of kind res_string (waskel_res_*)"
+} -result {rc 1: found}
+
+test check_layout-res-garbled-gds {a string block whose GDS cannot be read fails} -body {
+    outcome [check_layout [kinds res_garbled "garbled res_string"] $gds] "garbled res_string: cannot read GDS"
+} -result {rc 1: found}
+
+test check_layout-res-missing-gds {a string block with no GDS fails} -body {
+    outcome [check_layout [kinds res_absent "res_small res_string\nres_absent res_string"] $gds] "res_absent res_string: no GDS"
 } -result {rc 1: found}
 
 test check_layout-garbled-gds {a GDS file that cannot be read fails} -body {

@@ -20,34 +20,16 @@ C {devices/lab_pin.sym} 330 -60 0 0 {name=l25 sig_type=std_logic lab=VA}
 C {devices/lab_pin.sym} 390 -60 0 1 {name=l26 sig_type=std_logic lab=VE2}
 C {devices/lab_pin.sym} 360 60 0 0 {name=l27 sig_type=std_logic lab=VSS}
 T {resistor string} 660 -130 0 0 0.35 0.35 {}
-C {waskel/rhigh.sym} 720 0 0 0 {name=R1[1:10] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l28 sig_type=std_logic lab=VB,R1_[1:9]}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l29 sig_type=std_logic lab=R1_[1:9],VE2}
-C {devices/lab_pin.sym} 740 0 0 1 {name=l30 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
-C {waskel/rhigh.sym} 720 160 0 0 {name=R2AT[1:39] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 130 0 0 {name=l31 sig_type=std_logic lab=VA,R2AT_[1:38]}
-C {devices/lab_pin.sym} 720 190 0 0 {name=l32 sig_type=std_logic lab=R2AT_[1:38],TA}
-C {devices/lab_pin.sym} 740 160 0 1 {name=l33 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
-C {waskel/rhigh.sym} 720 320 0 0 {name=R2AB[1:59] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 290 0 0 {name=l34 sig_type=std_logic lab=TA,R2AB_[1:58]}
-C {devices/lab_pin.sym} 720 350 0 0 {name=l35 sig_type=std_logic lab=R2AB_[1:58],VSS}
-C {devices/lab_pin.sym} 740 320 0 1 {name=l36 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
-C {waskel/rhigh.sym} 720 480 0 0 {name=R2BT[1:39] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 450 0 0 {name=l37 sig_type=std_logic lab=VB,R2BT_[1:38]}
-C {devices/lab_pin.sym} 720 510 0 0 {name=l38 sig_type=std_logic lab=R2BT_[1:38],TB}
-C {devices/lab_pin.sym} 740 480 0 1 {name=l39 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
-C {waskel/rhigh.sym} 720 640 0 0 {name=R2BB[1:59] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 610 0 0 {name=l40 sig_type=std_logic lab=TB,R2BB_[1:58]}
-C {devices/lab_pin.sym} 720 670 0 0 {name=l41 sig_type=std_logic lab=R2BB_[1:58],VSS}
-C {devices/lab_pin.sym} 740 640 0 1 {name=l42 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
-C {waskel/rhigh.sym} 720 800 0 0 {name=R3[1:48] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 770 0 0 {name=l43 sig_type=std_logic lab=VREF,R3_[1:23],ST,R3_[25:47]}
-C {devices/lab_pin.sym} 720 830 0 0 {name=l44 sig_type=std_logic lab=R3_[1:23],ST,R3_[25:47],VSS}
-C {devices/lab_pin.sym} 740 800 0 1 {name=l45 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
-C {waskel/rhigh.sym} 720 960 0 0 {name=RM[1:34] W=segment_w_um L=segment_l_um m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 930 0 0 {name=l46 sig_type=std_logic lab=MS,RM_[1:33]}
-C {devices/lab_pin.sym} 720 990 0 0 {name=l47 sig_type=std_logic lab=RM_[1:33],VSS}
-C {devices/lab_pin.sym} 740 960 0 1 {name=l48 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
+C {bgr/bgr_res.sym} 720 160 0 0 {name=xres}
+C {devices/lab_pin.sym} 620 80 0 0 {name=l28 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 620 120 0 0 {name=l29 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 620 160 0 0 {name=l30 sig_type=std_logic lab=VE2}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l31 sig_type=std_logic lab=TA}
+C {devices/lab_pin.sym} 620 240 0 0 {name=l32 sig_type=std_logic lab=TB}
+C {devices/lab_pin.sym} 820 120 0 1 {name=l33 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 820 160 0 1 {name=l34 sig_type=std_logic lab=ST}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l35 sig_type=std_logic lab=MS}
+C {devices/lab_pin.sym} 720 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {amplifier} 1020 -130 0 0 0.35 0.35 {}
 C {bgr/bgr_amp.sym} 1080 100 0 0 {name=xamp}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l49 sig_type=std_logic lab=VDD}

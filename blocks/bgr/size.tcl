@@ -27,6 +27,7 @@ set kits(sky130) {
     diode_ratio     8
     tap_fraction    0.6
     r1_segments     10
+    long_units      5
     res_low_factor  0.85
     res_high_factor 1.15
     passives        {tt typical ss high ff low sf typical}
@@ -398,21 +399,26 @@ for {set pass 0} {$pass < 8} {incr pass} {
 set r1_ohm  [expr {[vt 27] * log($kit_diode_ratio) / $ptat_a}]
 set r2_ohm  [expr {$vbe27_v / $ctat_a}]
 
-# whole segments
+# Whole segments. R1 and R3 take the unit segment. R2a and R2b match nothing but each
+# other, so they take a long segment of long_units units, whose own two heads count in
+# its resistance. R3 rounds to an even count, so that the string's two unit rows take
+# equal halves of it.
 set r1_segments    $kit_r1_segments
 set segment_ohm    [expr {$r1_ohm / $r1_segments}]
 set segment_l_um   [format %.2f [expr {($segment_ohm - $end(27)) / $slope(27)}]]
 set segment_ohm    [expr {$end(27) + $slope(27) * $segment_l_um}]
-set r2_segments    [expr {round($r2_ohm / $segment_ohm)}]
+set long_segment_l_um [format %.2f [expr {$kit_long_units * $segment_l_um}]]
+set long_segment_ohm  [expr {$end(27) + $slope(27) * $long_segment_l_um}]
+set r2_segments    [expr {round($r2_ohm / $long_segment_ohm)}]
 set r2_bottom_segments [expr {round($kit_tap_fraction * $r2_segments)}]
 set r2_top_segments    [expr {$r2_segments - $r2_bottom_segments}]
 set tap_fraction   [expr {double($r2_bottom_segments) / $r2_segments}]
 set r1_ohm         [expr {$r1_segments * $segment_ohm}]
-set r2_ohm         [expr {$r2_segments * $segment_ohm}]
+set r2_ohm         [expr {$r2_segments * $long_segment_ohm}]
 set diode_a        [expr {[dvbe 27] / $r1_ohm}]
 set ctat_a         [expr {$vbe27_v / $r2_ohm}]
 set r3_ohm         [expr {$kit_vref_v / ($diode_a + $ctat_a)}]
-set r3_segments    [expr {round($r3_ohm / $segment_ohm)}]
+set r3_segments    [expr {2 * round($r3_ohm / $segment_ohm / 2.0)}]
 set r3_ohm         [expr {$r3_segments * $segment_ohm}]
 set branch_a       [expr {$diode_a + $ctat_a}]
 set vref_v         [expr {$r3_ohm * $branch_a}]
@@ -428,7 +434,11 @@ set run(sf) [finish $sf_job]
 # beta-multiplier: the K-unit device's source voltage with the unit's gate voltage, over the current
 set multiplier_a   [expr {$kit_multiplier_ua * 1e-6}]
 set rbm_ohm        [expr {[corner_value tt 27 multiplier_source] / $multiplier_a}]
-set rbm_segments   [expr {round($rbm_ohm / $segment_ohm)}]
+# RM matches nothing, so its segment takes the length that gives its value exactly. Its count is
+# the odd one nearest, which keeps the string's long row odd with R2a and R2b's even total, so that
+# an odd count among them can still be centred.
+set rbm_segments   [expr {2 * int(floor($rbm_ohm / $long_segment_ohm / 2.0)) + 1}]
+set rbm_segment_l_um [format %.2f [expr {($rbm_ohm / $rbm_segments - $end(27)) / $slope(27)}]]
 
 #--- Schematic runs -------------------------------------------------------------
 
@@ -436,8 +446,9 @@ source [file join $root blocks bgr size_limits.tcl]
 
 # The sizes that the schematic binds, as a draft record in the work folder.
 proc draft {name overrides} {
-    global work sizes kit segment_l_um pair_a_w_um pair_b_w_um
-    set solved [dict create segment_l_um $segment_l_um pair_a_w_um $pair_a_w_um pair_b_w_um $pair_b_w_um]
+    global work sizes kit segment_l_um long_segment_l_um rbm_segment_l_um pair_a_w_um pair_b_w_um
+    set solved [dict create segment_l_um $segment_l_um long_segment_l_um $long_segment_l_um \
+        rbm_segment_l_um $rbm_segment_l_um pair_a_w_um $pair_a_w_um pair_b_w_um $pair_b_w_um]
     set values [dict merge $sizes($kit) $solved $overrides]
     set path [file join $work $name.sizing]
     set fh [open $path w]
@@ -628,12 +639,14 @@ set mirror_error    [expr {$mirror_v * $mirror_gm_per_a}]
 set sigma_mirror    [expr {$mirror_error * sqrt(1 + $p2_gain ** 2)}]
 set segment_area    [expr {$segment_w_um * $segment_l_um}]
 set segment_sigma   [expr {$match(res) / sqrt($segment_area)}]
+set long_area       [expr {$segment_w_um * $long_segment_l_um}]
+set long_sigma      [expr {$match(res) / sqrt($long_area)}]
 set r1_sigma        [expr {$segment_sigma / sqrt($r1_segments)}]
-set r2_sigma        [expr {$segment_sigma / sqrt($r2_segments)}]
+set r2_sigma        [expr {$long_sigma / sqrt($r2_segments)}]
 set r3_sigma        [expr {$segment_sigma / sqrt($r3_segments)}]
 set ptat_share      [expr {$diode_a / $branch_a}]
 set sigma_resistor  [expr {sqrt(($ptat_share * $r1_sigma) ** 2 + $r3_sigma ** 2 + ($p2_gain * (1 - $ptat_share) * sqrt(2) * $r2_sigma) ** 2)}]
-set tap_sigma       [expr {sqrt($tap_fraction * (1 - $tap_fraction)) * $segment_sigma / sqrt($r2_segments)}]
+set tap_sigma       [expr {sqrt($tap_fraction * (1 - $tap_fraction)) * $long_sigma / sqrt($r2_segments)}]
 set sigma_tap       [expr {$gain * $va_v * sqrt(2) * $tap_sigma / $vref_v}]
 set sigma_diode     [expr {$gain * [vt -40] * sqrt(2) * $match(pnp) / $vref_v}]
 set sigma_total     [expr {sqrt($sigma_amplifier ** 2 + $sigma_mirror ** 2 + $sigma_resistor ** 2 + $sigma_tap ** 2 + $sigma_diode ** 2)}]
@@ -652,14 +665,23 @@ proc row {name value {comment ""}} {
 set g %.4g
 set text "# bgr.$kit.sizing: generated by tclsh blocks/bgr/size.tcl $kit; do not edit\n"
 append text [rule "Resistor string"]
-append text "# Unit segment of $kit_resistor, all resistors whole segments.\n"
+append text "# Segments of $kit_resistor, R = end + slope x l at 27 C, both heads in the end term.\n"
 append text [row segment_w_um $segment_w_um]
+append text [row segment_end_ohm [format %.2f $end(27)]]
+append text [row segment_slope_ohm_per_um [format %.2f $slope(27)]]
+append text "# Unit segment: R1 and R3.\n"
 append text [row segment_l_um $segment_l_um]
 append text [row r1_segments $r1_segments "R1, a multiple of 10"]
+append text [row r3_segments $r3_segments "an even count"]
+append text "# Long segment: R2a and R2b, long_segment_units unit lengths with their own heads.\n"
+append text [row long_segment_units $kit_long_units]
+append text [row long_segment_l_um $long_segment_l_um]
 append text [row r2_top_segments $r2_top_segments "R2a and R2b above the tap"]
 append text [row r2_bottom_segments $r2_bottom_segments "R2a and R2b below the tap"]
-append text [row r3_segments $r3_segments]
+append text [row tap_fraction [format %.4f $tap_fraction] "R2a and R2b below the tap, share"]
+append text "# RM: its own segment length, for its exact value, in an odd count.\n"
 append text [row rbm_segments $rbm_segments "beta-multiplier resistor"]
+append text [row rbm_segment_l_um $rbm_segment_l_um]
 append text [rule "Core"]
 append text "# R1 = VT ln N / I_ptat at 27 C\n"
 append text [row ptat_current_ua [format $g [expr {$ptat_a * 1e6}]]]
@@ -778,8 +800,8 @@ append text "# mirror: P3:P1 and P2:P1, gm / I x delta VTH x sqrt(1 + k^2) <= 0.
 append text [row sigma_mirror_pct [pct $sigma_mirror] "[expr {$mirror_w_um * $mirror_l_um * $mirror_stack}] um2 a leg"]
 append text [row mirror_gm_per_a [format $g $mirror_gm_per_a]]
 append text "# resistor ratios: R1, R3 and R2a:R2b <= 0.6%\n"
-append text [row sigma_resistor_pct [pct $sigma_resistor] "segment [format %.1f $segment_area] um2"]
-append text "# tap ratios: gain x VA x sqrt(2) x sqrt(t (1 - t)) x segment sigma / sqrt(n) / VREF <= 0.5%\n"
+append text [row sigma_resistor_pct [pct $sigma_resistor] "segments [format %.1f $segment_area] and [format %.1f $long_area] um2"]
+append text "# tap ratios: gain x VA x sqrt(2) x sqrt(t (1 - t)) x long segment sigma / sqrt(n) / VREF <= 0.5%\n"
 append text [row sigma_tap_pct [pct $sigma_tap]]
 append text "# diodes: gain x VT x sqrt(2) x IS match / VREF\n"
 append text [row sigma_diode_pct [pct $sigma_diode]]
