@@ -3,9 +3,9 @@
 # unit_times.tcl  Run times of the resistor unit's timed benches
 #-----------------------------------------------------------------------------
 
-# Times the 10 us start-up ramp at ss_m40 and ff_125 and one mismatch operating point at tt_m40
-# (seed 1) on the netlist of bgr at each commit given, one run at a time, each run with
-# tools/bench.tcl and the project's spiceinit. Pin the study to one core with taskset.
+# Times the 10 us, 1 us and 1 ms start-up ramps at ss_m40 and ff_125 and one mismatch operating
+# point at tt_m40 (seed 1) on the netlist of bgr at each commit given, one run at a time, each run
+# with tools/bench.tcl and the project's spiceinit. Pin the study to one core with taskset.
 proc fail {msg} { puts stderr "unit_times: FAIL, $msg"; exit 1 }
 
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
@@ -15,9 +15,13 @@ set work [file join $root build study unit_times]
 
 # name, deck, corner, passives, temperature and seed of each timed run
 set runs {
-    startup_ss_m40  startup.spice  ss  high     -40  {}
-    startup_ff_125  startup.spice  ff  low      125  {}
-    mc_tt_m40_seed1 mc.spice       tt  typical  -40  1
+    startup_ss_m40       startup.spice       ss  high     -40  {}
+    startup_ff_125       startup.spice       ff  low      125  {}
+    mc_tt_m40_seed1      mc.spice            tt  typical  -40  1
+    startup_fast_ss_m40  startup_fast.spice  ss  high     -40  {}
+    startup_fast_ff_125  startup_fast.spice  ff  low      125  {}
+    startup_slow_ss_m40  startup_slow.spice  ss  high     -40  {}
+    startup_slow_ff_125  startup_slow.spice  ff  low      125  {}
 }
 
 if {![llength $argv]} { fail "usage: taskset -c N tclsh blocks/bgr/study/unit_times.tcl COMMIT ..." }

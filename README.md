@@ -54,7 +54,7 @@ Each tool below can also be run alone from the project's root.
 | `bash tools/ci_tally.sh LOG STATUS` | CI's count of a `make test` log, ending in `N passed, N failed` |
 | `tclsh tests/all.tcl ?DIR?` | runs every `*.test` (those named `*.magic.test` in Magic batch); failed cases listed in `tests/misses` are printed, not counted |
 | `tclsh blocks/bgr/study/survivors.tcl ?-jobs N? ?-only ID?` | reruns the four survivors of the review's fault draw on copies of the bgr netlists (supply and psrr at the 12 corners, tempco at the 27 C corners, start-up and loop at tt_27, ss_m40 and ff_125) and prints their figures against the locked rows and the project row vref_window; a study, not a gate, that fails only when a run or an edit fails; about 8 minutes on 4 jobs (work folder `build/study/survivors`) |
-| `taskset -c N tclsh blocks/bgr/study/unit_times.tcl COMMIT ...` | times the 10 us start-up ramp at ss_m40 and ff_125 and one mismatch operating point at tt_m40 (seed 1) on the committed netlist of `bgr` at each commit, one run at a time with `tools/bench.tcl`, and prints the seconds and figures of each; a study, not a gate (work folder `build/study/unit_times`) |
+| `taskset -c N tclsh blocks/bgr/study/unit_times.tcl COMMIT ...` | times the 10 us, 1 us and 1 ms start-up ramps at ss_m40 and ff_125 and one mismatch operating point at tt_m40 (seed 1) on the committed netlist of `bgr` at each commit, one run at a time with `tools/bench.tcl`, and prints the seconds and figures of each; a study, not a gate (work folder `build/study/unit_times`) |
 | `tclsh blocks/bgr/study/vsg_sg13g2.tcl` | PMOS VSG on SG13G2 at 125 C for the second review's case 2 (work folder `build/study/vsg_sg13g2`) |
 
 A Magic batch suite runs alone as `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
