@@ -214,47 +214,41 @@ class Nets:
         return all(self.net("poly", head) == ring_net for head in heads)
 
 
-def check_dummies(cell, ring):
-    """(rows, '') if every row of gates ends in a dummy tied to RING on both sides, else (rows, reasons)."""
+def row_ends(cell, ring, devices, tied, noun):
+    """(rows, '') if every row of DEVICES ends on both sides in one that TIED(device, ring_net) accepts,
+    else (rows, reasons). NOUN names a device in the reasons."""
     dbu = cell.layout().dbu
-    gates = (region(cell, POLY, min_depth=1) & region(cell, DIFF, min_depth=1)).merged()
-    if gates.is_empty():
-        return 0, "no gates: the cell's instances draw no poly 66/20 over diffusion 65/20"
     nets = Nets(cell)
     ring_net = nets.net("tap", ring)
     if ring_net is None:
         return 0, f"cannot probe the ring's net at {point_um(inner_point(ring), dbu)}"
-    rows = gate_rows([g.dup() for g in gates.each()])
+    rows = gate_rows([d.dup() for d in devices.each()])
     reasons = []
     for number, row in enumerate(rows, 1):
-        for end, gate in (("left", row[0]), ("right", row[-1])):
-            if not nets.is_tied(gate, ring_net):
-                where = point_um(gate.bbox().center(), dbu)
-                reasons.append(f"row {number} has no dummy at its {end} end: the gate at {where} is not tied to the ring")
+        for end, device in (("left", row[0]), ("right", row[-1])):
+            if not tied(nets, device, ring_net):
+                where = point_um(device.bbox().center(), dbu)
+                reasons.append(f"row {number} has no dummy at its {end} end: the {noun} at {where} is not tied to the ring")
     return len(rows), "; ".join(reasons)
+
+
+def check_dummies(cell, ring):
+    """(rows, '') if every row of gates ends in a dummy tied to RING on both sides, else (rows, reasons)."""
+    gates = (region(cell, POLY, min_depth=1) & region(cell, DIFF, min_depth=1)).merged()
+    if gates.is_empty():
+        return 0, "no gates: the cell's instances draw no poly 66/20 over diffusion 65/20"
+    return row_ends(cell, ring, gates, Nets.is_tied, "gate")
 
 
 def check_strip_dummies(cell, ring):
     """(rows, '') if every row of high-ohmic poly strips ends on both sides in a strip whose two heads are
     tied to RING, else (rows, reasons)."""
-    dbu = cell.layout().dbu
     # Magic may write the resistor's marker and implant in the parent cell, where the strips interact.
     bodies = region(cell, POLYRES) & region(cell, URPM)
     strips = region(cell, POLY, min_depth=1).merged().interacting(bodies)
     if strips.is_empty():
         return 0, "no resistor strips: the cell's instances draw no poly 66/20 under poly resistor 66/13 and URPM 79/20"
-    nets = Nets(cell)
-    ring_net = nets.net("tap", ring)
-    if ring_net is None:
-        return 0, f"cannot probe the ring's net at {point_um(inner_point(ring), dbu)}"
-    rows = gate_rows([s.dup() for s in strips.each()])
-    reasons = []
-    for number, row in enumerate(rows, 1):
-        for end, strip in (("left", row[0]), ("right", row[-1])):
-            if not nets.is_strip_tied(strip, ring_net):
-                where = point_um(strip.bbox().center(), dbu)
-                reasons.append(f"row {number} has no dummy at its {end} end: the strip at {where} is not tied to the ring")
-    return len(rows), "; ".join(reasons)
+    return row_ends(cell, ring, strips, Nets.is_strip_tied, "strip")
 
 
 def check_cell(cell, kind):

@@ -480,12 +480,7 @@ proc waskel::res_rows {rules args} {
             }
         }
     }
-    # Nets in two or more channels run through a metal1 column at the left. The body uses the ring.
-    set columns {}
-    dict for {net keys} $spread {
-        if {[llength $keys] > 1 && $net ne $body} { lappend columns $net }
-    }
-    set exits [lsort -unique [concat $columns $pins]]
+    lassign [waskel::column_nets $spread $body $pins] columns exits
 
     # x: columns from 0, each row centred on the widest
     set start [expr {[llength $columns] * $column + $column}]
@@ -518,17 +513,7 @@ proc waskel::res_rows {rules args} {
     set tracks [dict create]
     set depth [dict create]
     dict for {key nets} $channels {
-        set spans [dict create]
-        foreach p [dict get $points $key] {
-            lassign $p net x
-            if {$net in $exits} continue
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] a b
-                dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-            } else {
-                dict set spans $net [list $x $x]
-            }
-        }
+        set spans [waskel::net_spans [dict get $points $key] $exits]
         set here [lmap net $exits { if {$net in $nets} { set net } else continue }]
         set index [dict create]
         set k 0
@@ -631,54 +616,23 @@ proc waskel::res_rows {rules args} {
         }
     }
 
-    # tracks, joined to the ring, a column or a pin
-    set column_x [dict create]
-    set i 0
-    foreach net $columns {
-        dict set column_x $net [format %.3f [expr {$i * $column + $column / 2.0}]]
-        incr i
-    }
-    set pin_y [dict create]
-    foreach key [dict keys $spans] {
+    # links on li, then tracks on metal2, joined to the ring, a column or a pin
+    set metal2_spans [dict create]
+    dict for {key xs} $spans {
         lassign $key r side net
-        set xs [dict get $spans $key]
+        if {[lindex [dict get $tracks "$r $side" $net] 0] ne $li} {
+            dict set metal2_spans $key $xs
+            continue
+        }
         set ty [dict get $track_y "$r $side" $net]
         set x0 [tcl::mathfunc::min {*}$xs]
         set x1 [tcl::mathfunc::max {*}$xs]
-        if {[lindex [dict get $tracks "$r $side" $net] 0] eq $li} {
-            waskel::draw $li [waskel::snap [list [expr {$x0 - $lireach}] [expr {$ty - $lireach}] [expr {$x1 + $lireach}] [expr {$ty + $lireach}]]]
-            continue
-        }
-        if {$net eq $body} {
-            set x0 $ring_x
-            waskel::draw $via1 [waskel::snap [waskel::square $ring_x $ty $via]]
-        } elseif {[dict exists $column_x $net]} {
-            set x0 [dict get $column_x $net]
-            waskel::draw $via1 [waskel::snap [waskel::square $x0 $ty $via]]
-        }
-        if {$net in $pins && ![dict exists $pin_y $net]} {
-            dict set pin_y $net $ty
-            set x0 $outside
-        }
-        waskel::draw $m2 [waskel::snap [list [expr {$x0 - $reach}] [expr {$ty - $reach}] [expr {$x1 + $reach}] [expr {$ty + $reach}]]]
+        waskel::draw $li [waskel::snap [list [expr {$x0 - $lireach}] [expr {$ty - $lireach}] [expr {$x1 + $lireach}] [expr {$ty + $lireach}]]]
     }
-    dict for {net x} $column_x {
-        set ys [lmap key [dict keys $spans "* $net"] { dict get $track_y [lrange $key 0 1] $net }]
-        set y0 [tcl::mathfunc::min {*}$ys]
-        set y1 [tcl::mathfunc::max {*}$ys]
-        set half [expr {[dict get $rules route.m1_w] / 2.0}]
-        waskel::draw $m1 [waskel::snap [list [expr {$x - $half}] [expr {$y0 - $reach}] [expr {$x + $half}] [expr {$y1 + $reach}]]]
-    }
+    set pin_y [waskel::metal2_tracks $rules $metal2_spans $track_y $columns $body $ring_x $outside $pins]
 
     # pins on metal2, outside the ring
-    set result_pins [dict create]
-    foreach net $pins {
-        if {![dict exists $pin_y $net]} { error "$what: pin $net reaches no strip" }
-        set ty [dict get $pin_y $net]
-        set box [waskel::snap [list [expr {$outside - $reach}] [expr {$ty - $reach}] [expr {$outside + $reach}] [expr {$ty + $reach}]]]
-        waskel::pin $m2 $box $net
-        dict set result_pins $net [list $m2 [waskel::fmt $box]]
-    }
+    set result_pins [waskel::metal2_pins $rules $pins $pin_y $outside $what]
 
     select top cell
     set bbox [lmap v [box values] {format %.3f [magic::i2u $v]}]

@@ -132,6 +132,99 @@ proc waskel::matched_refusals {what rules noun type guard dummies} {
     }
 }
 
+#--- Channel routing ---------------------------------------------------------
+
+# Nets that reach two or more channels (SPREAD: net -> channel keys) run through a metal1 column at
+# the left, and the body uses the ring. Returns {columns exits}: those nets, and every net that leaves
+# its channel on metal2, the columns and the PINS.
+proc waskel::column_nets {spread body pins} {
+    set columns {}
+    dict for {net keys} $spread {
+        if {[llength $keys] > 1 && $net ne $body} { lappend columns $net }
+    }
+    return [list $columns [lsort -unique [concat $columns $pins]]]
+}
+
+# Span {x0 x1} of each net over POINTS ({net x ...} each), the nets of SKIP left out.
+proc waskel::net_spans {points {skip {}}} {
+    set spans [dict create]
+    foreach p $points {
+        lassign $p net x
+        if {$net in $skip} continue
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] a b
+            dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    return $spans
+}
+
+# Metal2 tracks of SPANS ("row side net" -> x of each drop), each at its y in TRACK_Y ("row side" ->
+# net -> y). A body track runs on to the ring at RING_X, a track of a net of COLUMNS to its metal1
+# column at the left, and the first track of each net of PINS out to OUTSIDE. The columns are drawn
+# too. Returns the y of each pin's track: net -> y.
+proc waskel::metal2_tracks {rules spans track_y columns body ring_x outside pins} {
+    set column [expr {[dict get $rules route.m1_w] + [dict get $rules m1.space]}]
+    set reach  [expr {[dict get $rules route.m2_w] / 2.0}]
+    set via    [dict get $rules via1.w]
+    set m1     [dict get $rules layer.m1]
+    set m2     [dict get $rules layer.m2]
+    set via1   [dict get $rules layer.via1]
+
+    # columns at the left; a column's net reaches it on every one of its tracks
+    set column_x [dict create]
+    set i 0
+    foreach net $columns {
+        dict set column_x $net [format %.3f [expr {$i * $column + $column / 2.0}]]
+        incr i
+    }
+    set pin_y [dict create]
+    foreach key [dict keys $spans] {
+        lassign $key r side net
+        set xs [dict get $spans $key]
+        set ty [dict get $track_y "$r $side" $net]
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [tcl::mathfunc::max {*}$xs]
+        if {$net eq $body} {
+            set x0 $ring_x
+            waskel::draw $via1 [waskel::snap [waskel::square $ring_x $ty $via]]
+        } elseif {[dict exists $column_x $net]} {
+            set x0 [dict get $column_x $net]
+            waskel::draw $via1 [waskel::snap [waskel::square $x0 $ty $via]]
+        }
+        if {$net in $pins && ![dict exists $pin_y $net]} {
+            dict set pin_y $net $ty
+            set x0 $outside
+        }
+        waskel::draw $m2 [waskel::snap [list [expr {$x0 - $reach}] [expr {$ty - $reach}] [expr {$x1 + $reach}] [expr {$ty + $reach}]]]
+    }
+    dict for {net x} $column_x {
+        set ys [lmap key [dict keys $spans "* $net"] { dict get $track_y [lrange $key 0 1] $net }]
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        set half [expr {[dict get $rules route.m1_w] / 2.0}]
+        waskel::draw $m1 [waskel::snap [list [expr {$x - $half}] [expr {$y0 - $reach}] [expr {$x + $half}] [expr {$y1 + $reach}]]]
+    }
+    return $pin_y
+}
+
+# Pins on metal2 at OUTSIDE, one a net of PINS at its y in PIN_Y; returns net -> {layer box}.
+proc waskel::metal2_pins {rules pins pin_y outside what} {
+    set reach [expr {[dict get $rules route.m2_w] / 2.0}]
+    set m2    [dict get $rules layer.m2]
+    set result [dict create]
+    foreach net $pins {
+        if {![dict exists $pin_y $net]} { error "$what: pin $net reaches no track" }
+        set ty [dict get $pin_y $net]
+        set box [waskel::snap [list [expr {$outside - $reach}] [expr {$ty - $reach}] [expr {$outside + $reach}] [expr {$ty + $reach}]]]
+        waskel::pin $m2 $box $net
+        dict set result $net [list $m2 [waskel::fmt $box]]
+    }
+    return $result
+}
+
 #--- Rows --------------------------------------------------------------------
 
 # Draw cell CELL: ROWS of TYPE devices (bottom row first; each device {name w l gate source drain}),
@@ -237,12 +330,7 @@ proc waskel::device_rows {rules args} {
     dict for {key nets} $channels {
         foreach net $nets { dict lappend spread $net $key }
     }
-    # Nets in two or more channels run through a metal1 column at the left; the body uses the ring.
-    set columns {}
-    dict for {net keys} $spread {
-        if {[llength $keys] > 1 && $net ne $body} { lappend columns $net }
-    }
-    set exits [lsort -unique [concat $columns $pins]]
+    lassign [waskel::column_nets $spread $body $pins] columns exits
 
     # x: columns from 0, each row from the same left edge plus its indent
     set start [expr {[llength $columns] * $column + $column}]
@@ -295,16 +383,7 @@ proc waskel::device_rows {rules args} {
     # tracks per channel
     set tracks [dict create]
     dict for {key nets} $channels {
-        set spans [dict create]
-        foreach p [dict get $points $key] {
-            lassign $p net x
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] a b
-                dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-            } else {
-                dict set spans $net [list $x $x]
-            }
-        }
+        set spans [waskel::net_spans [dict get $points $key]]
         set here [lmap net $exits { if {$net in $nets} { set net } else continue }]
         dict set tracks $key [waskel::assign_tracks $here $spans [expr {2 * $reach + [dict get $rules m2.space]}]]
     }
@@ -387,40 +466,7 @@ proc waskel::device_rows {rules args} {
         }
     }
 
-    # columns at the left; a column's net reaches it on every one of its tracks
-    set column_x [dict create]
-    set i 0
-    foreach net $columns {
-        dict set column_x $net [format %.3f [expr {$i * $column + $column / 2.0}]]
-        incr i
-    }
-    set pin_y [dict create]
-    foreach key [dict keys $spans] {
-        lassign $key r side net
-        set xs [dict get $spans $key]
-        set ty [dict get $track_y "$r $side" $net]
-        set x0 [tcl::mathfunc::min {*}$xs]
-        set x1 [tcl::mathfunc::max {*}$xs]
-        if {$net eq $body} {
-            set x0 $ring_x
-            waskel::draw $via1 [waskel::snap [waskel::square $ring_x $ty $via]]
-        } elseif {[dict exists $column_x $net]} {
-            set x0 [dict get $column_x $net]
-            waskel::draw $via1 [waskel::snap [waskel::square $x0 $ty $via]]
-        }
-        if {$net in $pins && ![dict exists $pin_y $net]} {
-            dict set pin_y $net $ty
-            set x0 $outside
-        }
-        waskel::draw $m2 [waskel::snap [list [expr {$x0 - $reach}] [expr {$ty - $reach}] [expr {$x1 + $reach}] [expr {$ty + $reach}]]]
-    }
-    dict for {net x} $column_x {
-        set ys [lmap key [dict keys $spans "* $net"] { dict get $track_y [lrange $key 0 1] $net }]
-        set y0 [tcl::mathfunc::min {*}$ys]
-        set y1 [tcl::mathfunc::max {*}$ys]
-        set half [expr {[dict get $rules route.m1_w] / 2.0}]
-        waskel::draw $m1 [waskel::snap [list [expr {$x - $half}] [expr {$y0 - $reach}] [expr {$x + $half}] [expr {$y1 + $reach}]]]
-    }
+    set pin_y [waskel::metal2_tracks $rules $spans $track_y $columns $body $ring_x $outside $pins]
 
     # The body reaches no device when a row has no dummy: it then leaves from the ring's middle.
     if {![dict exists $pin_y $body]} {
@@ -431,13 +477,7 @@ proc waskel::device_rows {rules args} {
     }
 
     # pins on metal2, outside the ring
-    set result_pins [dict create]
-    foreach net $pins {
-        set ty [dict get $pin_y $net]
-        set box [waskel::snap [list [expr {$outside - $reach}] [expr {$ty - $reach}] [expr {$outside + $reach}] [expr {$ty + $reach}]]]
-        waskel::pin $m2 $box $net
-        dict set result_pins $net [list $m2 [waskel::fmt $box]]
-    }
+    set result_pins [waskel::metal2_pins $rules $pins $pin_y $outside $what]
 
     select top cell
     set bbox [lmap v [box values] {format %.3f [magic::i2u $v]}]
