@@ -123,8 +123,8 @@ exists and passes.
        kind that its ``layout.kinds`` names.
      - Planted ring-removed and dummy-removed patches fail ``make check-layout``.
        An empty block fails it.
-     - Shown for the bipolar array, the pair and the mirror (sections 2.2, 2.12
-       and 2.13). The resistor string is not built.
+     - Shown for the bipolar array, the pair, the mirror and the resistor string
+       (sections 2.2, 2.12, 2.13 and 2.14).
    * - DR11
      - high
      - A 5.477 um MiM square is 63.3 fF under the kit's model C = 2 fF/um2 x (w +
@@ -203,8 +203,10 @@ exists and passes.
        alike, so that each patch changes both views. A test that each fault's copy
        passes LVS.
      - The faults group on the extracted netlists. The LVS of each fault's copy.
-     - Open: the band-gap is not laid out yet, and the faults are judged on the
-       schematic.
+     - Part shown (section 2.14): ``bgr_res`` reads its segments from the netlist
+       of its own schematic, and ptat_resistor_short's copy passes LVS with three
+       R1 segments strapped out in both views. Open: the band-gap is not laid out
+       yet, and the faults are judged on the schematic.
    * - LR2
      - high
      - amplifier_pair_0p6 is caught through two of 40 samples (seeds 2 and 32 at
@@ -214,9 +216,10 @@ exists and passes.
        is a listed miss with the analysis.
      - The start-up runs of seeds 2 and 32 with the fault at tt_m40. The fault's
        verdict after extraction.
-     - Shown on the schematic (section 2.11). No power-up of either
-       die reaches its low operating point, so the catch is not confirmed,
-       and the fault is a listed miss for vref_sigma.
+     - Shown on the schematic (sections 2.11 and 2.14). After the resistor unit's
+       change one sample is void and three lie far out, and no power-up of those
+       dies reaches its low operating point. The fault stays a listed miss for
+       vref_sigma. The verdict after extraction waits for the layout.
    * - LR3
      - medium
      - The mirror primitive took one size, gate and source for the whole group.
@@ -561,3 +564,52 @@ The short ramps now take reltol 1e-4, as the 1 ms ramp did. Both runs then settl
 in 99 us, in ngspice on the same run decks with signoff's settings (2026-12-21). The fault amplifier_pair_0p6 lost a sample to an overflow inside
 the resistor model during gmin stepping, so signoff voids its sample set. It was a
 listed miss already (section 2.11), and the pending list names the void run.
+
+2.14 Resistor string and the resistor unit (LR1, LR2, DR10)
+-----------------------------------------------------------
+
+``waskel::res_string`` draws each resistor as a series chain of strips of the kit's
+high-ohmic poly, in rows of one length each. The longest length sits in the middle
+row and each other length in mirrored rows below and above it. In every row each
+resistor's slots sum to its centroid at the row's middle, by a palindrome where at
+most one count is odd, and otherwise by zero-sum triples of slots around the middle.
+A row of even slots cannot centre an odd count, and the primitive refuses it.
+``tests/res_string.magic.test`` (66 cases in Magic batch) checks this against a
+search over every set of three or four resistors of up to seven segments, and holds
+the band-gap's string drawn clean in DRC, Magic's netlist of each chain, the
+dummies, the pins, the centroids from Magic's own instance boxes and each refusal.
+
+The band-gap's resistors are the cell ``bgr_res``, a subcircuit of ``bgr_core``. R1
+and R3 keep the 29.43 um unit, and R2a and R2b take 5-unit segments, so that the
+string has 105 segments against 288. The sizing counts each long segment's own two
+heads, and RM takes a length of its own (144.92 um) that gives its value exactly.
+The choice against 3-unit and 7-unit segments is in the bgr_res report, section 2.
+``signoff run signoff/bgr_sky130.toml`` (2026-12-21, tree of commit 9da7d05) meets
+every binding row on the schematic and passes drc, lvs and pex on ``bgr_res``
+(25,781 um2). ``make check-res`` (2026-12-21, commit 54e8996) reads the extracted
+string and gives every ratio and tap within 0.000% of the record. The 10 us ramp at
+ff_125 now takes 6.7 s against 36.3 s on one core, and the 1 ms ramp at ff_125 still
+takes 23.3 s (``blocks/bgr/study/unit_times.tcl``, commit 54e8996).
+
+LR1 for the string: the layout reads each segment's count, length and nets from
+the cell's netlist, which xschem writes from ``bgr_res.sch``. The patch
+ptat_resistor_short now gives three of R1's segments both ends on VB in the
+schematic, and the layout straps the same three out on metal. On a copy with the
+patch, signoff's LVS matches 105 devices (the strapped segments dropped on both
+sides), ``tools/res_ratio.tcl`` fails the extracted string at +42.9% on R2/R1 and
+R3/R1, and tempco catches the fault at 554.8 to 565.3 ppm/C (``signoff run
+signoff/bgr_sky130.toml --only faults``, 2026-12-21, tree of commit 9da7d05). The
+new planted patch res_dummy_missing drops the right-hand dummy of the string's top
+row, and ``make check-layout`` prints "row 3 has no dummy at its right end".
+
+LR2 after the change: in the same faults run, amplifier_pair_0p6's sample 30 at
+tt_m40 stops on an overflow of the resistor model, so signoff voids the run. Samples
+16, 19 and 37 give 0.031 V, -14.2 kV and 15 uV. The 10 us start-up ramp of the same
+dies ends at 0.505, 0.522 and 0.522 V (``signoff sim signoff/bgr_sky130.toml startup
+--schematic --corner tt_m40 --samples 40`` on a copy with the patch, 2026-12-21,
+tree of commit 9da7d05), so none of the three is confirmed. The other 36 samples lie
+from 0.497 to 0.517 V with sigma/mean 0.99%, under the row's 2%, so the fault stays
+a listed miss for vref_sigma. Its mean of about 0.51 V fails vref_window at every
+corner. At tt_27 the operating point (0.435 V) and the end of the start-up ramp
+(0.437 V) agree.
+

@@ -11,7 +11,10 @@ keeps them apart on ports AOUT and PG for the loop bench. Every size is bound by
   diode Q2, with R2b) and VREF (R3 to VSS). Each mirror leg is three 8/20 um devices in series with a 32/4 um
   device at the drain, because the kit's models stop at L = 20 um. Q1 and Q2 are the cell `bgr_qarray`.
 - Resistors: whole segments of res_xhigh_po_1p41, 29.43 um long. R1 is 10 segments, R2a and R2b are 39 above and
-  59 below their taps (tap at 0.602 of the length), R3 is 48 and the beta-multiplier resistor is 34.
+  59 below their taps (tap at 0.602 of the length), R3 is 48 and the beta-multiplier resistor is 34. This report's
+  figures are from that string. Since commit 9da7d05, R2a and R2b are 8 above and 12 below their taps in 147.15 um
+  segments, and the beta-multiplier resistor is 7 segments of 144.92 um, in the cell `bgr_res`. The bgr_res report
+  gives the rows judged again on that schematic.
 - Amplifier: a PMOS-input current-mirror OTA. The 96/10 um pair senses the taps TA and TB on a 0.2 uA tail. NMOS
   loads are four 2/20 um devices in series with an 8/4 um device, and the PMOS pull-up stage two 2/20 um with an
   8/4 um device.
