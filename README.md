@@ -15,7 +15,7 @@ script and benches.
 |---|---|
 | `make` | builds every view that exists: netlists from the xschem schematics, layouts from Magic batch into `build/` |
 | `make test` | the test command: tcltest suites (`tests/all.tcl`), `make check-layout`, the datasheet run into `build/`, then `signoff run` for each block |
-| `make datasheet` | runs the band-gap benches through CACE, or through the tclsh path where CACE is missing or fails, and writes `doc/bgr_sky130_datasheet.md` with its plots; 7 min 12 s on 2 cores (`taskset -c 0,1 make datasheet`, 2026-12-20, commit 2b06859) |
+| `make datasheet` | runs the band-gap benches through CACE, or through the tclsh path where CACE is missing or fails, and writes `doc/bgr_sky130_datasheet.md` with its plots; 3 min 50 s on 2 cores (`taskset -c 4,5 make datasheet`, 2026-12-21, commit 8f9b37a) |
 
 Other targets: `make check-layout` (the project's own KLayout check of guard rings and of the end dummies of pair, mirror and resistor-string rows), `make check-res` (the extracted `bgr_res`'s resistor ratios and taps against the sizing record, through `signoff extract` and `tools/res_ratio.tcl`), `make signoff`, `make views`
 (copies freshly built netlists over the committed ones), `make venv` (the pinned Python packages of the project's
@@ -103,7 +103,7 @@ mismatch seeds at tt_27). Where `cace` is not in `build/venv` or fails, it takes
 same templates at the same conditions (`tools/render_bench.tcl -values`) and runs ngspice directly. The datasheet's
 first section and the line below name the path that ran.
 
-Datasheet path: cace (cace is on PATH and ran every parameter), in the last `make datasheet` (2026-12-20, commit 2b06859).
+Datasheet path: cace (cace is on PATH and ran every parameter), in the last `make datasheet` (2026-12-21, commit 8f9b37a).
 
 ## Documents
 

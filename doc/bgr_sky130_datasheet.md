@@ -3,9 +3,9 @@
 
 ## 1 Path and run
 
-The figures below are from `make datasheet` (2026-12-20, commit 2b06859), on the schematic, by the CACE path (cace 2.13.0).
+The figures below are from `make datasheet` (2026-12-21, commit 8f9b37a), on the schematic, by the CACE path (cace 2.13.0).
 The benches ran at the three points of the short form and, for mismatch, at 40 fixed seeds at tt_27.
-The benches took 381 s with 2 runs at a time.
+The benches took 191 s with 2 runs at a time.
 
 The table below names the path that ran and the reason.
 
@@ -50,16 +50,16 @@ over the points. Margin is the distance to the limit as a share of the limit. St
 
 | row | figure | worst point | value | limit | margin | result |
 |---|---|---|---|---|---|---|
-| supply_current | supply.idd_ua | ff_125 | 1.891 uA | 3.0 uA max | 37.0% | met |
-| tempco | tempco.tc_ppm | ss_27 | 47.93 ppm/C | 75 ppm/C max | 36.1% | met |
-| psrr_1k | psrr.psrr_1k_db | tt_27 | 43.65 dB | 40 dB min | 9.1% | met |
-| settle_10us | startup.settle_us | ss_m40 | 113.0 us | 200 us max | 43.5% | met |
-| phase_margin | loop.pm_deg | ss_m40 | 63.43 deg | 45 deg min | 40.9% | met |
-| settle_fast_ramp | startup_fast.settle_us | ss_m40 | 114.6 us | 200 us max | 42.7% | met |
+| supply_current | supply.idd_ua | ff_125 | 1.871 uA | 3.0 uA max | 37.6% | met |
+| tempco | tempco.tc_ppm | ff_27 | 41.45 ppm/C | 75 ppm/C max | 44.7% | met |
+| psrr_1k | psrr.psrr_1k_db | tt_27 | 43.68 dB | 40 dB min | 9.2% | met |
+| settle_10us | startup.settle_us | ss_m40 | 114.2 us | 200 us max | 42.9% | met |
+| phase_margin | loop.pm_deg | ss_m40 | 63.69 deg | 45 deg min | 41.5% | met |
+| settle_fast_ramp | startup_fast.settle_us | ss_m40 | 115.6 us | 200 us max | 42.2% | met |
 | settle_1ms_ramp | startup_slow.settle_us | tt_27 | 0 us | 200 us max | 100.0% | met |
-| iptat_is_ptat | tempco.iptat_ratio | ff_27 | 1.675 | 1.4 min | 19.6% | met |
-| line_regulation | line.reg_mv_per_v | ss_m40 | 0.2141 mV/V | 10 mV/V max | 97.9% | met (stretch) |
-| vref_accuracy | supply.vref | tt_27 | 0.6050 V | 0.618 V max | 2.1% | met (stretch) |
+| iptat_is_ptat | tempco.iptat_ratio | ff_27 | 1.674 | 1.4 min | 19.6% | met |
+| line_regulation | line.reg_mv_per_v | ss_m40 | 0.2047 mV/V | 10 mV/V max | 98.0% | met (stretch) |
+| vref_accuracy | supply.vref | ss_m40 | 0.5953 V | 0.582 V min | 2.3% | met (stretch) |
 
 ## 5 Figures at each point
 
@@ -67,37 +67,37 @@ Every figure that the benches write is listed below at each point of the short f
 
 | figure | unit | tt_27 | ss_m40 | ff_125 |
 |---|---|---|---|---|
-| supply.idd_ua | uA | 1.433 | 1.139 | 1.891 |
-| supply.vref | V | 0.6050 | 0.6029 | 0.6004 |
-| supply.iptat_ua | uA | 0.0920 | 0.0626 | 0.1439 |
-| tempco.tc_ppm | ppm/C | 45.84 | 47.93 | 43.42 |
-| tempco.iptat_ratio |  | 1.680 | 1.684 | 1.675 |
-| tempco.vref_min | V | 0.6004 | 0.6005 | 0.6004 |
-| tempco.vref_max | V | 0.6050 | 0.6053 | 0.6047 |
-| psrr.psrr_1k_db | dB | 43.65 | 49.91 | 45.01 |
-| psrr.psrr_dc_db | dB | 82.52 | 82.62 | 86.61 |
-| psrr.psrr_100k_db | dB | 32.77 | 38.22 | 30.97 |
-| loop.pm_deg | deg | 65.99 | 63.43 | 66.71 |
-| loop.ugf_hz | Hz | 9515 | 8893 | 10906 |
-| loop.dc_gain_db | dB | 71.85 | 74.09 | 69.11 |
-| startup.settle_us | us | 84.04 | 113.0 | 61.35 |
-| startup.vref_final | V | 0.6050 | 0.6029 | 0.6004 |
-| startup.t_out_us | us | 94.04 | 123.0 | 71.35 |
-| startup_fast.settle_us | us | 87.12 | 114.6 | 64.40 |
-| startup_fast.vref_final | V | 0.6050 | 0.6029 | 0.6004 |
-| startup_fast.t_out_us | us | 88.12 | 115.6 | 65.40 |
+| supply.idd_ua | uA | 1.416 | 1.124 | 1.871 |
+| supply.vref | V | 0.5985 | 0.5953 | 0.5956 |
+| supply.iptat_ua | uA | 0.0908 | 0.0618 | 0.1420 |
+| tempco.tc_ppm | ppm/C | 39.27 | 37.19 | 41.45 |
+| tempco.iptat_ratio |  | 1.679 | 1.684 | 1.674 |
+| tempco.vref_min | V | 0.5949 | 0.5953 | 0.5944 |
+| tempco.vref_max | V | 0.5987 | 0.5990 | 0.5985 |
+| psrr.psrr_1k_db | dB | 43.68 | 50.11 | 45.08 |
+| psrr.psrr_dc_db | dB | 82.69 | 82.81 | 86.52 |
+| psrr.psrr_100k_db | dB | 32.74 | 37.17 | 31.24 |
+| loop.pm_deg | deg | 66.19 | 63.69 | 66.86 |
+| loop.ugf_hz | Hz | 9342 | 8715 | 10728 |
+| loop.dc_gain_db | dB | 71.85 | 74.06 | 69.15 |
+| startup.settle_us | us | 84.95 | 114.2 | 61.61 |
+| startup.vref_final | V | 0.5985 | 0.5953 | 0.5956 |
+| startup.t_out_us | us | 94.95 | 124.2 | 71.61 |
+| startup_fast.settle_us | us | 86.94 | 115.6 | 64.67 |
+| startup_fast.vref_final | V | 0.5985 | 0.5953 | 0.5956 |
+| startup_fast.t_out_us | us | 87.94 | 116.6 | 65.67 |
 | startup_slow.settle_us | us | 0 | 0 | 0 |
-| startup_slow.vref_final | V | 0.6050 | 0.6029 | 0.6004 |
-| startup_slow.t_out_us | us | 854.1 | 921.8 | 817.0 |
-| line.reg_mv_per_v | mV/V | 0.1872 | 0.2141 | 0.1070 |
-| line.vref_min | V | 0.6049 | 0.6029 | 0.6003 |
-| line.vref_max | V | 0.6050 | 0.6029 | 0.6004 |
-| line_step.peak_mv | mV | 12.44 | 16.92 | 10.28 |
-| line_step.recovery_us | us | 25.50 | 29.43 | 21.05 |
-| line_step.peak_up_mv | mV | 12.44 | 16.92 | 10.28 |
-| line_step.peak_down_mv | mV | 12.12 | 15.12 | 9.916 |
-| line_step.recovery_up_us | us | 25.50 | 29.43 | 20.87 |
-| line_step.recovery_down_us | us | 23.52 | 9.726 | 21.05 |
+| startup_slow.vref_final | V | 0.5985 | 0.5953 | 0.5956 |
+| startup_slow.t_out_us | us | 854.3 | 921.7 | 816.8 |
+| line.reg_mv_per_v | mV/V | 0.1790 | 0.2047 | 0.1058 |
+| line.vref_min | V | 0.5985 | 0.5953 | 0.5955 |
+| line.vref_max | V | 0.5986 | 0.5953 | 0.5956 |
+| line_step.peak_mv | mV | 12.46 | 258.7 | 10.04 |
+| line_step.recovery_us | us | 25.71 | 22.14 | 21.17 |
+| line_step.peak_up_mv | mV | 12.46 | 258.7 | 10.04 |
+| line_step.peak_down_mv | mV | 12.11 | 15.19 | 9.640 |
+| line_step.recovery_up_us | us | 25.71 | 22.14 | 20.99 |
+| line_step.recovery_down_us | us | 23.67 | 9.798 | 21.17 |
 
 The tempco columns of ss_m40 and ff_125 are the sweeps at ss_27 and ff_27, which cover -40 to 125 C.
 
@@ -108,7 +108,7 @@ Sigma is the sample deviation, with 40 - 1 in the denominator. The figures are b
 
 | mean | sigma | sigma / mean | least | greatest | limit | margin | result |
 |---|---|---|---|---|---|---|---|
-| 0.6042 V | 8.48 mV | 1.40% | 0.5906 V | 0.6267 V | 2% max | 29.8% | met |
+| 0.5994 V | 8.00 mV | 1.34% | 0.5759 V | 0.6169 V | 2% max | 33.2% | met |
 
 ## 7 Resistor-TC second simulation
 
@@ -119,34 +119,34 @@ form has the corner.
 
 | corner | figure | combined models | resistor-TC models |
 |---|---|---|---|
-| tt_27 | supply.idd_ua | 1.433 | 1.486 |
-| tt_27 | supply.iptat_ua | 0.0920 | 0.0954 |
-| tt_27 | supply.vref | 0.6050 | 0.6054 |
-| tt_27 | tempco.iptat_ratio | 1.680 | 2.124 |
-| tt_27 | tempco.tc_ppm | 45.84 | 40.77 |
-| tt_27 | tempco.vref_max | 0.6050 | 0.6058 |
-| tt_27 | tempco.vref_min | 0.6004 | 0.6017 |
-| ss_27 | supply.idd_ua | not in the short form | 1.453 |
-| ss_27 | supply.iptat_ua | not in the short form | 0.0928 |
-| ss_27 | supply.vref | not in the short form | 0.6079 |
-| ss_27 | tempco.iptat_ratio | 1.684 | 2.122 |
-| ss_27 | tempco.tc_ppm | 47.93 | 53.49 |
-| ss_27 | tempco.vref_max | 0.6053 | 0.6086 |
-| ss_27 | tempco.vref_min | 0.6005 | 0.6033 |
-| ff_27 | supply.idd_ua | not in the short form | 1.521 |
-| ff_27 | supply.iptat_ua | not in the short form | 0.0982 |
-| ff_27 | supply.vref | not in the short form | 0.6027 |
-| ff_27 | tempco.iptat_ratio | 1.675 | 2.125 |
-| ff_27 | tempco.tc_ppm | 43.42 | 32.05 |
-| ff_27 | tempco.vref_max | 0.6047 | 0.6028 |
-| ff_27 | tempco.vref_min | 0.6004 | 0.5997 |
-| sf_27 | supply.idd_ua | not in the short form | 1.488 |
-| sf_27 | supply.iptat_ua | not in the short form | 0.0960 |
-| sf_27 | supply.vref | not in the short form | 0.6054 |
-| sf_27 | tempco.iptat_ratio | not in the short form | 2.128 |
-| sf_27 | tempco.tc_ppm | not in the short form | 40.91 |
-| sf_27 | tempco.vref_max | not in the short form | 0.6058 |
-| sf_27 | tempco.vref_min | not in the short form | 0.6017 |
+| tt_27 | supply.idd_ua | 1.416 | 1.473 |
+| tt_27 | supply.iptat_ua | 0.0908 | 0.0945 |
+| tt_27 | supply.vref | 0.5985 | 0.6001 |
+| tt_27 | tempco.iptat_ratio | 1.679 | 2.126 |
+| tt_27 | tempco.tc_ppm | 39.27 | 57.46 |
+| tt_27 | tempco.vref_max | 0.5987 | 0.6011 |
+| tt_27 | tempco.vref_min | 0.5949 | 0.5954 |
+| ss_27 | supply.idd_ua | not in the short form | 1.441 |
+| ss_27 | supply.iptat_ua | not in the short form | 0.0919 |
+| ss_27 | supply.vref | not in the short form | 0.6028 |
+| ss_27 | tempco.iptat_ratio | 1.684 | 2.125 |
+| ss_27 | tempco.tc_ppm | 37.19 | 72.47 |
+| ss_27 | tempco.vref_max | 0.5990 | 0.6043 |
+| ss_27 | tempco.vref_min | 0.5953 | 0.5971 |
+| ff_27 | supply.idd_ua | not in the short form | 1.506 |
+| ff_27 | supply.iptat_ua | not in the short form | 0.0972 |
+| ff_27 | supply.vref | not in the short form | 0.5973 |
+| ff_27 | tempco.iptat_ratio | 1.674 | 2.127 |
+| ff_27 | tempco.tc_ppm | 41.45 | 46.73 |
+| ff_27 | tempco.vref_max | 0.5985 | 0.5978 |
+| ff_27 | tempco.vref_min | 0.5944 | 0.5932 |
+| sf_27 | supply.idd_ua | not in the short form | 1.475 |
+| sf_27 | supply.iptat_ua | not in the short form | 0.0951 |
+| sf_27 | supply.vref | not in the short form | 0.6002 |
+| sf_27 | tempco.iptat_ratio | not in the short form | 2.130 |
+| sf_27 | tempco.tc_ppm | not in the short form | 57.59 |
+| sf_27 | tempco.vref_max | not in the short form | 0.6011 |
+| sf_27 | tempco.vref_min | not in the short form | 0.5954 |
 
 ## 8 Plots
 
