@@ -112,6 +112,11 @@ Every run is under the plan's 20 s but the 1 ms ramp at ff_125. ngspice's `rusag
 evaluation. That is about ten iterations a point, against four on the same ramp at ss_m40 (6,356 iterations for
 1,601 points). The pending row on transient run time stays with this figure.
 
+In CI on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, 2026-12-21, commit
+b1d17df) the band-gap's share took 11.5 minutes: `make datasheet` 206 s and `signoff run` 485 s, of which spec
+took 323 s and faults 159 s. The same run at commit 0b07637, with 288 segments, took 34.3 minutes for the same
+share (`make datasheet` 6.8 minutes, spec 1,125 s, faults 524 s). The plan allows the band-gap 25 minutes.
+
 ## 4 Layout and area
 
 The figures below are from `signoff run signoff/bgr_sky130.toml --only drc,lvs,pex -v` (2026-12-21, on the tree
