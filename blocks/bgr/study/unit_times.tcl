@@ -45,6 +45,7 @@ foreach commit $argv {
         set start [clock milliseconds]
         if {[catch {exec {*}$command 2>@1} out]} { fail "$name at $commit: $out" }
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        if {[string trim $out] eq ""} { fail "$name at $commit printed no figure" }
         set figures [join [lmap line [split [string trim $out] \n] {
             if {![regexp {^(\w+) = (\S+)$} $line -> figure value]} { fail "$name at $commit printed '$line'" }
             format "%s %.4g" $figure $value
