@@ -210,7 +210,9 @@ proc work {name figures args} {
     }
     close $fh
     file copy [file join $::cases doc.yaml] [file join $folder datasheet.yaml]
-    set fh [open [file join $folder second.txt] w]; puts $fh "tt_27 supply.idd_ua = 1.5"; close $fh
+    set fh [open [file join $folder second.txt] w]
+    puts $fh "tt_27 supply.idd_ua = 1.5\ntt_27 tempco.tc_ppm = 50.0\nss_27 tempco.tc_ppm = 60.0"
+    close $fh
     dict for {file text} $args {
         set fh [open [file join $folder $file] w]; puts $fh $text; close $fh
     }
@@ -292,6 +294,26 @@ test datasheet-doc-missing-path "a run with no path.txt fails" -body {
 test datasheet-doc-failed-second "a failed run of the second simulation fails" -body {
     work failed_second {supply_tt_27 idd_ua 2.5} second.txt "tt_27 supply: failed: ngspice stopped"
 } -returnCodes error -match glob -result "*cannot read 'tt_27 supply: failed*"
+
+# the sentence of section 4 that gives the second simulation's worst tempco
+proc second_tempco {text} {
+    if {![regexp {tempco is at most (\S+) ppm/C at\s+(\w+), a margin of (\S+) against} $text -> value corner margin]} {
+        return "no sentence"
+    }
+    return [list $value $corner $margin]
+}
+
+test datasheet-doc-second-worst-first "the second simulation's worst tempco is found when it comes first" -body {
+    second_tempco [work second_first {supply_tt_27 idd_ua 2.5} second.txt "ss_27 tempco.tc_ppm = 75.01\ntt_27 tempco.tc_ppm = 60.0"]
+} -result {75.01 ss_27 -0.0%}
+
+test datasheet-doc-second-worst-last "the second simulation's worst tempco is found when it comes last" -body {
+    second_tempco [work second_last {supply_tt_27 idd_ua 2.5} second.txt "tt_27 tempco.tc_ppm = 60.0\nss_27 tempco.tc_ppm = 72.47"]
+} -result {72.47 ss_27 3.4%}
+
+test datasheet-doc-second-no-tempco "a second simulation with no tempco fails" -body {
+    work second_no_tempco {supply_tt_27 idd_ua 2.5} second.txt "tt_27 supply.idd_ua = 1.5"
+} -returnCodes error -match glob -result "*holds no tempco.tc_ppm*"
 
 test datasheet-doc-one-sample "a mismatch figure of one sample fails" -body {
     work one_sample {mc_tt_27 vref 0.60}

@@ -43,7 +43,7 @@ set kits     {sky130 {pdk sky130A display SKY130 vdd_pin "supply, 1.8 V nominal"
 set pins {
     VDD   {power  inout  "supply"}
     VSS   {ground inout  "ground"}
-    VREF  {signal output "reference voltage, about 0.6 V, high impedance"}
+    VREF  {signal output "reference voltage, about 0.6 V, to the gate of a nearby buffer"}
     IPTAT {signal output "current proportional to absolute temperature, into a node near VDD / 2"}
 }
 

@@ -87,6 +87,25 @@ foreach line $lines {
     }
 }
 
+# worst tempco of the second simulation
+set second_worst {}
+dict for {corner entries} $second {
+    if {![dict exists $entries tempco.tc_ppm]} continue
+    set value [dict get $entries tempco.tc_ppm]
+    if {$second_worst eq "" || $value > [lindex $second_worst 0]} { set second_worst [list $value $corner] }
+}
+if {$second_worst eq ""} { fail "${-second} holds no tempco.tc_ppm" }
+
+# rows that need the resistor coefficient
+set resistor_rows [dict create]
+foreach row [dict get $table spec] {
+    if {[dict get $row figure] in {tempco.tc_ppm tempco.iptat_ratio}} { dict set resistor_rows [dict get $row figure] $row }
+}
+foreach figure {tempco.tc_ppm tempco.iptat_ratio} {
+    if {![dict exists $resistor_rows $figure]} { fail "${-limits} has no row on $figure" }
+}
+if {![dict exists $resistor_rows tempco.tc_ppm max]} { fail "${-limits}: the row on tempco.tc_ppm has no max" }
+
 #--- Helpers -----------------------------------------------------------------
 
 # parameter names are BENCH_POINT
@@ -162,6 +181,20 @@ dict for {pin info} [dict get $sheet pins] {
     say "| $pin | [dict get $info type] | [dict get $info direction] | [dict get $info description] |"
 }
 say ""
+say "The benches leave VREF unloaded, so the rows hold with VREF driving only the gate of a nearby buffer."
+say "The start-up comparator senses VREF, so load capacitance on VREF delays the comparator's release and"
+say "lengthens the kick, beyond the time constant of R3 (2.014 Mohm) with the load. The table below gives settle_us"
+say "on the 10 us ramp at ss_m40 against the load, from `tools/bench.tcl` on the startup deck with a capacitor from"
+say "VREF to ground (2026-12-21, commit 0956015)."
+say "" "| load on VREF | startup.settle_us | limit |" "|---|---|---|"
+foreach {load_pf settle_us} {0 114.2 2 115.5 5 100.0 10 143.8 15 175.4 20 201.2 30 87.5 40 302.1 50 143.4 70 310.8 100 310.3} {
+    say "| $load_pf pF | $settle_us us | 200 us max |"
+}
+say ""
+say "The settling time does not grow steadily with the load, because the load also moves the point at which the"
+say "kick ends. With 50 pF the same run gives 294.3 us at tt_27, 283.3 us at sf_m40 and 266.6 us at ff_m40. A load"
+say "of tens of picofarads fails the settle_10us row, so VREF must be buffered before it is decoupled or taken to"
+say "several blocks." ""
 
 say "## 3 Conditions" ""
 say "Each point below is a corner of the locked table. The passives go to their own extremes with the slow and"
@@ -180,12 +213,25 @@ foreach entry $corner_entries {
 }
 set points $ordered
 say ""
+say "Every row is specified at VDD = 1.8 V. Line regulation is the only row measured over a supply range, 10%"
+say "either way (1.62 to 1.98 V), and the line-step goal steps VDD by the same 10%. At 1.62 V the amplifier's tail"
+say "leaves saturation at sf -40 C (VSD 0.057 V against VDSAT 0.069 V, from the op bench), and the PSRR at 1 kHz"
+say "there falls to 33.52 dB, against 40 dB. The other eleven corners give 42.07 dB or more at 1.62 V, and all"
+say "twelve give 42.26 dB or more at 1.98 V. These figures are from `tools/bench.tcl` on the op and psrr decks at"
+say "-vdd 1.62 and 1.98, on the schematic (2026-12-21, commit 0956015)." ""
 
 #--- Characteristics -------------------------------------------------------------
 
 say "## 4 Electrical characteristics" ""
 say "Each row of the locked table that a bench of the short form measures is listed below, with its worst value"
 say "over the points. Margin is the distance to the limit as a share of the limit. Stretch rows are goals."
+set tempco_row [dict get $resistor_rows tempco.tc_ppm]
+set iptat_row  [dict get $resistor_rows tempco.iptat_ratio]
+lassign $second_worst second_value second_corner
+set tempco_limit [dict get $tempco_row max]
+say "The rows [dict get $tempco_row name] and [dict get $iptat_row name] are on the combined models, which give the resistors no"
+say "temperature coefficient. On the kit's resistor-TC models (section 7), [dict get $tempco_row name] is at most [show $second_value] ppm/C at"
+say "$second_corner, a margin of [share [expr {$tempco_limit - $second_value}] $tempco_limit] against $tempco_limit ppm/C."
 say "" "| row | figure | worst point | value | limit | margin | result |" "|---|---|---|---|---|---|---|"
 set mismatch_rows {}
 foreach row [dict get $table spec] {
