@@ -3,9 +3,9 @@
 
 ## 1 Path and run
 
-The figures below are from `make datasheet` (2026-12-21, commit 8f9b37a), on the schematic, by the CACE path (cace 2.13.0).
+The figures below are from `make datasheet` (2026-12-21, commit db93725), on the schematic, by the CACE path (cace 2.13.0).
 The benches ran at the three points of the short form and, for mismatch, at 40 fixed seeds at tt_27.
-The benches took 191 s with 2 runs at a time.
+The benches took 443 s with 2 runs at a time.
 
 The table below names the path that ran and the reason.
 
@@ -29,8 +29,33 @@ The pins are listed below.
 |---|---|---|---|
 | VDD | power | inout | supply |
 | VSS | ground | inout | ground |
-| VREF | signal | output | reference voltage, about 0.6 V, high impedance |
+| VREF | signal | output | reference voltage, about 0.6 V, to the gate of a nearby buffer |
 | IPTAT | signal | output | current proportional to absolute temperature, into a node near VDD / 2 |
+
+The benches leave VREF unloaded, so the rows hold with VREF driving only the gate of a nearby buffer.
+The start-up comparator senses VREF, so load capacitance on VREF delays the comparator's release and
+lengthens the kick, beyond the time constant of R3 (2.014 Mohm) with the load. The table below gives settle_us
+on the 10 us ramp at ss_m40 against the load, from `tools/bench.tcl` on the startup deck with a capacitor from
+VREF to ground (2026-12-21, commit 0956015).
+
+| load on VREF | startup.settle_us | limit |
+|---|---|---|
+| 0 pF | 114.2 us | 200 us max |
+| 2 pF | 115.5 us | 200 us max |
+| 5 pF | 100.0 us | 200 us max |
+| 10 pF | 143.8 us | 200 us max |
+| 15 pF | 175.4 us | 200 us max |
+| 20 pF | 201.2 us | 200 us max |
+| 30 pF | 87.5 us | 200 us max |
+| 40 pF | 302.1 us | 200 us max |
+| 50 pF | 143.4 us | 200 us max |
+| 70 pF | 310.8 us | 200 us max |
+| 100 pF | 310.3 us | 200 us max |
+
+The settling time does not grow steadily with the load, because the load also moves the point at which the
+kick ends. With 50 pF the same run gives 294.3 us at tt_27, 283.3 us at sf_m40 and 266.6 us at ff_m40. A load
+of tens of picofarads fails the settle_10us row, so VREF must be buffered before it is decoupled or taken to
+several blocks.
 
 ## 3 Conditions
 
@@ -43,10 +68,20 @@ fast transistors. The tempco bench sweeps -40 to 125 C itself, so it runs once a
 | ss_m40 | ss | high | -40 C | 1.8 V |
 | ff_125 | ff | low | 125 C | 1.8 V |
 
+Every row is specified at VDD = 1.8 V. Line regulation is the only row measured over a supply range, 10%
+either way (1.62 to 1.98 V), and the line-step goal steps VDD by the same 10%. At 1.62 V the amplifier's tail
+leaves saturation at sf -40 C (VSD 0.057 V against VDSAT 0.069 V, from the op bench), and the PSRR at 1 kHz
+there falls to 33.52 dB, against 40 dB. The other eleven corners give 42.07 dB or more at 1.62 V, and all
+twelve give 42.26 dB or more at 1.98 V. These figures are from `tools/bench.tcl` on the op and psrr decks at
+-vdd 1.62 and 1.98, on the schematic (2026-12-21, commit 0956015).
+
 ## 4 Electrical characteristics
 
 Each row of the locked table that a bench of the short form measures is listed below, with its worst value
 over the points. Margin is the distance to the limit as a share of the limit. Stretch rows are goals.
+The rows tempco and iptat_is_ptat are on the combined models, which give the resistors no
+temperature coefficient. On the kit's resistor-TC models (section 7), tempco is at most 72.47 ppm/C at
+ss_27, a margin of 3.4% against 75 ppm/C.
 
 | row | figure | worst point | value | limit | margin | result |
 |---|---|---|---|---|---|---|
