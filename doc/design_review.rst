@@ -289,8 +289,9 @@ MiM and the capacitor array are clean.
 2.4 Start-up release (SR1)
 --------------------------
 
-The start-up circuit stays on until diode current flows, which it finds by
-comparing a copy of the core current with VA/R2a, not by a fixed VA threshold.
+On a power-up from the all-off state, the start-up circuit stays on until diode
+current flows, which it finds by comparing a copy of the core current with VA/R2a,
+not by a fixed VA threshold.
 The runs that show it are in section 2.10.
 
 2.5 OTA output headroom on SG13G2 (SR2)

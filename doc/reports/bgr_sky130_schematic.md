@@ -300,8 +300,9 @@ MS on once VDD passes about 1.4 V. MS pulls PG toward ST, the middle of R3. The 
 PG falls, so the pull stops once V(PG) has fallen to about V(ST) = VREF / 2, a little below PG's working point.
 The kick also passes a copy of the core current into the beta-multiplier's gate node. The comparator lets go
 when VREF exceeds 1.23 times the tap voltage and the beta-multiplier's current reaches the release pull-up, and
-the amplifier then takes PG to its working point. At tt_27 on the 10 us ramp (`tclsh tools/bench.tcl` on the committed deck, 2026-12-20, commit 4d0ea9a), MS turns
-on at 7.8 us and off at 27.9 us, VREF peaks at 0.88 V at 51 us, and VREF stays within 1% from 94.0 us on.
+the amplifier then takes PG to its working point. At tt_27 on the 10 us ramp (`tclsh tools/bench.tcl` on the
+committed deck, 2026-12-20, commit 4d0ea9a), MS turns on at 7.8 us and off at 27.9 us, VREF peaks at 0.88 V
+at 51 us, and VREF stays within 1% from 94.0 us on.
 
 The sizing record holds the clamp's margin. The least V(PG) - V(ST) over the -40 C corners is 0.089 V (sf -40 C),
 against a limit of 0.05 V in `blocks/bgr/size_limits.tcl`. PG is lowest at -40 C, and ST must stay under it there,
@@ -311,9 +312,10 @@ figure to a second one, V(PG) - VREF / 2 from the op bench at sf -40 C.
 The start-up acts only from the all-off state. With the beta-multiplier running and the core off, PT gives the
 comparator no tail current and the release pull-up PR, biased from PB, holds SUW at VDD. SUZ then stays low, so
 neither MS nor NK acts, and the core can start only through the amplifier's own offset. At 125 C the core stays
-off on some dies. The table below counts the samples still off after 10 ms with VDD at 1.8 V throughout and PG
-held at VDD for the initial operating point (`tools/bench.tcl` on a deck of bgr with `.ic v(x1.pg)=1.8`, IPTAT
-at VDD / 2 and a 10 ms transient, seeds 1 to 20 at each corner, 2026-12-21, commit 0956015).
+off on some dies. The table below counts the samples whose VREF stays under 0.5 V for 10 ms, with VDD at 1.8 V
+throughout, PG held at VDD for the initial operating point and the beta-multiplier started there by nodesets at
+its working point (`tools/bench.tcl` on a deck of bgr with `.ic v(x1.pg)=1.8`, IPTAT at VDD / 2 and a 10 ms
+transient, seeds 1 to 20 at each corner, 2026-12-21, commit 0956015).
 
 | corner | samples off after 10 ms | seeds |
 |--------|-------------------------|-------|
@@ -323,8 +325,8 @@ at VDD / 2 and a 10 ms transient, seeds 1 to 20 at each corner, 2026-12-21, comm
 | sf_125 | 8 of 20 | 1, 2, 3, 7, 9, 11, 13, 14 |
 
 The same deck run for 100 ms leaves ff_125 seed 11 and tt_125 seed 3 off, while sf_125 seed 1 starts at 16 ms.
-Seeds 2, 3, 9, 11, 13 and 14 start within 25 us at tt_27, ff_27, sf_27 and ff_m40. Every start-up bench ramps
-VDD from 0 V, where the core and the beta-multiplier are both off and the start-up acts.
+Seeds 2, 3, 9, 11, 13 and 14 bring VREF over 0.5 V within 25 us at tt_27, ff_27, sf_27 and ff_m40. Every
+start-up bench ramps VDD from 0 V, where the core and the beta-multiplier are both off and the start-up acts.
 
 The first start-up circuit pulled PG to VSS with a 0.42/1 um device. It drove PG to ground within 2 us, VREF ran
 to 1.68 V, and the amplifier, slewing 0.2 uA into about 15 pF, took 60 to 90 us to bring it back. That design
