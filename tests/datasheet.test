@@ -315,6 +315,17 @@ test datasheet-doc-second-no-tempco "a second simulation with no tempco fails" -
     work second_no_tempco {supply_tt_27 idd_ua 2.5} second.txt "tt_27 supply.idd_ua = 1.5"
 } -returnCodes error -match glob -result "*holds no tempco.tc_ppm*"
 
+test datasheet-doc-quoted-row "a limits table without the PSRR row that section 3 quotes fails" -body {
+    set folder [file join $tmp doc_quoted_row]
+    work quoted_row {supply_tt_27 idd_ua 2.5}
+    set fh [open [file join $root signoff bgr_sky130.limits.toml]]; set limits [read $fh]; close $fh
+    set cut [regsub {\[\[spec\]\]\nname = "psrr_1k"\n[^\[]*} $limits ""]
+    if {$cut eq $limits} { error "the psrr_1k row was not found to cut" }
+    set fh [open [file join $folder limits.toml] w]; puts -nonewline $fh $cut; close $fh
+    run tools/datasheet_doc.tcl -work $folder -second [file join $folder second.txt] -plots [file join $folder plots] \
+        -stamp test -command test -limits [file join $folder limits.toml] [file join $folder out.md]
+} -returnCodes error -match glob -result "*has no row on psrr.psrr_1k_db*"
+
 test datasheet-doc-one-sample "a mismatch figure of one sample fails" -body {
     work one_sample {mc_tt_27 vref 0.60}
 } -returnCodes error -match glob -result "*has 1 samples, and row vref_sigma takes 40*"

@@ -96,15 +96,18 @@ dict for {corner entries} $second {
 }
 if {$second_worst eq ""} { fail "${-second} holds no tempco.tc_ppm" }
 
-# rows that need the resistor coefficient
-set resistor_rows [dict create]
+# rows that the text names, with the bound it quotes
+set quoted {tempco.tc_ppm max tempco.iptat_ratio "" startup.settle_us max psrr.psrr_1k_db min}
+set quoted_rows [dict create]
 foreach row [dict get $table spec] {
-    if {[dict get $row figure] in {tempco.tc_ppm tempco.iptat_ratio}} { dict set resistor_rows [dict get $row figure] $row }
+    if {[dict exists $quoted [dict get $row figure]]} { dict set quoted_rows [dict get $row figure] $row }
 }
-foreach figure {tempco.tc_ppm tempco.iptat_ratio} {
-    if {![dict exists $resistor_rows $figure]} { fail "${-limits} has no row on $figure" }
+dict for {figure bound} $quoted {
+    if {![dict exists $quoted_rows $figure]} { fail "${-limits} has no row on $figure" }
+    if {$bound ne "" && ![dict exists $quoted_rows $figure $bound]} { fail "${-limits}: the row on $figure has no $bound" }
 }
-if {![dict exists $resistor_rows tempco.tc_ppm max]} { fail "${-limits}: the row on tempco.tc_ppm has no max" }
+set settle_row [dict get $quoted_rows startup.settle_us]
+set psrr_row   [dict get $quoted_rows psrr.psrr_1k_db]
 
 #--- Helpers -----------------------------------------------------------------
 
@@ -183,17 +186,17 @@ dict for {pin info} [dict get $sheet pins] {
 say ""
 say "The benches leave VREF unloaded, so the rows hold with VREF driving only the gate of a nearby buffer."
 say "The start-up comparator senses VREF, so load capacitance on VREF delays the comparator's release and"
-say "lengthens the kick, beyond the time constant of R3 (2.014 Mohm) with the load. The table below gives settle_us"
+say "lengthens the kick, beyond the time constant of R3 (2.014 Mohm in the sizing record) with the load. The table below gives settle_us"
 say "on the 10 us ramp at ss_m40 against the load, from `tools/bench.tcl` on the startup deck with a capacitor from"
 say "VREF to ground (2026-12-21, commit 0956015)."
 say "" "| load on VREF | startup.settle_us | limit |" "|---|---|---|"
 foreach {load_pf settle_us} {0 114.2 2 115.5 5 100.0 10 143.8 15 175.4 20 201.2 30 87.5 40 302.1 50 143.4 70 310.8 100 310.3} {
-    say "| $load_pf pF | $settle_us us | 200 us max |"
+    say "| $load_pf pF | $settle_us us | [dict get $settle_row max] us max |"
 }
 say ""
 say "The settling time does not grow steadily with the load, because the load also moves the point at which the"
 say "kick ends. With 50 pF the same run gives 294.3 us at tt_27, 283.3 us at sf_m40 and 266.6 us at ff_m40. A load"
-say "of tens of picofarads fails the settle_10us row, so VREF must be buffered before it is decoupled or taken to"
+say "of tens of picofarads fails the [dict get $settle_row name] row, so VREF must be buffered before it is decoupled or taken to"
 say "several blocks." ""
 
 say "## 3 Conditions" ""
@@ -216,7 +219,7 @@ say ""
 say "Every row is specified at VDD = 1.8 V. Line regulation is the only row measured over a supply range, 10%"
 say "either way (1.62 to 1.98 V), and the line-step goal steps VDD by the same 10%. At 1.62 V the amplifier's tail"
 say "leaves saturation at sf -40 C (VSD 0.057 V against VDSAT 0.069 V, from the op bench), and the PSRR at 1 kHz"
-say "there falls to 33.52 dB, against 40 dB. The other eleven corners give 42.07 dB or more at 1.62 V, and all"
+say "there falls to 33.52 dB, against [dict get $psrr_row min] dB. The other eleven corners give 42.07 dB or more at 1.62 V, and all"
 say "twelve give 42.26 dB or more at 1.98 V. These figures are from `tools/bench.tcl` on the op and psrr decks at"
 say "-vdd 1.62 and 1.98, on the schematic (2026-12-21, commit 0956015)." ""
 
@@ -225,8 +228,8 @@ say "-vdd 1.62 and 1.98, on the schematic (2026-12-21, commit 0956015)." ""
 say "## 4 Electrical characteristics" ""
 say "Each row of the locked table that a bench of the short form measures is listed below, with its worst value"
 say "over the points. Margin is the distance to the limit as a share of the limit. Stretch rows are goals."
-set tempco_row [dict get $resistor_rows tempco.tc_ppm]
-set iptat_row  [dict get $resistor_rows tempco.iptat_ratio]
+set tempco_row [dict get $quoted_rows tempco.tc_ppm]
+set iptat_row  [dict get $quoted_rows tempco.iptat_ratio]
 lassign $second_worst second_value second_corner
 set tempco_limit [dict get $tempco_row max]
 say "The rows [dict get $tempco_row name] and [dict get $iptat_row name] are on the combined models, which give the resistors no"
