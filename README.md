@@ -103,7 +103,7 @@ mismatch seeds at tt_27). Where `cace` is not in `build/venv` or fails, it takes
 same templates at the same conditions (`tools/render_bench.tcl -values`) and runs ngspice directly. The datasheet's
 first section and the line below name the path that ran.
 
-Datasheet path: cace (cace is on PATH and ran every parameter), in the last `make datasheet` (2026-12-21, commit db93725).
+Datasheet path: cace (cace is on PATH and ran every parameter), in the last `make datasheet` (2026-12-21, commit dcd2129).
 
 ## Documents
 

@@ -3,9 +3,9 @@
 
 ## 1 Path and run
 
-The figures below are from `make datasheet` (2026-12-21, commit db93725), on the schematic, by the CACE path (cace 2.13.0).
+The figures below are from `make datasheet` (2026-12-21, commit dcd2129), on the schematic, by the CACE path (cace 2.13.0).
 The benches ran at the three points of the short form and, for mismatch, at 40 fixed seeds at tt_27.
-The benches took 443 s with 2 runs at a time.
+The benches took 482 s with 2 runs at a time.
 
 The table below names the path that ran and the reason.
 
@@ -34,7 +34,7 @@ The pins are listed below.
 
 The benches leave VREF unloaded, so the rows hold with VREF driving only the gate of a nearby buffer.
 The start-up comparator senses VREF, so load capacitance on VREF delays the comparator's release and
-lengthens the kick, beyond the time constant of R3 (2.014 Mohm) with the load. The table below gives settle_us
+lengthens the kick, beyond the time constant of R3 (2.014 Mohm in the sizing record) with the load. The table below gives settle_us
 on the 10 us ramp at ss_m40 against the load, from `tools/bench.tcl` on the startup deck with a capacitor from
 VREF to ground (2026-12-21, commit 0956015).
 
